@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# Makefile : Telvane build, demo and sign-off
+# ----------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists demo test pytest signoff lock clean
+
+all: netlists
+
+include tools/tables.mk
+
+# ----------------------------------------------------------------------------
+# Generated netlists
+# ----------------------------------------------------------------------------
+netlists: cells/telvane_trimdac.spice
+
+cells/telvane_trimdac.spice: tools/gen_trimdac.py
+	$(PYTHON) tools/gen_trimdac.py
+
+# ----------------------------------------------------------------------------
+# Demo: whole macro at typical, each node against the pad
+# ----------------------------------------------------------------------------
+demo: netlists
+	signoff sim signoff/telvane.toml func --corner tt
+	@grep -h "^channel" build/signoff/telvane.sim.func/spec/func/tt/run.log
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: pytest signoff
+
+pytest: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff lock
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+clean:
+	rm -rf build spec

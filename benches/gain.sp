@@ -1,0 +1,95 @@
+telvane gain
+* ----------------------------------------------------------------------------
+* gain.sp : low-frequency loop gain against common mode
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.include $ROOT/benches/telvane_probed.inc
+
+* ----------------------------------------------------------------------------
+* Options
+* ----------------------------------------------------------------------------
+.options reltol=1e-5
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+.param vin     = 0.3
+.param rsource = 10k
+.param rlogic  = 1k
+
+* ----------------------------------------------------------------------------
+* Force
+* ----------------------------------------------------------------------------
+vdd    vdd    0      {vdd}
+vbias  vbsup  0      {vdd}
+ibias  vbsup  ibias  1u
+ven    en_s   0      {vdd}
+ren    en_s   en     {rlogic}
+vlow   low_s  0      0
+rlow   low_s  low    {rlogic}
+vhigh  high_s 0      {vdd}
+rhigh  high_s high   {rlogic}
+vnode  src    0      {vin}
+rnode  src    node0  {rsource}
+rrest  quiet  0      {rsource}
+
+* ----------------------------------------------------------------------------
+* DUT
+* ----------------------------------------------------------------------------
+* loop-gain probe between the OTA output (x) and the inverting input (y)
+xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
++      low low low high low low low low low probe_x probe_y telvane_probed
+vprobe probe_y probe_x dc 0 ac 1
+iprobe 0 probe_y dc 0 ac 0
+cpad   pad    0      20p
+
+* ----------------------------------------------------------------------------
+* Measures
+* ----------------------------------------------------------------------------
+* T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), Tian's two-injection formula
+
+* ----------------------------------------------------------------------------
+* Probe
+* ----------------------------------------------------------------------------
+.save v(probe_y) i(vprobe) v(vdd)
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+op
+let points = floor((v(vdd) - 0.4)/0.01 + 0.5) + 1
+set npoints = "$&points"
+set index = 0
+set gworst = 1000
+set vworst = 0
+repeat $npoints
+  let vnow = 0.2 + 0.01*$index
+  set vin = "$&vnow"
+  alter vnode dc = $vin
+  alter vprobe ac = 1
+  alter iprobe ac = 0
+  ac lin 1 10 10
+  set voltage_plot = $curplot
+  alter vprobe ac = 0
+  alter iprobe ac = 1
+  ac lin 1 10 10
+  let v1 = {$voltage_plot}.v(probe_y)
+  let i1 = {$voltage_plot}.i(vprobe)
+  let gdb = db(-1/(1 - 1/(2*(i1*v(probe_y) - v1*i(vprobe)) + v1 + i(vprobe))))
+  if gdb lt $gworst
+    set gworst = "$&gdb"
+    set vworst = "$vin"
+  end
+  destroy $voltage_plot
+  let next = $index + 1
+  set index = "$&next"
+end
+echo "gain_min_db = $gworst"
+echo "gain_worst_v = $vworst"
+.endc
+.end

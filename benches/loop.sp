@@ -1,0 +1,112 @@
+telvane loop
+* ----------------------------------------------------------------------------
+* loop.sp : loop phase margin by Tian injection
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.include $ROOT/benches/telvane_probed.inc
+
+* ----------------------------------------------------------------------------
+* Options
+* ----------------------------------------------------------------------------
+.options reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+.param vin     = 0.3
+.param rsource = 10k
+.param rlogic  = 1k
+.param cpad    = 20p
+
+* ----------------------------------------------------------------------------
+* Force
+* ----------------------------------------------------------------------------
+vdd    vdd    0      {vdd}
+vbias  vbsup  0      {vdd}
+ibias  vbsup  ibias  1u
+ven    en_s   0      {vdd}
+ren    en_s   en     {rlogic}
+vlow   low_s  0      0
+rlow   low_s  low    {rlogic}
+vhigh  high_s 0      {vdd}
+rhigh  high_s high   {rlogic}
+vnode  src    0      {vin}
+rnode  src    node0  {rsource}
+rrest  quiet  0      {rsource}
+
+* ----------------------------------------------------------------------------
+* DUT
+* ----------------------------------------------------------------------------
+* loop-gain probe between the OTA output (x) and the inverting input (y)
+xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
++      low low low high low low low low low probe_x probe_y telvane_probed
+vprobe probe_y probe_x dc 0 ac 1
+iprobe 0 probe_y dc 0 ac 0
+cpad   pad    0      {cpad}
+
+* ----------------------------------------------------------------------------
+* Measures
+* ----------------------------------------------------------------------------
+* T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), Tian's two-injection formula;
+* phase margin is 180 degrees plus the phase of T where |T| = 1
+
+* ----------------------------------------------------------------------------
+* Probe
+* ----------------------------------------------------------------------------
+.save v(probe_y) i(vprobe) v(vdd)
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+op
+let points = floor((v(vdd) - 0.2)/0.05 + 0.5) + 1
+set npoints = "$&points"
+set loads = ( 20p 2p )
+foreach load $loads
+  alterparam cpad = $load
+  reset
+  set index = 0
+  set pmworst = 1000
+  set vworst = 0
+  repeat $npoints
+    let vnow = 0.1 + 0.05*$index
+    set vin = "$&vnow"
+    alter vnode dc = $vin
+    alter vprobe ac = 1
+    alter iprobe ac = 0
+    ac dec 20 1k 100meg
+    set voltage_plot = $curplot
+    alter vprobe ac = 0
+    alter iprobe ac = 1
+    ac dec 20 1k 100meg
+    let v1 = {$voltage_plot}.v(probe_y)
+    let i1 = {$voltage_plot}.i(vprobe)
+    let tloop = -1/(1 - 1/(2*(i1*v(probe_y) - v1*i(vprobe)) + v1 + i(vprobe)))
+    let tdb = db(tloop)
+    let tphase = 180/pi*cph(tloop)
+    meas ac fcross when tdb=0 fall=1
+    meas ac phase_at find tphase at=fcross
+    let pm = 180 + phase_at
+    if pm lt $pmworst
+      set pmworst = "$&pm"
+      set vworst = "$vin"
+    end
+    destroy $voltage_plot
+    let next = $index + 1
+    set index = "$&next"
+  end
+  if $load eq 20p
+    echo "pm_min_deg = $pmworst"
+    echo "pm_worst_v = $vworst"
+  else
+    echo "pm_lifted_min_deg = $pmworst"
+    echo "pm_lifted_worst_v = $vworst"
+  end
+end
+.endc
+.end

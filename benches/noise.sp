@@ -1,0 +1,78 @@
+telvane noise
+* ----------------------------------------------------------------------------
+* noise.sp : input-referred noise at 10 kHz
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.include $ROOT/cells/telvane.spice
+
+* ----------------------------------------------------------------------------
+* Options
+* ----------------------------------------------------------------------------
+* KLU breaks .noise, so the default sparse solver stays
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+.param vin     = 0.3
+.param rsource = 10k
+.param rlogic  = 1k
+
+* ----------------------------------------------------------------------------
+* Force
+* ----------------------------------------------------------------------------
+vdd    vdd    0      {vdd}
+vbias  vbsup  0      {vdd}
+ibias  vbsup  ibias  1u
+ven    en_s   0      {vdd}
+ren    en_s   en     {rlogic}
+vlow   low_s  0      0
+rlow   low_s  low    {rlogic}
+vhigh  high_s 0      {vdd}
+rhigh  high_s high   {rlogic}
+rrest  quiet  0      {rsource}
+vnode  src    0      dc {vin} ac 1
+rnode  src    node0  {rsource}
+
+* ----------------------------------------------------------------------------
+* DUT
+* ----------------------------------------------------------------------------
+xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
++      low low low high low low low low low telvane
+cpad   pad    0      20p
+
+* ----------------------------------------------------------------------------
+* Measures
+* ----------------------------------------------------------------------------
+* input-referred spectral density at 10 kHz, at 0.3 V and inside the shift range
+
+* ----------------------------------------------------------------------------
+* Probe
+* ----------------------------------------------------------------------------
+* .noise keeps its own vectors, so nothing is narrowed with .save
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+set worst = 0
+foreach level 0.3 0.6
+  alter vnode dc = $level
+  noise v(pad) vnode dec 10 1k 100k
+  setplot previous
+  let density = inoise_spectrum*1e9
+  * point 10 of a 10-a-decade sweep from 1 kHz is 10 kHz
+  let en_at = density[10]
+  let f_at = frequency[10]
+  echo "noise frequency $&f_at Hz"
+  echo "input noise at $level V is $&en_at nV/rtHz"
+  if en_at > $worst
+    set worst = "$&en_at"
+  end
+end
+echo "en_10k_nv = $worst"
+.endc
+.end

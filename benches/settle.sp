@@ -1,0 +1,80 @@
+telvane settle
+* ----------------------------------------------------------------------------
+* settle.sp : 400 mV steps through a mux channel
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.include $ROOT/cells/telvane.spice
+
+* ----------------------------------------------------------------------------
+* Options
+* ----------------------------------------------------------------------------
+.options reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+.param rsource = 10k
+.param rlogic  = 1k
+
+* ----------------------------------------------------------------------------
+* Force
+* ----------------------------------------------------------------------------
+vdd    vdd    0      {vdd}
+vbias  vbsup  0      {vdd}
+ibias  vbsup  ibias  1u
+ven    en_s   0      {vdd}
+ren    en_s   en     {rlogic}
+vlow   low_s  0      0
+rlow   low_s  low    {rlogic}
+vhigh  high_s 0      {vdd}
+rhigh  high_s high   {rlogic}
+rrest  quiet  0      {rsource}
+* steps of 400 mV every 20 us with 10 ns edges: up to the mux peak, back,
+* down across the handover to the mux peak, and back up
+vnode  src    0      pwl(0 0.3 1u 0.3 1.01u 0.7 21u 0.7 21.01u 0.3 41u 0.3
++                        41.01u {vdd-0.1} 61u {vdd-0.1} 61.01u 0.7 81u 0.7
++                        81.01u {vdd-0.1})
+rnode  src    node0  {rsource}
+
+* ----------------------------------------------------------------------------
+* DUT
+* ----------------------------------------------------------------------------
+xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
++      low low low high low low low low low telvane
+cpad   pad    0      20p
+
+* ----------------------------------------------------------------------------
+* Measures
+* ----------------------------------------------------------------------------
+* settling time = last exit from the 1 mV band around the window's end value
+
+* ----------------------------------------------------------------------------
+* Probe
+* ----------------------------------------------------------------------------
+.save v(pad)
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+tran 20n 101u
+set worst = 0
+foreach start 1u 21u 41u 61u 81u
+  let t0 = $start
+  let tend = t0 + 19.9u
+  meas tran final find v(pad) at=$&tend
+  let band = abs(v(pad) - final)
+  meas tran tlast when band=1m cross=last from=$&t0 to=$&tend
+  let settle = (tlast - t0)*1e6
+  echo "step at $start settles in $&settle us"
+  if settle > $worst
+    set worst = "$&settle"
+  end
+end
+echo "settle_max_us = $worst"
+.endc
+.end

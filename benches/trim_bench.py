@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# trim_bench.py : production trim and offsets through ngspice
+# ----------------------------------------------------------------------------
+import argparse
+import math
+import os
+import sys
+import traceback
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from telvane.ngspice import Ngspice, NgspiceError
+from telvane.trim import BITS, LSB, MID_CODE, TrimError, trim, worst_error
+
+TRIM_VDD     = 1.2
+TRIM_TEMP    = 27
+TRIM_INPUT   = 0.3
+OFFSET_TEMPS = (0, 70)
+SWEEP_EDGE   = 0.1
+SWEEP_STEP   = 0.01
+RELTOL       = 1e-5
+OTHER_NODES  = (1.00, 0.15, 0.45, 0.60, 0.75, 0.90, 0.20)
+
+DECK = """\
+* telvane trim bench, corner {corner}
+
+* ---- include
+.include {header}
+.include {netlist}
+
+* ---- options
+* Trim readings resolve tenths of a millivolt at 0.3 V, where the default reltol gives 0.3 mV.
+.options reltol={reltol}
+
+* ---- force
+{force}
+
+* ---- load
+Cpad     pad            0        20p
+
+* ---- device under test
+Xdut vdd 0 node0 node1 node2 node3 node4 node5 node6 node7 pad ibias en sel2 sel1 sel0
++ trim5 trim4 trim3 trim2 trim1 trim0 telvane
+.end
+"""
+
+
+def note(text):
+    """Message on stderr, kept free of anything that reads as a figure."""
+    print("trim bench: " + str(text).replace("=", ":"), file=sys.stderr, flush=True)
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Tester on the simulated macro
+# ----------------------------------------------------------------------------
+class SimulatedTester:
+    def __init__(self, spice, vdd):
+        self.spice = spice
+        self.vdd = vdd
+        self.code = None
+        self.reading = None
+
+    def supply(self, vdd):
+        self.vdd = vdd
+        self.spice.alter("vdd", vdd)
+        self.spice.alter("ven", vdd)
+        self.set_code(self.code)
+
+    def temperature(self, temp):
+        self.spice.option("temp", temp)
+        self.reading = None
+
+    def drive(self, vin):
+        self.spice.alter("vin", vin)
+        self.reading = None
+
+    def set_code(self, code):
+        # A released code leaves the trim pins at mid-code, the reset value of the logic.
+        self.code = code
+        bits = MID_CODE if code is None else code
+        for bit in range(BITS):
+            self.spice.alter(f"vtrim{bit}", self.vdd if bits >> bit & 1 else 0.0)
+        self.reading = None
+
+    def read_pad(self):
+        self.reading = self.spice.op(["pad", "vin"])
+        return self.reading["pad"]
+
+    def read_input(self):
+        if self.reading is None:
+            self.reading = self.spice.op(["pad", "vin"])
+        return self.reading["vin"]
+
+    def offset(self):
+        return self.read_pad() - self.read_input()
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def element(name, plus, minus, value):
+    return f"{name:<8} {plus:<14} {minus:<8} {value}"
+
+
+def driven(pin, resistor, value):
+    return [element(f"V{pin}", f"{pin}_drive", "0", value),
+            element(f"R{pin}", f"{pin}_drive", pin, resistor)]
+
+
+def write_deck(folder, reltol):
+    force = [element("Vdd", "vdd", "0", TRIM_VDD),
+             element("Ibias", "vdd", "ibias", "1u")]
+    force += driven("en", "1k", TRIM_VDD)
+    for bit in (2, 1, 0):
+        force += driven(f"sel{bit}", "1k", 0)
+    for bit in reversed(range(BITS)):
+        force += driven(f"trim{bit}", "1k", TRIM_VDD if MID_CODE >> bit & 1 else 0)
+    force += [element("Vin", "vin", "0", TRIM_INPUT),
+              element("Rnode0", "vin", "node0", "10k")]
+    for index, volts in enumerate(OTHER_NODES, start=1):
+        force += driven(f"node{index}", "10k", volts)
+
+    deck = folder / "trim.sp"
+    deck.write_text(DECK.format(corner=os.environ["SIGNOFF_CORNER"],
+                                header=os.environ["SIGNOFF_HEADER"],
+                                netlist=os.environ["SIGNOFF_NETLIST"],
+                                reltol=reltol, force="\n".join(force)))
+    return deck
+
+
+def run(spice, vdd, temp):
+    tester = SimulatedTester(spice, TRIM_VDD)
+    tester.temperature(TRIM_TEMP)
+    tester.drive(TRIM_INPUT)
+
+    # untrimmed offset
+    tester.set_code(MID_CODE)
+    figure("offset_untrimmed_mv", 1e3 * tester.offset())
+
+    # production trim
+    try:
+        result = trim(tester, lsb=LSB, vdd=TRIM_VDD)
+        code = result.code
+        figure("trim_code", code, 0)
+        figure("trim_residual_mv", 1e3 * result.residual)
+        figure("offset_trimmed_mv", 1e3 * abs(result.residual))
+    except TrimError as error:
+        if not math.isfinite(error.error):
+            raise NgspiceError(f"trim read a value that is not finite: {error}") from error
+        note(f"{error}")
+        note(f"offset_trimmed_mv is the last |Vpad - Vin| read, at code {error.code}, and the "
+             f"figures after it are taken at that code")
+        code = error.code
+        figure("offset_trimmed_mv", 1e3 * abs(error.error))
+        tester.set_code(code)
+
+    # offset over temperature
+    inputs, pads = [], []
+    for offset_temp in OFFSET_TEMPS:
+        tester.temperature(offset_temp)
+        pads.append(tester.read_pad())
+        inputs.append(tester.read_input())
+    figure("offset_temp_max_mv", 1e3 * worst_error(inputs, pads))
+
+    # output error at the corner
+    tester.supply(vdd)
+    tester.temperature(temp)
+    stop = vdd - SWEEP_EDGE
+    count = round((stop - SWEEP_EDGE) / SWEEP_STEP) + 1
+    sweep = spice.dc("vin", SWEEP_EDGE, stop + SWEEP_STEP / 2, SWEEP_STEP, ["vin", "pad"])
+    if len(sweep["vin"]) != count or abs(sweep["vin"][-1] - stop) > 1e-9:
+        raise NgspiceError(f"sweep holds {len(sweep['vin'])} points ending at {sweep['vin'][-1]:.6f} V, "
+                           f"expected {count} ending at {stop:.6f} V")
+    figure("error_max_mv", 1e3 * worst_error(sweep["vin"], sweep["pad"]))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Production trim bench for signoff")
+    parser.add_argument("--reltol", type=float, default=RELTOL)
+    args = parser.parse_args()
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    deck = write_deck(folder, args.reltol)
+
+    with open(folder / "trim.log", "w") as log:
+        try:
+            spice = Ngspice(log=log)
+            spice.load(deck)
+            run(spice, vdd, temp)
+        except NgspiceError as error:
+            note(f"simulation failed, see trim.log: {error}")
+            return 1
+        except Exception as error:
+            traceback.print_exc(file=log)
+            note(f"bench failed, see trim.log: {type(error).__name__}: {error}")
+            return 1
+        fallbacks = sum("transient op started" in warning.lower() for warning in spice.warnings)
+        if fallbacks:
+            note(f"{fallbacks} operating points needed a transient op, see trim.log")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+* compatibility mode of the signoff decks
+set ngbehavior=hsa
