@@ -89,8 +89,16 @@ foreach load $loads
     let tloop = -1/(1 - 1/(2*(i1*v(probe_y) - v1*i(vprobe)) + v1 + i(vprobe)))
     let tdb = db(tloop)
     let tphase = 180/pi*cph(tloop)
+    * No unity crossing in the sweep means no working loop at this input, so
+    * the point counts as zero margin; fcross starts at 0 to tell that apart.
+    let fcross = 0
+    let phase_at = -180
     meas ac fcross when tdb=0 fall=1
-    meas ac phase_at find tphase at=fcross
+    if fcross > 0
+      meas ac phase_at find tphase at=fcross
+    else
+      echo "no unity crossing at $vin V"
+    end
     let pm = 180 + phase_at
     if pm lt $pmworst
       set pmworst = "$&pm"

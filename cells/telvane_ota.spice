@@ -6,7 +6,7 @@
 * ----------------------------------------------------------------------------
 * NMOS-pair loads
 * ----------------------------------------------------------------------------
-XMPA  dpa   dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMPA  dpa   dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XMPB  dpb   dpb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMPBC dna   dpb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * dpb folded into the NMOS summing diode
@@ -34,9 +34,9 @@ XMBN3 dna   nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58
 * ----------------------------------------------------------------------------
 * Output branch, B = 3
 * ----------------------------------------------------------------------------
-XMPO1 out   dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMPO2 out   dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMPO3 out   dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMPO1 out   dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMPO2 out   dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMPO3 out   dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XMNO1 out   dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNO2 out   dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNO3 out   dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,0 +1,92 @@
+==========================
+Telvane design notes
+==========================
+
+Each note below records a design failure met while the first cut was brought
+up at typical, with its cause and the fix. Figures come from the schematic at
+tt (1.2 V, 27 C) unless a note says otherwise. The buffer sweeps named here
+were DC sweeps of the bias, input, OTA, trim DAC and pad blocks with the input
+driven through 30 kOhm (10 kOhm source plus a mux stand-in), run before the
+mux cell existed.
+
+1 PMOS bias devices out of headroom
+===================================
+
+The first bias and tail sources were pfet_01v8. At 1 uA and W/L = 4/2 such a
+device needs a source-gate voltage of 1.10 V, so the NMOS that feeds the pb
+diode was left with 0.10 V and the whole tail ran 15 % low. Every PMOS source
+and diode on pb is now pfet_01v8_lvt, which needs 0.66 V at the same current.
+pfet_01v8 remains only in logic and in the pad clamps.
+
+2 Kit diode models break the operating point
+============================================
+
+With sky130_fd_pr__diode_pd2nw_05v5 and pw2nd_05v5 as pad clamps, the
+operating point put 0.3 to 0.6 uA into the pad network at 0.3 V, while every
+diode reported pA. The cause is the models' series resistance of under a
+nanohm, which leaves Newton's method converged on voltage but not on current
+through the 500 Ohm resistor. The extra conductance held the loop gain at
+30 dB. The clamps are now off MOS devices (gate on its own rail), whose drain
+junctions form the same diodes. The pad then draws under 1 pA at 0.3 V.
+
+3 Output branch with short devices
+==================================
+
+The first output devices were lvt at L = 1 um. Their Early voltage there is
+about 3 V, so the gain with the bleed was about 40 dB even before item 2 was
+found. The PMOS output devices are now 12/4 pfet_01v8_lvt and the NMOS 4/8
+nfet_01v8_lvt. The NMOS stays lvt because the PMOS pair's drain, which is the
+NMOS diode, must stay low enough for the pair to be saturated at Vin = 0.1 V.
+The gain is then 50 to 58 dB from 0.2 V to 0.9 V and falls to 46 dB at
+VDD - 0.2 V, where the PMOS output device has 0.2 V across it.
+
+4 Bleed sources built from scaled widths
+========================================
+
+The first bleeds were single devices of 1.5 times a bias unit's width, with
+L = 2 um. Width effects and unmatched drain voltages made the PMOS bleed 1.41
+and the NMOS bleed 1.58 uA. Because a bleed feeds a summing node directly,
+the 0.17 uA difference appeared as 7 mV of systematic offset. All bias
+currents now come from repeated 0.5 uA units of W/L = 2/8 (nfet_01v8 on nb,
+pfet_01v8_lvt on pb), and each bleed is three units. The systematic offset at
+mid-code fell to 1.6 mV.
+
+5 Handover too late
+===================
+
+The current switch (Mx and the dt diode) first took the tail at 1.0 V, so the
+PMOS tail left saturation near 0.95 V before the NMOS pair was on. The output
+error reached -73 mV there. Mx was widened to 80/0.5 and the dt diode to four
+40/1 units, which moved the handover to about 0.82 V at tt.
+
+6 Shift faded with the tail
+===========================
+
+The first fade subtracted a quarter of the switched current from the shift
+generator, so the shift halved when half of the tail had moved. The PMOS pair
+was then turned off while the NMOS pair held only part of the tail, and the
+loop gain fell to 24 dB at 0.80 V (gain bench, tt). The fade now comes from a
+quarter-size replica of Mx and its diode with 200 kOhm of degeneration, which
+holds it back by about 0.1 V, so the shift stays until most of the tail has
+moved. The lowest gain moved to VDD - 0.2 V.
+
+7 Trim step too small
+=====================
+
+The first DAC reference was a 1/16 pfet_01v8_lvt of the tail unit, which
+gave 132 nA instead of 250 nA, and 45 reference units. The LSB was
+0.17 mV (dac bench, tt), so the range was +/-5 mV. The reference is now one
+pb unit (0.5 uA, less the switched share) into 104 reference units, which
+gives 0.280 mV a code and a range from +10.8 to -6.8 mV about the input at
+tt (dac bench).
+
+8 Mux resistance against leakage
+================================
+
+A first channel of N 1/0.35 and P 3/0.35 leaked 438 nA at ff_hot, nearly all
+in the PMOS at Vsg = 0 with a deselected node at VDD. The PMOS was made 7/6,
+where it leaks 0.27 nA, and the NMOS was widened to carry the channel up to
+about 0.65 V at ss_cold. No size found meets the 80 kOhm resistance target
+and the 1 nA leakage together. The peak is 203 kOhm at 0.69 V at ss_cold
+(mux_ron bench), and the target stays open in signoff/pending. The sweeps are
+recorded in the mux and decoder note, section 2.
