@@ -85,7 +85,7 @@ foreach channel 0 7 1 6 2 5 3 4
   meas tran vpad_at find v(pad) at=$&tsample
   meas tran vnode_at find v(src$channel) at=$&tsample
   let error = abs(vpad_at - vnode_at)*1000
-  echo "channel $channel error $&error mV"
+  echo "channel $channel node $&vnode_at V pad $&vpad_at V error $&error mV"
   if error > $worst
     set worst = "$&error"
   end

@@ -34,11 +34,13 @@ junctions form the same diodes. The pad then draws under 1 pA at 0.3 V.
 
 The first output devices were lvt at L = 1 um. Their Early voltage there is
 about 3 V, so the gain with the bleed was about 40 dB even before item 2 was
-found. The PMOS output devices are now 12/4 pfet_01v8_lvt and the NMOS 4/8
+found. The PMOS output devices are now 5/4 pfet_01v8_lvt and the NMOS 4/8
 nfet_01v8_lvt. The NMOS stays lvt because the PMOS pair's drain, which is the
 NMOS diode, must stay low enough for the pair to be saturated at Vin = 0.1 V.
-The gain is then 50 to 58 dB from 0.2 V to 0.9 V and falls to 46 dB at
-VDD - 0.2 V, where the PMOS output device has 0.2 V across it.
+The lowest gain is then 41 dB, at VDD - 0.2 V, where the PMOS output device
+has 0.2 V across it (gain bench, tt). A 12/4 PMOS output device raised that
+point to 44.6 dB but cut the phase margin at tt from 63.3 to 59.3 degrees (loop
+bench), so the 5/4 size was kept and open_loop_gain stays open.
 
 4 Bleed sources built from scaled widths
 ========================================
