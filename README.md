@@ -131,4 +131,4 @@ means that everything that failed is listed in `signoff/pending`.
 | `make tables` | regenerates the gm/ID tables and plots under `build/tables/` |
 | `bash .ci/run` | installs the Python packages, runs `make test` and prints `signoff/pending` |
 
-One full run of `.ci/run` took CI_SECONDS s of wall time on 8 cores.
+One full run of `.ci/run` took 394 s of wall time on 8 cores (SIGNOFF OPEN, exit 0).
