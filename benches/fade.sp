@@ -79,7 +79,6 @@ set corner_temp = "$temp"
 
 setplot const
 let errors = vector(6)
-let shift = 0
 let level = 0
 let code = 0
 let remaining = 0
