@@ -10,6 +10,11 @@
 * below a few microns of length. Two series gates of the same total length
 * leak more than one long gate, so the channel is not stacked.
 
+* Each channel's PMOS sits in its own n-well. While the channel is closed the
+* well is switched to the bus, so the PMOS has no body effect near 0.7 V at
+* ss_cold, where it carries most of the current. While the channel is open
+* the well is on vdd and the leakage is that of a PMOS with its well on vdd.
+
 * ----------------------------------------------------------------------------
 * Channel 0
 * ----------------------------------------------------------------------------
@@ -19,8 +24,12 @@ xn0b  node0  on0   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as
 xn0c  node0  on0   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xn0d  node0  on0   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * PMOS 2 x 7/6 takes over above, leakage-limited at ff_hot
-xp0a  node0  onb0  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp0b  node0  onb0  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp0a  node0  onb0  bus  well0  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp0b  node0  onb0  bus  well0  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* well switch, a small TG to the bus and a PMOS to vdd in a vdd well
+xw0n  well0  on0   bus  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw0p  well0  onb0  bus  well0 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw0h  well0  on0   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Channel 1
@@ -29,8 +38,11 @@ xn1a  node1  on1   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as
 xn1b  node1  on1   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xn1c  node1  on1   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xn1d  node1  on1   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp1a  node1  onb1  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp1b  node1  onb1  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp1a  node1  onb1  bus  well1  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp1b  node1  onb1  bus  well1  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xw1n  well1  on1   bus  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw1p  well1  onb1  bus  well1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw1h  well1  on1   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Channel 2
@@ -39,8 +51,11 @@ xn2a  node2  on2   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as
 xn2b  node2  on2   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xn2c  node2  on2   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xn2d  node2  on2   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp2a  node2  onb2  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp2b  node2  onb2  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp2a  node2  onb2  bus  well2  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp2b  node2  onb2  bus  well2  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xw2n  well2  on2   bus  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw2p  well2  onb2  bus  well2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw2h  well2  on2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Channel 3
@@ -49,8 +64,11 @@ xn3a  node3  on3   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as
 xn3b  node3  on3   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xn3c  node3  on3   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xn3d  node3  on3   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp3a  node3  onb3  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp3b  node3  onb3  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3a  node3  onb3  bus  well3  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp3b  node3  onb3  bus  well3  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xw3n  well3  on3   bus  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw3p  well3  onb3  bus  well3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw3h  well3  on3   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Channel 4
@@ -59,8 +77,11 @@ xn4a  node4  on4   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as
 xn4b  node4  on4   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xn4c  node4  on4   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xn4d  node4  on4   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp4a  node4  onb4  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp4b  node4  onb4  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp4a  node4  onb4  bus  well4  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp4b  node4  onb4  bus  well4  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xw4n  well4  on4   bus  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw4p  well4  onb4  bus  well4 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw4h  well4  on4   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Channel 5
@@ -69,8 +90,11 @@ xn5a  node5  on5   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as
 xn5b  node5  on5   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xn5c  node5  on5   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xn5d  node5  on5   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp5a  node5  onb5  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp5b  node5  onb5  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp5a  node5  onb5  bus  well5  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp5b  node5  onb5  bus  well5  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xw5n  well5  on5   bus  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw5p  well5  onb5  bus  well5 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw5h  well5  on5   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Channel 6
@@ -79,8 +103,11 @@ xn6a  node6  on6   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as
 xn6b  node6  on6   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xn6c  node6  on6   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xn6d  node6  on6   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp6a  node6  onb6  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp6b  node6  onb6  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp6a  node6  onb6  bus  well6  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp6b  node6  onb6  bus  well6  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xw6n  well6  on6   bus  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw6p  well6  onb6  bus  well6 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw6h  well6  on6   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Channel 7
@@ -89,7 +116,10 @@ xn7a  node7  on7   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as
 xn7b  node7  on7   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xn7c  node7  on7   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xn7d  node7  on7   bus  vss  sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp7a  node7  onb7  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp7b  node7  onb7  bus  vdd  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp7a  node7  onb7  bus  well7  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp7b  node7  onb7  bus  well7  sky130_fd_pr__pfet_01v8_lvt w=7 l=6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xw7n  well7  on7   bus  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw7p  well7  onb7  bus  well7 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw7h  well7  on7   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends telvane_mux
