@@ -26,4 +26,7 @@ XMIP  enb   en    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 a
 * power-down switches
 XMSN  nb    enb   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSP  pb    en    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* estimated wire loads
+.include wires/telvane_bias.spice
 .ends telvane_bias

@@ -129,4 +129,7 @@ xn7a  stk7b  sel0   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.
 xp7o  on7    onb7   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn7o  on7    onb7   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+
+* estimated wire loads
+.include wires/telvane_decode.spice
 .ends telvane_decode

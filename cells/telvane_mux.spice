@@ -122,4 +122,7 @@ xw7n  well7  on7   bus  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 a
 xw7p  well7  onb7  bus  well7 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xw7h  well7  on7   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+
+* estimated wire loads
+.include wires/telvane_mux.spice
 .ends telvane_mux

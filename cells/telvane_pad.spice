@@ -19,4 +19,7 @@ XRS   out   pad   vss       sky130_fd_pr__res_high_po w=2.85 l=3.15
 * secondary clamps at the OTA output
 XMSP  out   vdd   vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSN  out   vss   vss   vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* estimated wire loads
+.include wires/telvane_pad.spice
 .ends telvane_pad
