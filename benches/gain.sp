@@ -42,14 +42,18 @@ rrest  quiet  0      {rsource}
 * loop-gain probe between the OTA output (x) and the inverting input (y)
 xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
 +      low low low high low low low low low probe_x probe_y telvane_probed
-vprobe probe_y probe_x dc 0 ac 1
-iprobe 0 probe_y dc 0 ac 0
+vprobe probe_y probe_x dc 0 ac 1 0
+iprobe 0 probe_y dc 0 ac 1 90
 cpad   pad    0      20p
 
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
-* T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), Tian's two-injection formula
+* T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), Tian's two-injection formula.
+* Both injections run in one AC analysis at 1 mHz, the voltage in phase and
+* the current in quadrature. Each response is real to within 1e-5 there, so
+* the real parts belong to the voltage injection and the imaginary parts to
+* the current injection, and each common mode needs one operating point.
 
 * ----------------------------------------------------------------------------
 * Probe
@@ -71,21 +75,17 @@ repeat $npoints
   let vnow = 0.2 + 0.01*$index
   set vin = "$&vnow"
   alter vnode dc = $vin
-  alter vprobe ac = 1
-  alter iprobe ac = 0
-  ac lin 1 10 10
-  set voltage_plot = $curplot
-  alter vprobe ac = 0
-  alter iprobe ac = 1
-  ac lin 1 10 10
-  let v1 = {$voltage_plot}.v(probe_y)
-  let i1 = {$voltage_plot}.i(vprobe)
-  let gdb = db(-1/(1 - 1/(2*(i1*v(probe_y) - v1*i(vprobe)) + v1 + i(vprobe))))
+  ac lin 1 1m 1m
+  let v1 = real(v(probe_y))
+  let i1 = real(i(vprobe))
+  let v2 = imag(v(probe_y))
+  let i2 = imag(i(vprobe))
+  let gdb = db(-1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2)))
   if gdb lt $gworst
     set gworst = "$&gdb"
     set vworst = "$vin"
   end
-  destroy $voltage_plot
+  destroy $curplot
   let next = $index + 1
   set index = "$&next"
 end
