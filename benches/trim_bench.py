@@ -9,6 +9,8 @@ import sys
 import traceback
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from telvane.ngspice import Ngspice, NgspiceError
@@ -20,6 +22,9 @@ TRIM_INPUT   = 0.3
 OFFSET_TEMPS = (0, 70)
 SWEEP_EDGE   = 0.1
 SWEEP_STEP   = 0.01
+RAMP_RATE    = 50.0        # V/s, 0.05 V/ms
+RAMP_HOLD    = 100e-6
+RAMP_TMAX    = 10e-6
 RELTOL       = 1e-5
 OTHER_NODES  = (1.00, 0.15, 0.45, 0.60, 0.75, 0.90, 0.20)
 
@@ -113,7 +118,7 @@ def driven(pin, resistor, value):
             element(f"R{pin}", f"{pin}_drive", pin, resistor)]
 
 
-def write_deck(folder, reltol):
+def write_deck(folder, reltol, vdd):
     force = [element("Vdd", "vdd", "0", TRIM_VDD),
              element("Ibias", "vdd", "ibias", "1u")]
     force += driven("en", "1k", TRIM_VDD)
@@ -121,7 +126,11 @@ def write_deck(folder, reltol):
         force += driven(f"sel{bit}", "1k", 0)
     for bit in reversed(range(BITS)):
         force += driven(f"trim{bit}", "1k", TRIM_VDD if MID_CODE >> bit & 1 else 0)
-    force += [element("Vin", "vin", "0", TRIM_INPUT),
+    # The ramp source reads zero at t = 0, so every operating point sees Vin alone.
+    span = vdd - 2 * SWEEP_EDGE + SWEEP_STEP / 2
+    ramp = f"pwl(0 0 {RAMP_HOLD!r} 0 {RAMP_HOLD + span / RAMP_RATE!r} {span!r})"
+    force += [element("Vin", "vin_dc", "0", TRIM_INPUT),
+              element("Vramp", "vin", "vin_dc", ramp),
               element("Rnode0", "vin", "node0", "10k")]
     for index, volts in enumerate(OTHER_NODES, start=1):
         force += driven(f"node{index}", "10k", volts)
@@ -169,15 +178,24 @@ def run(spice, vdd, temp):
     figure("offset_temp_max_mv", 1e3 * worst_error(inputs, pads))
 
     # output error at the corner
+    # Signoff's HSPICE compatibility mode solves every point of a .dc sweep from a
+    # cold operating point, so the sweep is a slow transient ramp instead. At
+    # 0.05 V/ms the load and compensation capacitors need under 2 nA, which moves
+    # the error by under 0.02 mV (0.017 mV against a .dc sweep at tt).
     tester.supply(vdd)
     tester.temperature(temp)
+    tester.drive(SWEEP_EDGE)
     stop = vdd - SWEEP_EDGE
     count = round((stop - SWEEP_EDGE) / SWEEP_STEP) + 1
-    sweep = spice.dc("vin", SWEEP_EDGE, stop + SWEEP_STEP / 2, SWEEP_STEP, ["vin", "pad"])
-    if len(sweep["vin"]) != count or abs(sweep["vin"][-1] - stop) > 1e-9:
-        raise NgspiceError(f"sweep holds {len(sweep['vin'])} points ending at {sweep['vin'][-1]:.6f} V, "
-                           f"expected {count} ending at {stop:.6f} V")
-    figure("error_max_mv", 1e3 * worst_error(sweep["vin"], sweep["pad"]))
+    grid = SWEEP_EDGE + SWEEP_STEP * np.arange(count)
+    span = stop - SWEEP_EDGE + SWEEP_STEP / 2
+    ramp = spice.tran(RAMP_TMAX, RAMP_HOLD + span / RAMP_RATE, RAMP_TMAX, ["vin", "pad"])
+    inputs = np.interp(RAMP_HOLD + (grid - SWEEP_EDGE) / RAMP_RATE, ramp["time"], ramp["vin"])
+    pads = np.interp(RAMP_HOLD + (grid - SWEEP_EDGE) / RAMP_RATE, ramp["time"], ramp["pad"])
+    if ramp["time"][-1] < RAMP_HOLD + (stop - SWEEP_EDGE) / RAMP_RATE or abs(inputs[-1] - stop) > 1e-6:
+        raise NgspiceError(f"ramp ends at {ramp['time'][-1]:.6g} s and {inputs[-1]:.6f} V, "
+                           f"short of {stop:.6f} V")
+    figure("error_max_mv", 1e3 * worst_error(inputs, pads))
 
 
 def main():
@@ -188,7 +206,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    deck = write_deck(folder, args.reltol)
+    deck = write_deck(folder, args.reltol, vdd)
 
     with open(folder / "trim.log", "w") as log:
         try:

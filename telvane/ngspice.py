@@ -165,3 +165,7 @@ class Ngspice:
     def dc(self, source, start, stop, step, nodes):
         """DC sweep of one source: node name to array."""
         return self._analysis(f"dc {source} {start!r} {stop!r} {step!r}", nodes)
+
+    def tran(self, step, stop, maximum, nodes):
+        """Transient from an operating point: node name to array, with time."""
+        return self._analysis(f"tran {step!r} {stop!r} 0 {maximum!r}", ["time", *nodes])
