@@ -16,7 +16,6 @@ telvane sweep
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-.param vin     = 0.3
 .param rsource = 10k
 .param rlogic  = 1k
 
@@ -33,7 +32,8 @@ rlow   low_s  low    {rlogic}
 vhigh  high_s 0      {vdd}
 rhigh  high_s high   {rlogic}
 rrest  quiet  0      {rsource}
-vnode  src    0      dc {vin}
+* 0.05 V/ms ramp from 0.1 V to VDD - 0.1 V after 100 us at 0.1 V
+vnode  src    0      pwl(0 0.1 100u 0.1 {100u + (vdd - 0.2)/50} {vdd - 0.1})
 rnode  src    node0  {rsource}
 
 * ----------------------------------------------------------------------------
@@ -46,8 +46,11 @@ cpad   pad    0      20p
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
-* Vpad - Vin from 0.1 V to VDD - 0.1 V in 10 mV steps at code 32, written to
-* sweep.txt for the datasheet plot
+* Vpad - Vin from 0.1 V to VDD - 0.1 V at code 32, written to sweep.txt for
+* the datasheet plot. The sweep is a slow transient ramp, because signoff's
+* HSPICE compatibility mode solves every .dc point from a cold operating
+* point. At 0.05 V/ms the load and compensation capacitors move the error by
+* under 0.02 mV.
 
 * ----------------------------------------------------------------------------
 * Probe
@@ -60,13 +63,12 @@ cpad   pad    0      20p
 .control
 set num_threads=1
 op
-let stop = v(vdd) - 0.1 + 1e-6
-set sweep_stop = "$&stop"
-dc vnode 0.1 $sweep_stop 0.01
+let ramp_end = 100u + (v(vdd) - 0.2)/50
+set ramp_end = "$&ramp_end"
+tran 10u $ramp_end 0 10u
 let error = (v(pad) - v(src))*1000
 let error_abs = abs(error)
-let worst = vecmax(error_abs)
-wrdata sweep.txt error
-echo "error_untrimmed_max_mv = $&worst"
+meas tran error_untrimmed_max_mv max error_abs from=100u
+wrdata sweep.txt v(src) error
 .endc
 .end

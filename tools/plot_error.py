@@ -24,9 +24,10 @@ def sweep(corner):
     subprocess.run(["signoff", "sim", "signoff/telvane.toml", "sweep", "--corner", corner],
                    check=True, stdout=subprocess.DEVNULL)
     data = np.loadtxt(RUNS / corner / "sweep.txt")
-    if data.ndim != 2 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
+    # wrdata of a transient gives time and value for each vector: v(src), error
+    if data.ndim != 2 or data.shape[1] != 4 or not np.all(np.isfinite(data)):
         raise SystemExit(f"sweep at {corner}: unreadable sweep.txt")
-    return data[:, 0], data[:, 1]
+    return data[:, 1], data[:, 3]
 
 
 def main(target):
