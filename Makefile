@@ -9,6 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists
 
 include tools/tables.mk
+include tools/crossings.mk
 
 # ----------------------------------------------------------------------------
 # Generated netlists
