@@ -4,9 +4,9 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists demo test pytest signoff lock clean
+.PHONY: all netlists layout demo test pytest signoff lock clean
 
-all: netlists
+all: netlists layout
 
 include tools/tables.mk
 
@@ -17,6 +17,14 @@ netlists: cells/telvane_trimdac.spice
 
 cells/telvane_trimdac.spice: tools/gen_trimdac.py
 	$(PYTHON) tools/gen_trimdac.py
+
+# ----------------------------------------------------------------------------
+# Layout of the drawn core
+# ----------------------------------------------------------------------------
+layout: build/gds/telvane_trimdac.gds
+
+build/gds/telvane_trimdac.gds: tools/draw_core.py
+	$(PYTHON) tools/draw_core.py
 
 # ----------------------------------------------------------------------------
 # Demo: whole macro at typical, each node against the pad
@@ -33,7 +41,7 @@ test: pytest signoff
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff lock
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 

@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# draw_core.py : layout of the drawn core blocks
+# ----------------------------------------------------------------------------
+import argparse
+import math
+import pathlib
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------------
+# Layers and rules (um)
+# ----------------------------------------------------------------------------
+LAYER = {
+    "nwell": (64, 20),  "diff": (65, 20),  "tap": (65, 44),   "poly": (66, 20),
+    "licon": (66, 44),  "li": (67, 20),    "mcon": (67, 44),  "met1": (68, 20),
+    "via": (68, 44),    "met2": (69, 20),  "npc": (95, 20),   "nsdm": (93, 44),
+    "psdm": (94, 20),   "lvtn": (125, 44), "boundary": (235, 4),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5)}
+PIN   = {"met1": (68, 16), "met2": (69, 16)}
+
+GRID         = 0.005
+CUT          = 0.17    # licon and mcon
+CUT_SPACE    = 0.17
+VIA          = 0.15
+DIFF_CUT     = 0.065   # diffusion beyond a contact column
+TAP_CUT      = 0.12
+IMPLANT      = 0.125
+ENDCAP       = 0.13
+LI_CUT       = 0.08
+PAD          = 0.33    # poly contact landing
+PAD_GAP      = 0.16    # diffusion to poly landing, 0.235 to its licon on pdiff
+NPC_CUT      = 0.10
+NWELL_DIFF   = 0.18
+NWELL_NDIFF  = 0.34
+TRACK        = 0.26
+TRACK_PITCH  = 0.46
+BUS          = 0.30
+BUS_PITCH    = 0.60
+
+# A minimum-length gate sits between contact columns 0.2 um away, so the
+# gate's own li riser clears the source and drain risers by 0.19 um (mcon).
+NARROW_GAP   = 0.20
+WIDE_GAP     = 0.055
+
+KINDS = {
+    "nfet_01v8":     ("nsdm", None),
+    "nfet_01v8_lvt": ("nsdm", "lvtn"),
+    "pfet_01v8":     ("psdm", None),
+    "pfet_01v8_lvt": ("psdm", "lvtn"),
+}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                             layer=LAYER[layer][0], datatype=LAYER[layer][1]))
+
+
+def cut(cell, layer, xc, yc, size=CUT):
+    box(cell, layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
+
+
+def cut_count(length, enclosure):
+    return max(1, int(((length - 2 * enclosure) / CUT + 1) // 2))
+
+
+def label(cell, layer, text, x0, y0, x1, y1):
+    box_pin = gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                              layer=PIN[layer][0], datatype=PIN[layer][1])
+    cell.add(box_pin)
+    cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                         layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+# ----------------------------------------------------------------------------
+# Device primitives
+# ----------------------------------------------------------------------------
+# A terminal is (x of its li riser, lowest y of that riser, net). Risers run
+# straight up into the routing channel of the row.
+
+def mos(cell, x, y, kind, w, l, nets, gates):
+    """Multi-finger MOSFET, gates vertical, nets: nf + 1 diffusion nets."""
+    implant, vt = KINDS[kind]
+    gap = NARROW_GAP if l < 0.5 else WIDE_GAP
+    end = DIFF_CUT + CUT + gap
+    middle = 2 * gap + CUT
+    length = 2 * end + len(gates) * l + (len(gates) - 1) * middle
+    box(cell, "diff", x, y, x + length, y + w)
+    box(cell, implant, x - IMPLANT, y - IMPLANT, x + length + IMPLANT, y + w + IMPLANT)
+
+    count = cut_count(w, 0.06)
+    first = y + snap((w - (2 * count - 1) * CUT) / 2)
+    terminals = []
+    columns = [x + DIFF_CUT + CUT / 2]
+    for index in range(len(gates)):
+        gate_left = x + end + index * (l + middle)
+        columns.append(gate_left + l + gap + CUT / 2)
+    for xc, net in zip(columns, nets):
+        for row in range(count):
+            cut(cell, "licon", xc, first + CUT / 2 + 2 * CUT * row)
+        bottom = first - LI_CUT
+        top = first + (2 * count - 1) * CUT + LI_CUT
+        box(cell, "li", xc - CUT / 2, bottom, xc + CUT / 2, top)
+        terminals.append((xc, bottom, net))
+
+    pad_bottom = y + w + PAD_GAP
+    pad_top = pad_bottom + PAD
+    for index, net in enumerate(gates):
+        gate_left = x + end + index * (l + middle)
+        xc = gate_left + l / 2
+        box(cell, "poly", gate_left, y - ENDCAP, gate_left + l, pad_bottom)
+        box(cell, "poly", min(gate_left, xc - PAD / 2), pad_bottom,
+            max(gate_left + l, xc + PAD / 2), pad_top)
+        yc = pad_bottom + PAD / 2
+        cut(cell, "licon", xc, yc)
+        cut(cell, "npc", xc, yc, CUT + 2 * NPC_CUT)
+        box(cell, "li", xc - CUT / 2, pad_bottom, xc + CUT / 2, pad_top)
+        terminals.append((xc, pad_bottom, net))
+        if vt:
+            box(cell, vt, gate_left - 0.18, y - 0.18, gate_left + l + 0.18, y + w + 0.18)
+    return terminals, x + length
+
+
+def tap(cell, x, y, kind, height, net):
+    """Substrate (ptap) or well (ntap) tie, one contact column."""
+    width = CUT + 2 * TAP_CUT
+    box(cell, "tap", x, y, x + width, y + height)
+    box(cell, "psdm" if kind == "ptap" else "nsdm",
+        x - IMPLANT, y - IMPLANT, x + width + IMPLANT, y + height + IMPLANT)
+    count = cut_count(height, TAP_CUT)
+    first = y + snap((height - (2 * count - 1) * CUT) / 2)
+    xc = x + width / 2
+    for row in range(count):
+        cut(cell, "licon", xc, first + CUT / 2 + 2 * CUT * row)
+    bottom = first - LI_CUT
+    box(cell, "li", xc - CUT / 2, bottom, xc + CUT / 2, first + (2 * count - 1) * CUT + LI_CUT)
+    return [(xc, bottom, net)], x + width
+
+
+def tap_ring(cell, x0, y0, x1, y1):
+    """Substrate ring of width 0.41 um, its li ring on top. Returns the li x of its right side."""
+    width = CUT + 2 * TAP_CUT
+    sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+             (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]
+    for side in sides:
+        box(cell, "tap", *side)
+        box(cell, "psdm", side[0] - IMPLANT, side[1] - IMPLANT, side[2] + IMPLANT, side[3] + IMPLANT)
+        box(cell, "li", side[0] + TAP_CUT - LI_CUT, side[1] + TAP_CUT - LI_CUT,
+            side[2] - TAP_CUT + LI_CUT, side[3] - TAP_CUT + LI_CUT)
+    pitch = 4 * CUT
+    for horizontal in (y0 + width / 2, y1 - width / 2):
+        steps = int((x1 - x0 - 2 * width - CUT) / pitch)
+        for step in range(steps + 1):
+            cut(cell, "licon", x0 + width + CUT / 2 + 0.1 + step * pitch, horizontal)
+    for vertical in (x0 + width / 2, x1 - width / 2):
+        steps = int((y1 - y0 - 2 * width - CUT) / pitch)
+        for step in range(steps + 1):
+            cut(cell, "licon", vertical, y0 + width + CUT / 2 + 0.1 + step * pitch)
+    return x1 - width / 2
+
+
+# ----------------------------------------------------------------------------
+# Hand-placed wiring
+# ----------------------------------------------------------------------------
+# Each row of devices has a channel of horizontal met1 tracks above it, one
+# fixed place a net. Terminals rise in li to their net's track, and vertical
+# met2 buses beside the rows pick the tracks up with via1.
+
+def track_y(base, index):
+    return base + index * TRACK_PITCH
+
+
+def channel(cell, terminals, base, order, reach):
+    """Risers and tracks of one row. reach: x where each net's track must extend to."""
+    spans = {}
+    for xc, bottom, net in terminals:
+        yc = track_y(base, order.index(net))
+        box(cell, "li", xc - CUT / 2, bottom, xc + CUT / 2, yc + CUT / 2)
+        cut(cell, "mcon", xc, yc)
+        low, high = spans.get(net, (xc, xc))
+        spans[net] = (min(low, xc), max(high, xc))
+    for net, x in reach.items():
+        if net in spans:
+            low, high = spans[net]
+            spans[net] = (min(low, x), max(high, x))
+    for net, (low, high) in spans.items():
+        yc = track_y(base, order.index(net))
+        box(cell, "met1", low - CUT / 2 - 0.06, yc - TRACK / 2, high + CUT / 2 + 0.06, yc + TRACK / 2)
+    return spans
+
+
+def bus(cell, x, y0, y1):
+    box(cell, "met2", x - BUS / 2, y0, x + BUS / 2, y1)
+
+
+def via1(cell, x, y):
+    cut(cell, "via", x, y, VIA)
+
+
+# ----------------------------------------------------------------------------
+# telvane_trimdac
+# ----------------------------------------------------------------------------
+# 104 reference units, the mid-code unit and the 63 binary units are nfet_01v8
+# 2/10, 12 columns by 14 rows, inside a ring of dummy units tied to vss.
+DAC_COLUMNS  = 12
+DAC_ROWS     = 14
+DAC_UNIT_W   = 2.0
+DAC_UNIT_L   = 10.0
+DAC_X_PITCH  = 11.53
+DAC_Y_PITCH  = 6.35
+DAC_GROUPS   = ["dacref", "ufix", "u0", "u1", "u2", "u3", "u4", "u5"]
+DAC_TRACKS   = ["vss", "dacref", "ufix", "u0", "u1", "u2", "u3", "u4", "u5"]
+SLICE_TRACKS = ["vss", "vdd", "dna", "dnb", "u", "trim", "trimb"]
+SLICE_PITCH  = 4.30
+
+
+def dac_placement():
+    """Drain net of every array position, point-symmetric about the centre.
+
+    Position pairs are taken from the centre outwards and handed to the group
+    that lags its share most, so every group spreads over the whole radius.
+    """
+    centre_row, centre_column = (DAC_ROWS - 1) / 2, (DAC_COLUMNS - 1) / 2
+    half = [(row, column) for row in range(DAC_ROWS // 2) for column in range(DAC_COLUMNS)]
+    half.sort(key=lambda cell: (math.hypot((cell[0] - centre_row) * DAC_Y_PITCH,
+                                           (cell[1] - centre_column) * DAC_X_PITCH),
+                                cell[1], cell[0]))
+    pairs = {"dacref": 52, "u1": 1, "u2": 2, "u3": 4, "u4": 8, "u5": 16}
+    total = sum(pairs.values())
+    given = dict.fromkeys(pairs, 0)
+    placement = {}
+
+    def mirror(cell):
+        return (DAC_ROWS - 1 - cell[0], DAC_COLUMNS - 1 - cell[1])
+
+    # the two single units share the innermost pair
+    placement[half[0]] = "u0"
+    placement[mirror(half[0])] = "ufix"
+    for index, cell in enumerate(half[1:], start=1):
+        net = max(pairs, key=lambda name: (pairs[name] * index / total - given[name], -pairs[name]))
+        given[net] += 1
+        placement[cell] = net
+        placement[mirror(cell)] = net
+    return placement
+
+
+def draw_slice(cell, x, y, bit):
+    """Switches of one bit (or of the mid-code unit) with the bit's inverter."""
+    terminals, right = tap(cell, x, y, "ptap", 0.84, "vss")
+    if bit is None:
+        devices, right = mos(cell, right + 0.45, y, "nfet_01v8", 0.42, 0.15,
+                             ["dna", "u"], ["vdd"])
+        return terminals + devices, None
+
+    switch_left = right + 0.45
+    devices, right = mos(cell, switch_left, y, "nfet_01v8", 0.42, 0.15,
+                         ["dna", "u", "dnb"], ["trimb", "trim"])
+    terminals += devices
+    devices, right = mos(cell, right + 0.30, y, "nfet_01v8", 0.42, 0.15,
+                         ["vss", "trimb"], ["trim"])
+    terminals += devices
+    box(cell, "nsdm", switch_left - IMPLANT, y - IMPLANT, right + IMPLANT, y + 0.42 + IMPLANT)
+
+    well_left = right + NWELL_NDIFF
+    pmos_left = well_left + NWELL_DIFF + 0.1
+    devices, right = mos(cell, pmos_left, y, "pfet_01v8", 0.84, 0.15,
+                         ["vdd", "trimb"], ["trim"])
+    terminals += devices
+    devices, right = tap(cell, right + 0.40, y, "ntap", 0.84, "vdd")
+    terminals += devices
+    return terminals, (well_left, right + NWELL_DIFF)
+
+
+def draw_trimdac(library):
+    cell = library.new_cell("telvane_trimdac")
+    placement = dac_placement()
+    track_base = DAC_UNIT_W + 0.35
+    columns, rows = DAC_COLUMNS + 2, DAC_ROWS + 2
+    array_right = (columns - 1) * DAC_X_PITCH + 2 * 0.29 + DAC_UNIT_L
+
+    # substrate ring and buses
+    ring = (-1.0, -1.0, array_right + 1.0, (rows - 1) * DAC_Y_PITCH + track_base + 0.8)
+    ring_li = tap_ring(cell, *ring)
+    bus_nets = DAC_TRACKS + ["dna", "dnb", "vdd"]
+    bus_x = {net: ring[2] + 1.0 + index * BUS_PITCH for index, net in enumerate(bus_nets)}
+    reach = {net: bus_x[net] + VIA / 2 for net in bus_nets}
+
+    # unit array, one channel a row
+    rows_used = {net: [] for net in bus_nets}
+    for row in range(rows):
+        y = row * DAC_Y_PITCH
+        base = y + track_base
+        terminals = []
+        for column in range(columns):
+            x = column * DAC_X_PITCH
+            inner = (row - 1, column - 1)
+            if inner in placement:
+                drain, gate = placement[inner], "dacref"
+            else:
+                drain, gate = "vss", "vss"
+            devices, _ = mos(cell, x, y, "nfet_01v8", DAC_UNIT_W, DAC_UNIT_L, ["vss", drain], [gate])
+            terminals += devices
+        spans = channel(cell, terminals, base, DAC_TRACKS,
+                        {net: x for net, x in reach.items() if net in DAC_TRACKS})
+        for net in spans:
+            yc = track_y(base, DAC_TRACKS.index(net))
+            via1(cell, bus_x[net], yc)
+            rows_used[net].append(yc)
+        cut(cell, "mcon", ring_li, track_y(base, 0))
+
+    # A substrate tie runs between every two unit columns, so no unit lies
+    # more than 15 um from a ptap (latch-up rule LU.2 of the kit).
+    ring_width = CUT + 2 * TAP_CUT
+    for column in range(columns - 1):
+        x = column * DAC_X_PITCH + 2 * 0.29 + DAC_UNIT_L + 0.27
+        tap(cell, x, ring[1] + ring_width, "ptap", ring[3] - ring[1] - 2 * ring_width, "vss")
+        for row in range(rows):
+            cut(cell, "mcon", x + ring_width / 2, track_y(row * DAC_Y_PITCH + track_base, 0))
+
+    # switch slices below the ring, beside the buses
+    slice_right = bus_x[bus_nets[0]] - 1.0
+    slice_width = 7.6
+    slices = [None] + list(range(6))
+    for index, bit in enumerate(slices):
+        y = ring[1] - 1.2 - (index + 1) * SLICE_PITCH
+        base = y + 0.84 + 0.35
+        terminals, well = draw_slice(cell, slice_right - slice_width, y, bit)
+        if well:
+            well_span = well
+        names = {"u": "ufix" if bit is None else f"u{bit}",
+                 "trim": f"trim{bit}", "trimb": f"trimb{bit}"}
+        order = [names.get(net, net) for net in SLICE_TRACKS]
+        terminals = [(xc, bottom, names.get(net, net)) for xc, bottom, net in terminals]
+        slice_reach = {net: x for net, x in reach.items() if net in order}
+        if bit is not None:
+            slice_reach[f"trim{bit}"] = bus_x[bus_nets[-1]] + 1.5
+        spans = channel(cell, terminals, base, order, slice_reach)
+        for net in spans:
+            yc = track_y(base, order.index(net))
+            if net in bus_x:
+                via1(cell, bus_x[net], yc)
+                rows_used[net].append(yc)
+        if bit is not None:
+            yc = track_y(base, order.index(f"trim{bit}"))
+            end = bus_x[bus_nets[-1]] + 1.5 + CUT / 2 + 0.06
+            label(cell, "met1", f"trim{bit}", end - 0.6, yc - TRACK / 2, end, yc + TRACK / 2)
+    slice_bottom = y - 0.6
+    box(cell, "nwell", well_span[0], slice_bottom + 0.3, well_span[1], ring[1] - 1.2)
+
+    # buses and port labels
+    for net, ys in rows_used.items():
+        low, high = min(ys) - 0.2, max(ys) + 0.2
+        if net in ("vss", "vdd", "dna", "dnb", "dacref"):
+            low = slice_bottom - 1.0
+            bus(cell, bus_x[net], low, high)
+            label(cell, "met2", net, bus_x[net] - BUS / 2, low, bus_x[net] + BUS / 2, low + 0.6)
+        else:
+            bus(cell, bus_x[net], low, high)
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+BLOCKS = {"telvane_trimdac": draw_trimdac}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("blocks", nargs="*", default=list(BLOCKS))
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.blocks:
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        BLOCKS[name](library)
+        library.write_gds(out / f"{name}.gds")
+        print(f"{name}: {out / (name + '.gds')}")
+
+
+if __name__ == "__main__":
+    main()
