@@ -178,10 +178,14 @@ def track_y(base, index):
 
 
 def channel(cell, terminals, base, order, reach):
-    """Risers and tracks of one row. reach: x where each net's track must extend to."""
+    """Risers and tracks of one row.
+
+    order: track index of each net (local nets may share one), reach: x that
+    a net's track must extend to.
+    """
     spans = {}
     for xc, bottom, net in terminals:
-        yc = track_y(base, order.index(net))
+        yc = track_y(base, order[net])
         box(cell, "li", xc - CUT / 2, bottom, xc + CUT / 2, yc + CUT / 2)
         cut(cell, "mcon", xc, yc)
         low, high = spans.get(net, (xc, xc))
@@ -191,7 +195,7 @@ def channel(cell, terminals, base, order, reach):
             low, high = spans[net]
             spans[net] = (min(low, x), max(high, x))
     for net, (low, high) in spans.items():
-        yc = track_y(base, order.index(net))
+        yc = track_y(base, order[net])
         box(cell, "met1", low - CUT / 2 - 0.06, yc - TRACK / 2, high + CUT / 2 + 0.06, yc + TRACK / 2)
     return spans
 
@@ -217,8 +221,9 @@ DAC_X_PITCH  = 11.53
 DAC_Y_PITCH  = 6.35
 DAC_GROUPS   = ["dacref", "ufix", "u0", "u1", "u2", "u3", "u4", "u5"]
 DAC_TRACKS   = ["vss", "dacref", "ufix", "u0", "u1", "u2", "u3", "u4", "u5"]
-SLICE_TRACKS = ["vss", "vdd", "dna", "dnb", "u", "trim", "trimb"]
-SLICE_PITCH  = 4.30
+SLICE_PITCH  = 7.60
+SWITCH_TRACKS = (["vss", "vdd", "dna", "dnb", "ufix"] + [f"u{bit}" for bit in range(6)]
+                 + ["trim", "trimb"])
 
 
 def dac_placement():
@@ -244,7 +249,7 @@ def dac_placement():
     placement[half[0]] = "u0"
     placement[mirror(half[0])] = "ufix"
     for index, cell in enumerate(half[1:], start=1):
-        net = max(pairs, key=lambda name: (pairs[name] * index / total - given[name], -pairs[name]))
+        net = max(pairs, key=lambda name: (pairs[name] * (index - 0.5) / total - given[name], -pairs[name]))
         given[net] += 1
         placement[cell] = net
         placement[mirror(cell)] = net
@@ -294,6 +299,7 @@ def draw_trimdac(library):
 
     # unit array, one channel a row
     rows_used = {net: [] for net in bus_nets}
+    order = {net: index for index, net in enumerate(DAC_TRACKS)}
     for row in range(rows):
         y = row * DAC_Y_PITCH
         base = y + track_base
@@ -307,10 +313,10 @@ def draw_trimdac(library):
                 drain, gate = "vss", "vss"
             devices, _ = mos(cell, x, y, "nfet_01v8", DAC_UNIT_W, DAC_UNIT_L, ["vss", drain], [gate])
             terminals += devices
-        spans = channel(cell, terminals, base, DAC_TRACKS,
-                        {net: x for net, x in reach.items() if net in DAC_TRACKS})
+        spans = channel(cell, terminals, base, order,
+                        {net: x for net, x in reach.items() if net in order})
         for net in spans:
-            yc = track_y(base, DAC_TRACKS.index(net))
+            yc = track_y(base, order[net])
             via1(cell, bus_x[net], yc)
             rows_used[net].append(yc)
         cut(cell, "mcon", ring_li, track_y(base, 0))
@@ -324,35 +330,34 @@ def draw_trimdac(library):
         for row in range(rows):
             cut(cell, "mcon", x + ring_width / 2, track_y(row * DAC_Y_PITCH + track_base, 0))
 
-    # switch slices below the ring, beside the buses
-    slice_right = bus_x[bus_nets[0]] - 1.0
-    slice_width = 7.6
-    slices = [None] + list(range(6))
-    for index, bit in enumerate(slices):
-        y = ring[1] - 1.2 - (index + 1) * SLICE_PITCH
-        base = y + 0.84 + 0.35
-        terminals, well = draw_slice(cell, slice_right - slice_width, y, bit)
-        if well:
-            well_span = well
+    # switches in one row below the ring, beside the buses. Each bit's trim
+    # and trimb stay inside its own slice, so all bits share two tracks.
+    bits = [None] + list(range(6))
+    order = {net: index for index, net in enumerate(SWITCH_TRACKS)}
+    for bit in range(6):
+        order[f"trim{bit}"] = order["trim"]
+        order[f"trimb{bit}"] = order["trimb"]
+    y = ring[1] - 1.2 - track_y(0.84 + 0.35, len(SWITCH_TRACKS) - 1) - 0.3
+    left = bus_x[bus_nets[0]] - 1.0 - len(bits) * SLICE_PITCH
+    terminals = []
+    for index, bit in enumerate(bits):
+        devices, well = draw_slice(cell, left + index * SLICE_PITCH, y, bit)
         names = {"u": "ufix" if bit is None else f"u{bit}",
                  "trim": f"trim{bit}", "trimb": f"trimb{bit}"}
-        order = [names.get(net, net) for net in SLICE_TRACKS]
-        terminals = [(xc, bottom, names.get(net, net)) for xc, bottom, net in terminals]
-        slice_reach = {net: x for net, x in reach.items() if net in order}
-        if bit is not None:
-            slice_reach[f"trim{bit}"] = bus_x[bus_nets[-1]] + 1.5
-        spans = channel(cell, terminals, base, order, slice_reach)
-        for net in spans:
-            yc = track_y(base, order.index(net))
-            if net in bus_x:
-                via1(cell, bus_x[net], yc)
-                rows_used[net].append(yc)
-        if bit is not None:
-            yc = track_y(base, order.index(f"trim{bit}"))
-            end = bus_x[bus_nets[-1]] + 1.5 + CUT / 2 + 0.06
-            label(cell, "met1", f"trim{bit}", end - 0.6, yc - TRACK / 2, end, yc + TRACK / 2)
+        terminals += [(xc, bottom, names.get(net, net)) for xc, bottom, net in devices]
+        if well:
+            box(cell, "nwell", well[0], y - 0.3, well[1], y + 0.84 + 0.3)
+    base = y + 0.84 + 0.35
+    spans = channel(cell, terminals, base, order,
+                    {net: x for net, x in reach.items() if net in order})
+    for net, (low, high) in spans.items():
+        yc = track_y(base, order[net])
+        if net in bus_x:
+            via1(cell, bus_x[net], yc)
+            rows_used[net].append(yc)
+        elif net.startswith("trim") and not net.startswith("trimb"):
+            label(cell, "met1", net, low - CUT / 2, yc - TRACK / 2, high + CUT / 2, yc + TRACK / 2)
     slice_bottom = y - 0.6
-    box(cell, "nwell", well_span[0], slice_bottom + 0.3, well_span[1], ring[1] - 1.2)
 
     # buses and port labels
     for net, ys in rows_used.items():
