@@ -92,3 +92,47 @@ about 0.65 V at ss_cold. No size found meets the 80 kOhm resistance target
 and the 1 nA leakage together. The peak is 203 kOhm at 0.69 V at ss_cold
 (mux_ron bench), and the target stays open in signoff/pending. The sweeps are
 recorded in the mux and decoder note, section 2.
+
+9 Substrate ties too far from the DAC units
+===========================================
+
+The first trim DAC layout tied the substrate only by a ptap ring around the
+unit array. Magic reported 264 violations of the kit's latch-up rule LU.2
+(n-diffusion within 15 um of a p-tap), because the inner units lay up to
+about 75 um from the ring. A ptap column now runs between every two unit
+columns and meets each row's vss track, which widened the column pitch from
+10.88 um to 11.53 um. DRC is clean in KLayout and Magic
+(`signoff run signoff/telvane_trimdac.toml`).
+
+10 Poly contacts too close to p-diffusion
+=========================================
+
+The poly landings first sat 0.12 um above their diffusion. Magic reported
+18 violations of licon.9 with psdm.5a at the trim inverters' PMOS, because a
+poly contact must stay 0.235 um from p-diffusion. Every landing now sits
+0.16 um above its diffusion, for NMOS and PMOS alike.
+
+11 Mid-code switch left unwired
+===============================
+
+The first LVS of the trim DAC found ufix split in two, with the mid-code
+switch's gate missing from vdd and its drain missing from dna. The slice
+function drew the switch but returned only the slice's ptap terminal, so no
+risers or tracks were drawn for it. The switch's terminals are now returned
+with the tap's, and LVS matches 193 devices and 11 ports.
+
+12 Trim step at ss_cold
+=======================
+
+With the trim DAC drawn, the dac bench gives a worst step of 0.789 mV over
+10 mismatch samples at ss_cold on the extracted netlist, and 0.659 mV on the
+schematic, against the specification's 0.5 mV. The nominal LSB is 0.457 mV
+at ss_cold against 0.280 mV at tt, and the extracted and schematic netlists
+agree to five digits there. An operating point at code 32 shows that the DAC
+is not the cause. The reference current is 0.490 uA at ss_cold against
+0.496 uA at tt, a unit carries 4.63 nA against 4.77 nA, and the PMOS-pair
+device gm is 35.4 uS against 33.9 uS. These give an LSB of about 0.26 mV
+at ss_cold, so the extra gain from the summing nodes to the input comes from
+the first-cut input stage and OTA at ss_cold. It is not fixed here. The locked
+row takes its samples at tt only, where the worst step is 0.378 mV, so the
+whole run of the configuration passes.

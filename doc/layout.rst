@@ -1,0 +1,144 @@
+==========================
+Telvane core layout
+==========================
+
+The input stage, the OTA and the trim DAC are drawn by one gdstk script,
+tools/draw_core.py, with one function a block on shared device primitives.
+`make layout` (and plain `make`) writes build/gds/CELL.gds for every block
+the script knows. Only telvane_trimdac is drawn so far. Each drawn block has
+its own configuration of kind analog, which runs DRC in KLayout and Magic,
+LVS in netgen against the block's schematic, extraction, and the block's row
+on the extracted netlist.
+
+1 Drawing style
+===============
+
+Every MOSFET is drawn with vertical gates, one contact column in each source
+and drain region, and a poly landing with its contact above the diffusion.
+Each terminal rises in li to a channel of horizontal met1 tracks above its row
+of devices, where each net has a fixed track. Vertical met2 buses beside the
+rows pick the tracks up through via1. Rule values are taken from the kit's
+KLayout and Magic decks. The primitives are listed below.
+
+==============  ===========================================================
+Function        Draws
+==============  ===========================================================
+mos             nfet_01v8, pfet_01v8 and their lvt variants, any finger
+                count, with implant (and lvtn for the lvt variants)
+tap             ptap or ntap column with its implant, contacts and li
+tap_ring        ptap ring with an li ring on top
+channel         li risers, mcon and the met1 tracks of one row
+bus, via1       vertical met2 bus and its via to a track
+==============  ===========================================================
+
+Two values differ from the minimum rules. Gates shorter than 0.5 um keep
+their contact columns 0.2 um away, so the gate's own riser clears the source
+and drain risers by the 0.19 um that mcon needs. Every poly landing sits
+0.16 um above its diffusion, because a poly contact must stay 0.235 um from
+p-diffusion (licon.9 with psdm.5a).
+
+2 Trim DAC
+==========
+
+2.1 Unit array
+--------------
+
+The 104 reference units, the mid-code unit and the 63 binary units are
+nfet_01v8 of W/L = 2/10 um, in 12 columns and 14 rows at a pitch of
+11.53 um by 6.35 um. A ring of 56 dummy units surrounds them, with gate,
+source and drain on vss, so LVS drops them as shorted devices and the
+schematic needs none. Each row has nine tracks (vss, dacref, ufix, u0 to u5).
+
+The placement is point-symmetric about the centre of the array, so every
+binary group and the reference have their centroid exactly there. Pairs of
+positions are handed out from the centre outwards to the group that lags its
+share most, so each group spreads over the whole radius. The two single
+units (u0 and ufix) share the innermost pair. The map below shows the
+placement with the top row first ("." is a reference unit, "F" the mid-code
+unit, a digit the bit of a binary unit).
+
+::
+
+    . . 2 . . . 4 . 5 . . .
+    5 . 4 . . . . 5 5 . . .
+    4 5 . 5 4 . . . . . . .
+    . . 4 . . . . 5 1 . 5 5
+    3 . 5 5 . . 4 2 . . . .
+    5 5 . . 5 . 5 . 5 . . .
+    . . 3 4 3 . F . . . 3 4
+    4 3 . . . 0 . 3 4 3 . .
+    . . . 5 . 5 . 5 . . 5 5
+    . . . . 2 4 . . 5 5 . 3
+    5 5 . 1 5 . . . . 4 . .
+    . . . . . . . 4 5 . 5 4
+    . . . 5 5 . . . . 4 . 5
+    . . . 5 . 4 . . . 2 . .
+
+A ptap ring surrounds the array, and a ptap column runs between every two
+unit columns, so no unit lies more than 15 um from a substrate tie (rule
+LU.2). Every row's vss track meets each column and the ring through mcon.
+
+2.2 Switches and inverters
+--------------------------
+
+The switches lie in one row below the array, beside the buses, in seven
+slices: the mid-code switch, then bits 0 to 5. A bit slice holds a ptap, the
+two switches of the bit as one two-finger device that shares the unit node,
+the inverter NMOS, and the inverter PMOS with an ntap in its own n-well. The
+row has thirteen tracks, and every bit's trim and trimb share two of them,
+because they stay inside their own slice.
+
+2.3 Ports
+---------
+
+Every port is labelled on metal in the top cell, as listed below.
+
+==============  =====  ==============================================
+Port            Layer  Place
+==============  =====  ==============================================
+vdd, vss        met2   foot of the bus at the right edge
+dna, dnb        met2   foot of the bus at the right edge
+dacref          met2   foot of the bus at the right edge
+trim5 .. trim0  met1   the bit's trim track in the switch row
+==============  =====  ==============================================
+
+3 Results
+=========
+
+The figures below come from `signoff run signoff/telvane_trimdac.toml`
+(area, checks and the trim step at tt) and from `signoff sim
+signoff/telvane_trimdac.toml dac --corner CORNER` for the other corners, with
+and without `--schematic`. The trim step is the worst of 10 mismatch samples
+unless marked nominal. The locked row takes its samples at tt only, so the
+ss_cold and ff_hot figures are not judged by the whole run.
+
+==============================  =========  =========  =========  ===========
+Figure                          tt         ss_cold    ff_hot     Netlist
+==============================  =========  =========  =========  ===========
+Area, 170.4 x 109.3 um          18632 um2                        layout
+DRC errors, KLayout and Magic   0                                layout
+LVS, devices and ports          193, 11                          layout
+Wiring capacitance              1246 fF                          extracted
+Trim step, nominal (mV)         0.282      0.489      0.297      extracted
+Trim step, 10 samples (mV)      0.378      0.789      0.382      extracted
+Trim step, 10 samples (mV)      0.333      0.659      0.336      schematic
+LSB, nominal (mV)               0.280      0.457      0.295      extracted
+==============================  =========  =========  =========  ===========
+
+The nominal figures of the extracted and the schematic netlists agree to five
+digits at every corner. The samples differ because the mismatch draws fall on
+other devices once the extracted netlist has renumbered them. The trim step
+misses the specification's 0.5 mV at ss_cold on both netlists, with the cause
+given in the design notes (section 12).
+
+The layout is shown below (tools/plot_layout.py).
+
+.. image:: img/layout_trimdac.png
+
+4 Planted fault
+===============
+
+tests/faults/dac_contact_left_out.patch stops the contact loop of every
+source and drain column one contact short. The 0.42 um switches and inverter
+NMOS then have their sources and drains open, and the fault run of
+signoff/telvane_trimdac.toml shows LVS catching it.
