@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout demo test pytest signoff lock clean
+.PHONY: all netlists layout layout-picture demo test pytest signoff lock clean
 
 all: netlists layout
 
@@ -25,6 +25,9 @@ layout: build/gds/telvane_trimdac.gds
 
 build/gds/telvane_trimdac.gds: tools/draw_core.py
 	$(PYTHON) tools/draw_core.py
+
+layout-picture: build/gds/telvane_trimdac.gds
+	$(PYTHON) tools/plot_layout.py build/gds/telvane_trimdac.gds doc/img/layout_trimdac.png
 
 # ----------------------------------------------------------------------------
 # Demo: whole macro at typical, each node against the pad

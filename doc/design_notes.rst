@@ -128,11 +128,12 @@ With the trim DAC drawn, the dac bench gives a worst step of 0.789 mV over
 10 mismatch samples at ss_cold on the extracted netlist, and 0.659 mV on the
 schematic, against the specification's 0.5 mV. The nominal LSB is 0.457 mV
 at ss_cold against 0.280 mV at tt, and the extracted and schematic netlists
-agree to five digits there. An operating point at code 32 shows that the DAC
-is not the cause. The reference current is 0.490 uA at ss_cold against
-0.496 uA at tt, a unit carries 4.63 nA against 4.77 nA, and the PMOS-pair
-device gm is 35.4 uS against 33.9 uS. These give an LSB of about 0.26 mV
-at ss_cold, so the extra gain from the summing nodes to the input comes from
-the first-cut input stage and OTA at ss_cold. It is not fixed here. The locked
+agree to five digits there. An operating point of the schematic at code 32
+shows that the DAC is not the cause. The reference current is 0.490 uA at
+ss_cold against 0.496 uA at tt, a unit carries 4.63 nA against 4.77 nA, and
+the PMOS-pair device gm is 35.4 uS against 33.9 uS. Two units over that gm
+give 0.281 mV at tt, as measured, but only 0.26 mV at ss_cold. The extra
+gain from the summing nodes to the input therefore comes from the first-cut
+input stage and OTA at ss_cold. It is not fixed here. The locked
 row takes its samples at tt only, where the worst step is 0.378 mV, so the
 whole run of the configuration passes.
