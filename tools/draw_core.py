@@ -123,8 +123,8 @@ def mos(cell, x, y, kind, w, l, nets, gates):
         cut(cell, "npc", xc, yc, CUT + 2 * NPC_CUT)
         box(cell, "li", xc - CUT / 2, pad_bottom, xc + CUT / 2, pad_top)
         terminals.append((xc, pad_bottom, net))
-        if vt:
-            box(cell, vt, gate_left - 0.18, y - 0.18, gate_left + l + 0.18, y + w + 0.18)
+    if vt:
+        box(cell, vt, x - 0.18, y - 0.18, x + length + 0.18, y + w + 0.18)
     return terminals, x + length
 
 
@@ -180,23 +180,23 @@ def track_y(base, index):
 def channel(cell, terminals, base, order, reach):
     """Risers and tracks of one row.
 
-    order: track index of each net (local nets may share one), reach: x that
-    a net's track must extend to.
+    order: track index of each net (local nets may share one), reach: x of
+    the via1 that each net's track must hold.
     """
     spans = {}
     for xc, bottom, net in terminals:
         yc = track_y(base, order[net])
         box(cell, "li", xc - CUT / 2, bottom, xc + CUT / 2, yc + CUT / 2)
         cut(cell, "mcon", xc, yc)
-        low, high = spans.get(net, (xc, xc))
-        spans[net] = (min(low, xc), max(high, xc))
+        low, high = spans.get(net, (math.inf, -math.inf))
+        spans[net] = (min(low, xc - CUT / 2 - 0.06), max(high, xc + CUT / 2 + 0.06))
     for net, x in reach.items():
         if net in spans:
             low, high = spans[net]
-            spans[net] = (min(low, x), max(high, x))
+            spans[net] = (min(low, x - VIA / 2 - 0.085), max(high, x + VIA / 2 + 0.085))
     for net, (low, high) in spans.items():
         yc = track_y(base, order[net])
-        box(cell, "met1", low - CUT / 2 - 0.06, yc - TRACK / 2, high + CUT / 2 + 0.06, yc + TRACK / 2)
+        box(cell, "met1", low, yc - TRACK / 2, high, yc + TRACK / 2)
     return spans
 
 
@@ -295,7 +295,6 @@ def draw_trimdac(library):
     ring_li = tap_ring(cell, *ring)
     bus_nets = DAC_TRACKS + ["dna", "dnb", "vdd"]
     bus_x = {net: ring[2] + 1.0 + index * BUS_PITCH for index, net in enumerate(bus_nets)}
-    reach = {net: bus_x[net] + VIA / 2 for net in bus_nets}
 
     # unit array, one channel a row
     rows_used = {net: [] for net in bus_nets}
@@ -314,7 +313,7 @@ def draw_trimdac(library):
             devices, _ = mos(cell, x, y, "nfet_01v8", DAC_UNIT_W, DAC_UNIT_L, ["vss", drain], [gate])
             terminals += devices
         spans = channel(cell, terminals, base, order,
-                        {net: x for net, x in reach.items() if net in order})
+                        {net: x for net, x in bus_x.items() if net in order})
         for net in spans:
             yc = track_y(base, order[net])
             via1(cell, bus_x[net], yc)
@@ -349,14 +348,14 @@ def draw_trimdac(library):
             box(cell, "nwell", well[0], y - 0.3, well[1], y + 0.84 + 0.3)
     base = y + 0.84 + 0.35
     spans = channel(cell, terminals, base, order,
-                    {net: x for net, x in reach.items() if net in order})
+                    {net: x for net, x in bus_x.items() if net in order})
     for net, (low, high) in spans.items():
         yc = track_y(base, order[net])
         if net in bus_x:
             via1(cell, bus_x[net], yc)
             rows_used[net].append(yc)
         elif net.startswith("trim") and not net.startswith("trimb"):
-            label(cell, "met1", net, low - CUT / 2, yc - TRACK / 2, high + CUT / 2, yc + TRACK / 2)
+            label(cell, "met1", net, low, yc - TRACK / 2, high, yc + TRACK / 2)
     slice_bottom = y - 0.6
 
     # buses and port labels
