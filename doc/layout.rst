@@ -115,7 +115,7 @@ ss_cold and ff_hot figures are not judged by the whole run.
 ==============================  =========  =========  =========  ===========
 Figure                          tt         ss_cold    ff_hot     Netlist
 ==============================  =========  =========  =========  ===========
-Area, 170.4 x 109.3 um          18632 um2                        layout
+Area, 170.4 x 109.3 um          18626 um2                        layout
 DRC errors, KLayout and Magic   0                                layout
 LVS, devices and ports          193, 11                          layout
 Wiring capacitance              1246 fF                          extracted
