@@ -17,14 +17,13 @@ LAYER = {
     "nwell": (64, 20),  "diff": (65, 20),  "tap": (65, 44),   "poly": (66, 20),
     "licon": (66, 44),  "li": (67, 20),    "mcon": (67, 44),  "met1": (68, 20),
     "via": (68, 44),    "met2": (69, 20),  "npc": (95, 20),   "nsdm": (93, 44),
-    "psdm": (94, 20),   "lvtn": (125, 44), "boundary": (235, 4),
+    "psdm": (94, 20),   "lvtn": (125, 44),
 }
 LABEL = {"met1": (68, 5), "met2": (69, 5)}
 PIN   = {"met1": (68, 16), "met2": (69, 16)}
 
 GRID         = 0.005
 CUT          = 0.17    # licon and mcon
-CUT_SPACE    = 0.17
 VIA          = 0.15
 DIFF_CUT     = 0.065   # diffusion beyond a contact column
 TAP_CUT      = 0.12
@@ -217,9 +216,9 @@ DAC_COLUMNS  = 12
 DAC_ROWS     = 14
 DAC_UNIT_W   = 2.0
 DAC_UNIT_L   = 10.0
-DAC_X_PITCH  = 11.53
-DAC_Y_PITCH  = 6.35
-DAC_GROUPS   = ["dacref", "ufix", "u0", "u1", "u2", "u3", "u4", "u5"]
+DAC_UNIT_RUN = DAC_UNIT_L + 2 * (DIFF_CUT + CUT + WIDE_GAP)
+DAC_X_PITCH  = 11.53   # unit, then a ptap column between two 0.27 um gaps
+DAC_Y_PITCH  = 6.35    # unit, gate landing, nine tracks, 0.17 um of li space
 DAC_TRACKS   = ["vss", "dacref", "ufix", "u0", "u1", "u2", "u3", "u4", "u5"]
 SLICE_PITCH  = 7.60
 SWITCH_TRACKS = (["vss", "vdd", "dna", "dnb", "ufix"] + [f"u{bit}" for bit in range(6)]
@@ -288,7 +287,7 @@ def draw_trimdac(library):
     placement = dac_placement()
     track_base = DAC_UNIT_W + 0.35
     columns, rows = DAC_COLUMNS + 2, DAC_ROWS + 2
-    array_right = (columns - 1) * DAC_X_PITCH + 2 * 0.29 + DAC_UNIT_L
+    array_right = (columns - 1) * DAC_X_PITCH + DAC_UNIT_RUN
 
     # substrate ring and buses
     ring = (-1.0, -1.0, array_right + 1.0, (rows - 1) * DAC_Y_PITCH + track_base + 0.8)
@@ -324,7 +323,7 @@ def draw_trimdac(library):
     # more than 15 um from a ptap (latch-up rule LU.2 of the kit).
     ring_width = CUT + 2 * TAP_CUT
     for column in range(columns - 1):
-        x = column * DAC_X_PITCH + 2 * 0.29 + DAC_UNIT_L + 0.27
+        x = column * DAC_X_PITCH + DAC_UNIT_RUN + 0.27
         tap(cell, x, ring[1] + ring_width, "ptap", ring[3] - ring[1] - 2 * ring_width, "vss")
         for row in range(rows):
             cut(cell, "mcon", x + ring_width / 2, track_y(row * DAC_Y_PITCH + track_base, 0))
@@ -356,17 +355,15 @@ def draw_trimdac(library):
             rows_used[net].append(yc)
         elif net.startswith("trim") and not net.startswith("trimb"):
             label(cell, "met1", net, low, yc - TRACK / 2, high, yc + TRACK / 2)
-    slice_bottom = y - 0.6
 
-    # buses and port labels
+    # buses, ports at their foot
+    foot = y - 1.6
     for net, ys in rows_used.items():
         low, high = min(ys) - 0.2, max(ys) + 0.2
         if net in ("vss", "vdd", "dna", "dnb", "dacref"):
-            low = slice_bottom - 1.0
-            bus(cell, bus_x[net], low, high)
+            low = foot
             label(cell, "met2", net, bus_x[net] - BUS / 2, low, bus_x[net] + BUS / 2, low + 0.6)
-        else:
-            bus(cell, bus_x[net], low, high)
+        bus(cell, bus_x[net], low, high)
     return cell
 
 
@@ -377,7 +374,7 @@ BLOCKS = {"telvane_trimdac": draw_trimdac}
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw the core blocks as GDS.")
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
     parser.add_argument("blocks", nargs="*", default=list(BLOCKS))
     args = parser.parse_args()
