@@ -53,6 +53,8 @@ ngspice deck in `benches/`. The table below lists where each view lives.
 | Open items | `signoff/pending` |
 | Device tables | `tools/gmid_tables.py` (`make tables`), note in `doc/gmid_tables.rst` |
 | Notes | `doc/design_notes.rst`, `doc/design_review.rst`, `doc/mux.rst` |
+| Core layout script (gdstk) | `tools/draw_core.py` (`make layout`, GDS in `build/gds/`), note in `doc/layout.rst` |
+| Trim DAC layout checks and trim step | `signoff/telvane_trimdac.toml` with the locked `signoff/telvane_trimdac.limits.toml` |
 
 ## 3 Signal interface
 
@@ -114,7 +116,7 @@ The status of each view is given below.
 | Schematic simulation | every transistor row has a bench; ss_cold is not closed |
 | Model | not built |
 | Control logic and flow | not built |
-| Layout, DRC, LVS, extraction | not built |
+| Layout, DRC, LVS, extraction | trim DAC drawn, DRC clean, LVS match, trim step met at tt on the extracted netlist; input stage and OTA not drawn |
 | Datasheet | not written |
 
 ## 6 Running
