@@ -131,7 +131,7 @@ other devices once the extracted netlist has renumbered them. The trim step
 misses the specification's 0.5 mV at ss_cold on both netlists, with the cause
 given in the design notes (section 12).
 
-The layout is shown below (tools/plot_layout.py).
+The layout is shown below (`make layout-picture`).
 
 .. image:: img/layout_trimdac.png
 
