@@ -132,8 +132,13 @@ agree to five digits there. An operating point of the schematic at code 32
 shows that the DAC is not the cause. The reference current is 0.490 uA at
 ss_cold against 0.496 uA at tt, a unit carries 4.63 nA against 4.77 nA, and
 the PMOS-pair device gm is 35.4 uS against 33.9 uS. Two units over that gm
-give 0.281 mV at tt, as measured, but only 0.26 mV at ss_cold. The extra
-gain from the summing nodes to the input therefore comes from the first-cut
-input stage and OTA at ss_cold. It is not fixed here. The locked
+give 0.281 mV at tt, as measured, but only 0.26 mV at ss_cold. A 10 nA
+current added into dna moves the pad by 0.286 mV at tt and by 0.482 mV at
+ss_cold. The difference of the PMOS gates (gp - gn) follows the difference
+of the buffer inputs (bus - out) with a gain of 0.99 at tt but only 0.55 at
+ss_cold, so at 0.3 V on that corner the level-shift network of the first-cut
+input stage passes about half of the differential input to the PMOS pair,
+and the trim step grows by the inverse. The fix belongs to the input stage
+and is not made here. The locked
 row takes its samples at tt only, where the worst step is 0.378 mV, so the
 whole run of the configuration passes.
