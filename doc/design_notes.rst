@@ -139,6 +139,5 @@ of the buffer inputs (bus - out) with a gain of 0.99 at tt but only 0.55 at
 ss_cold, so at 0.3 V on that corner the level-shift network of the first-cut
 input stage passes about half of the differential input to the PMOS pair,
 and the trim step grows by the inverse. The fix belongs to the input stage
-and is not made here. The locked
-row takes its samples at tt only, where the worst step is 0.378 mV, so the
-whole run of the configuration passes.
+and is not made here. The locked row takes its samples at tt only, where the
+worst step is 0.378 mV, so the whole run of the configuration passes.
