@@ -116,7 +116,7 @@ The status of each view is given below.
 | Schematic simulation | every transistor row has a bench; ss_cold is not closed |
 | Model | not built |
 | Control logic and flow | not built |
-| Layout, DRC, LVS, extraction | trim DAC drawn, DRC clean, LVS match, trim step met at tt on the extracted netlist; input stage and OTA not drawn |
+| Layout, DRC, LVS, extraction | trim DAC drawn, DRC clean, LVS match, trim step met at tt and ff_hot on the extracted netlist and missed at ss_cold (design notes, section 12); input stage and OTA not drawn |
 | Datasheet | not written |
 
 ## 6 Running
