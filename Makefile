@@ -4,9 +4,9 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists demo test pytest signoff lock clean
+.PHONY: all netlists layout layout-picture demo test pytest signoff lock clean
 
-all: netlists
+all: netlists layout
 
 include tools/tables.mk
 include tools/crossings.mk
@@ -18,6 +18,17 @@ netlists: cells/telvane_trimdac.spice
 
 cells/telvane_trimdac.spice: tools/gen_trimdac.py
 	$(PYTHON) tools/gen_trimdac.py
+
+# ----------------------------------------------------------------------------
+# Layout of the drawn core
+# ----------------------------------------------------------------------------
+layout: build/gds/telvane_trimdac.gds
+
+build/gds/telvane_trimdac.gds: tools/draw_core.py
+	$(PYTHON) tools/draw_core.py
+
+layout-picture: build/gds/telvane_trimdac.gds
+	$(PYTHON) tools/plot_layout.py build/gds/telvane_trimdac.gds doc/img/layout_trimdac.png
 
 # ----------------------------------------------------------------------------
 # Demo: whole macro at typical, each node against the pad
@@ -34,7 +45,7 @@ test: pytest signoff
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff lock
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
