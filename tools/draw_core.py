@@ -17,7 +17,9 @@ LAYER = {
     "nwell": (64, 20),  "diff": (65, 20),  "tap": (65, 44),   "poly": (66, 20),
     "licon": (66, 44),  "li": (67, 20),    "mcon": (67, 44),  "met1": (68, 20),
     "via": (68, 44),    "met2": (69, 20),  "npc": (95, 20),   "nsdm": (93, 44),
-    "psdm": (94, 20),   "lvtn": (125, 44),
+    "psdm": (94, 20),   "lvtn": (125, 44), "rpm": (86, 20),   "polyres": (66, 13),
+    "via2": (69, 44),   "met3": (70, 20),  "via3": (70, 44),  "met4": (71, 20),
+    "capm": (89, 44),
 }
 LABEL = {"met1": (68, 5), "met2": (69, 5)}
 PIN   = {"met1": (68, 16), "met2": (69, 16)}
@@ -37,8 +39,33 @@ NWELL_DIFF   = 0.18
 NWELL_NDIFF  = 0.34
 TRACK        = 0.26
 TRACK_PITCH  = 0.46
+TRACK_MIN    = 0.32    # shortest track, for the 0.083 um2 of met1.6
 BUS          = 0.30
 BUS_PITCH    = 0.60
+WELL_TAP_GAP = 0.40    # device diffusion to its body tap
+NWELL_WIDTH  = 0.84
+
+# res_high_po: the 0.19 x 2.0 um poly contact slot starts where the body
+# marker ends, so the drawn body length is the model's l.
+RES_SLOT_W   = 0.19
+RES_SLOT_L   = 2.00
+RES_SLOT_GAP = 0.52
+RES_HEAD     = 2.08    # poly beyond the body
+RES_LI_BACK  = 0.08    # head li reaching back over the body
+RES_GAP      = 0.48    # between segments (poly.9)
+RPM_POLY     = 0.20
+PSDM_POLY    = 0.11
+NPC_POLY     = 0.095
+
+# cap_mim_m3_1 and its plate landings
+VIA2         = 0.20
+VIA3         = 0.20
+VIA3_PITCH   = 0.40
+VIA3_INSET   = 0.40    # capm edge to the first via3
+M3_CAPM      = 0.20    # bottom plate beyond capm
+M4_CAPM      = 0.20    # top plate inside capm
+LANDING      = 0.60    # tab and strap width
+ISLAND_GAP   = 1.50    # capm to the top plate's met3 island (capm.2b, capm.11)
 
 # A minimum-length gate sits between contact columns 0.2 um away, so the
 # gate's own li riser clears the source and drain risers by 0.19 um (mcon).
@@ -81,11 +108,15 @@ def label(cell, layer, text, x0, y0, x1, y1):
 # ----------------------------------------------------------------------------
 # Device primitives
 # ----------------------------------------------------------------------------
-# A terminal is (x of its li riser, lowest y of that riser, net). Risers run
-# straight up into the routing channel of the row.
+# A terminal is (x of its li riser, y where that riser starts, net). Risers
+# run straight into the routing channel of the row.
 
-def mos(cell, x, y, kind, w, l, nets, gates):
-    """Multi-finger MOSFET, gates vertical, nets: nf + 1 diffusion nets."""
+def mos(cell, x, y, kind, w, l, nets, gates, body=None):
+    """Multi-finger MOSFET, gates vertical, nets: nf + 1 diffusion nets.
+
+    body: net of a tap column at the right end, an ntap in an n-well drawn
+    around a PMOS, or a ptap beside an NMOS.
+    """
     implant, vt = KINDS[kind]
     gap = NARROW_GAP if l < 0.5 else WIDE_GAP
     end = DIFF_CUT + CUT + gap
@@ -124,7 +155,15 @@ def mos(cell, x, y, kind, w, l, nets, gates):
         terminals.append((xc, pad_bottom, net))
     if vt:
         box(cell, vt, x - 0.18, y - 0.18, x + length + 0.18, y + w + 0.18)
-    return terminals, x + length
+    if body is None:
+        return terminals, x + length
+
+    well = implant == "psdm"
+    tie, right = tap(cell, x + length + WELL_TAP_GAP, y, "ntap" if well else "ptap", w, body)
+    if well:
+        margin = max(NWELL_DIFF, (NWELL_WIDTH - w) / 2)
+        box(cell, "nwell", x - NWELL_DIFF, y - margin, right + NWELL_DIFF, y + w + margin)
+    return terminals + tie, right
 
 
 def tap(cell, x, y, kind, height, net):
@@ -165,6 +204,100 @@ def tap_ring(cell, x0, y0, x1, y1):
     return x1 - width / 2
 
 
+def resistor(cell, x, y, w, l, nets):
+    """res_high_po segment, body vertical from y to y + l, nets: (bottom, top).
+
+    Returns the terminals of the bottom head (its riser runs down) and of the
+    top head (its riser runs up).
+    """
+    box(cell, "poly", x, y - RES_HEAD, x + w, y + l + RES_HEAD)
+    box(cell, "polyres", x, y, x + w, y + l)
+    for grow, layer in ((RPM_POLY, "rpm"), (PSDM_POLY, "psdm"), (NPC_POLY, "npc")):
+        box(cell, layer, x - grow, y - RES_HEAD - grow, x + w + grow, y + l + RES_HEAD + grow)
+
+    slots = max(1, int((w - 2 * LI_CUT + RES_SLOT_GAP) // (RES_SLOT_W + RES_SLOT_GAP)))
+    span = slots * RES_SLOT_W + (slots - 1) * RES_SLOT_GAP
+    xc = x + w / 2
+    for slot in range(slots):
+        left = xc - span / 2 + slot * (RES_SLOT_W + RES_SLOT_GAP)
+        box(cell, "licon", left, y - RES_SLOT_L, left + RES_SLOT_W, y)
+        box(cell, "licon", left, y + l, left + RES_SLOT_W, y + l + RES_SLOT_L)
+    box(cell, "li", x, y - RES_HEAD, x + w, y + RES_LI_BACK)
+    box(cell, "li", x, y + l - RES_LI_BACK, x + w, y + l + RES_HEAD)
+    return (xc, y, nets[0]), (xc, y + l, nets[1])
+
+
+def resistor_array(cell, x, y, w, l, nets):
+    """Segments side by side under one implant, nets: (bottom, top) of each.
+
+    Returns the bottom terminals, the top terminals and the right edge.
+    """
+    bottoms, tops = [], []
+    pitch = w + RES_GAP
+    for index, pair in enumerate(nets):
+        bottom, top = resistor(cell, x + index * pitch, y, w, l, pair)
+        bottoms.append(bottom)
+        tops.append(top)
+    right = x + len(nets) * pitch - RES_GAP
+    for grow, layer in ((RPM_POLY, "rpm"), (PSDM_POLY, "psdm"), (NPC_POLY, "npc")):
+        box(cell, layer, x - grow, y - RES_HEAD - grow, right + grow, y + l + RES_HEAD + grow)
+    return bottoms, tops, right
+
+
+def interleave(strings, segments, dummy):
+    """Segment nets of series strings laid A B A B, one dummy at each end.
+
+    strings: (first, last) net of each string. A string of an even segment
+    count starts and ends at the bottom. Returns the nets of every position
+    and the string index of each inner node, so its links can share a track.
+    """
+    chains = [[first] + [f"{first}_{k}" for k in range(1, segments)] + [last]
+              for first, last in strings]
+    links = {node: index for index, chain in enumerate(chains) for node in chain[1:-1]}
+    nets = [(dummy, dummy)]
+    for segment in range(segments):
+        for chain in chains:
+            low, high = chain[segment], chain[segment + 1]
+            nets.append((low, high) if segment % 2 == 0 else (high, low))
+    nets.append((dummy, dummy))
+    return nets, links
+
+
+def mim(cell, x, y, w, l):
+    """cap_mim_m3_1 with capm from (x, y), w by l, plates landed on met2.
+
+    The bottom plate leaves on a met3 tab to the left, the top plate on a met4
+    strap to the right, down to a met3 island through via3. Returns the met2
+    landing centres of the top and the bottom plate.
+    """
+    box(cell, "capm", x, y, x + w, y + l)
+    box(cell, "met3", x - M3_CAPM, y - M3_CAPM, x + w + M3_CAPM, y + l + M3_CAPM)
+    box(cell, "met4", x + M4_CAPM, y + M4_CAPM, x + w - M4_CAPM, y + l - M4_CAPM)
+    columns = int((w - 2 * VIA3_INSET - VIA3) // VIA3_PITCH) + 1
+    rows = int((l - 2 * VIA3_INSET - VIA3) // VIA3_PITCH) + 1
+    left = x + (w - (columns - 1) * VIA3_PITCH) / 2
+    low = y + (l - (rows - 1) * VIA3_PITCH) / 2
+    for column in range(columns):
+        for row in range(rows):
+            cut(cell, "via3", left + column * VIA3_PITCH, low + row * VIA3_PITCH, VIA3)
+
+    # bottom plate tab
+    yc = y + l / 2
+    tab = x - M3_CAPM - 2 * LANDING
+    box(cell, "met3", tab, yc - LANDING / 2, x, yc + LANDING / 2)
+    bottom = (tab + LANDING / 2, yc)
+    via2(cell, *bottom)
+
+    # top plate strap and island
+    island = x + w + ISLAND_GAP
+    box(cell, "met4", x + w - M4_CAPM - LANDING, yc - LANDING / 2, island + LANDING, yc + LANDING / 2)
+    box(cell, "met3", island, yc - 1.5 * LANDING, island + LANDING, yc + LANDING / 2)
+    cut(cell, "via3", island + LANDING / 2, yc, VIA3)
+    top = (island + LANDING / 2, yc - LANDING)
+    via2(cell, *top)
+    return top, bottom
+
+
 # ----------------------------------------------------------------------------
 # Hand-placed wiring
 # ----------------------------------------------------------------------------
@@ -180,12 +313,13 @@ def channel(cell, terminals, base, order, reach):
     """Risers and tracks of one row.
 
     order: track index of each net (local nets may share one), reach: x of
-    the via1 that each net's track must hold.
+    the via1 that each net's track must hold. A riser runs down where its
+    track lies below the terminal.
     """
     spans = {}
-    for xc, bottom, net in terminals:
+    for xc, start, net in terminals:
         yc = track_y(base, order[net])
-        box(cell, "li", xc - CUT / 2, bottom, xc + CUT / 2, yc + CUT / 2)
+        box(cell, "li", xc - CUT / 2, min(start, yc - CUT / 2), xc + CUT / 2, max(start, yc + CUT / 2))
         cut(cell, "mcon", xc, yc)
         low, high = spans.get(net, (math.inf, -math.inf))
         spans[net] = (min(low, xc - CUT / 2 - 0.06), max(high, xc + CUT / 2 + 0.06))
@@ -194,6 +328,10 @@ def channel(cell, terminals, base, order, reach):
             low, high = spans[net]
             spans[net] = (min(low, x - VIA / 2 - 0.085), max(high, x + VIA / 2 + 0.085))
     for net, (low, high) in spans.items():
+        if high - low < TRACK_MIN:
+            middle = (low + high) / 2
+            low, high = middle - TRACK_MIN / 2, middle + TRACK_MIN / 2
+            spans[net] = (low, high)
         yc = track_y(base, order[net])
         box(cell, "met1", low, yc - TRACK / 2, high, yc + TRACK / 2)
     return spans
@@ -205,6 +343,12 @@ def bus(cell, x, y0, y1):
 
 def via1(cell, x, y):
     cut(cell, "via", x, y, VIA)
+
+
+def via2(cell, x, y):
+    """via2 with its met2 landing, for a met3 shape drawn by the caller."""
+    cut(cell, "via2", x, y, VIA2)
+    box(cell, "met2", x - VIA2 / 2 - 0.085, y - VIA2 / 2 - 0.085, x + VIA2 / 2 + 0.085, y + VIA2 / 2 + 0.085)
 
 
 # ----------------------------------------------------------------------------
