@@ -141,3 +141,25 @@ input stage passes about half of the differential input to the PMOS pair,
 and the trim step grows by the inverse. The fix belongs to the input stage
 and is not made here. The locked row takes its samples at tt only, where the
 worst step is 0.378 mV, so the whole run of the configuration passes.
+
+13 Tracks of a single riser
+===========================
+
+The primitives for the input stage and the OTA were first tried in a trial
+layout, which is not kept in the project: two interleaved res_high_po
+strings of 12 segments (w = 1 um, l = 1230 um each) under two MIMs of
+34 x 34 um, an nfet_01v8_lvt and pfet_01v8_lvt devices with their body taps.
+KLayout reported 4 and Magic 12 violations of met1.6, because a track that
+holds one riser and no via1 was only as long as its mcon landing (0.29 um
+by 0.26 um). The channel now draws every track at least 0.32 um long. The
+trim DAC layout is unchanged, since each of its tracks already spans a via1
+or more than one riser.
+
+14 Wells of neighbouring PMOS devices
+=====================================
+
+In the same trial layout two pfet_01v8_lvt devices, each with its own n-well
+and ntap, were placed 1.5 um apart. Both decks reported nwell.2a, because
+two wells must be 1.27 um apart or merged. The second device was moved,
+which leaves 1.64 um between the wells. Devices that share a body net are
+better drawn in one well.

@@ -24,18 +24,77 @@ KLayout and Magic decks. The primitives are listed below.
 Function        Draws
 ==============  ===========================================================
 mos             nfet_01v8, pfet_01v8 and their lvt variants, any finger
-                count, with implant (and lvtn for the lvt variants)
+                count, with implant (and lvtn for the lvt variants). Given
+                a body net, a tap column at the right end, which for a PMOS
+                is an ntap with an n-well around device and tap
 tap             ptap or ntap column with its implant, contacts and li
 tap_ring        ptap ring with an li ring on top
+resistor        res_high_po segment of a given w and l, vertical, with a
+                contacted poly head at each end
+resistor_array  resistor segments side by side under one rpm, psdm and npc
+interleave      segment nets of series strings laid A B A B, with a dummy
+                segment at each end
+mim             cap_mim_m3_1 of a given w and l, with both plates landed
+                on met2
 channel         li risers, mcon and the met1 tracks of one row
 bus, via1       vertical met2 bus and its via to a track
+via2            via2 with its met2 landing
 ==============  ===========================================================
 
 Two values differ from the minimum rules. Gates shorter than 0.5 um keep
 their contact columns 0.2 um away, so the gate's own riser clears the source
 and drain risers by the 0.19 um that mcon needs. Every poly landing sits
 0.16 um above its diffusion, because a poly contact must stay 0.235 um from
-p-diffusion (licon.9 with psdm.5a).
+p-diffusion (licon.9 with psdm.5a). A track holding a single riser is drawn
+0.32 um long, so it meets the 0.083 um2 of met1.6.
+
+A body tap sits 0.40 um from its device's diffusion. The n-well encloses the
+p-diffusion and the ntap by 0.18 um and is at least 0.84 um tall. Two PMOS
+devices that each draw their own well must keep the wells 1.27 um apart
+(nwell.2a), so devices that share a body net are better drawn in one well.
+
+1.1 Resistors and capacitors
+----------------------------
+
+A res_high_po segment is a straight poly body of width w and length l under
+the poly resistor marker (66/13). The kit's poly contact is a 0.19 by 2.0 um
+slot, which starts exactly at the end of the marker, so Magic extracts the
+drawn body length as the model's l. Each head carries li over the whole
+slot, as Magic expects, and its riser runs down from the bottom head and up
+from the top head into a channel of met1 tracks. A string of segments is
+joined head to head on those tracks. The links of one string never overlap
+each other, so each string needs one track on each side of the array. A
+string of an even segment count starts and ends at the bottom.
+
+LVS merges the segments of a string into one resistor and drops a dummy
+whose two heads and body share a net, so the schematic keeps one device a
+resistor and no dummies. The extracted netlist keeps every segment, and the
+kit's model adds a head resistance and 0.247 um of length to each device.
+A string of N segments of w = 1 um is therefore about (N - 1) x 0.38 kOhm
+above the schematic's single device. For R_ls (1230 um) in 12 segments, an
+ngspice operating point of the two schematic netlists at tt gives
+394.7 kOhm against 390.6 kOhm for one device, 1.1 % more.
+
+The MIM's bottom plate (met3) leaves on a tab to the left, where via2 lands
+it on met2. The top plate (met4) covers the capm with via3 and leaves on a
+strap to the right, to a met3 island and a via2 landing. The capacitor can
+lie over a resistor array, because the array uses only poly, li and met1.
+The values below differ from the minimum rules.
+
+============================================  =======  =======  ========
+Value                                         Drawn    Minimum  Rule
+============================================  =======  =======  ========
+space between resistor segments (um)          0.48     0.21     poly.2
+space between the head's contact slots (um)   0.52     0.35     licon.2b
+via3 from the capm edge (um)                  0.40     0.14     capm.4
+met3 bottom plate beyond the capm (um)        0.20     0.14     capm.3
+top plate island from the capm (um)           1.50     1.34     capm.11
+============================================  =======  =======  ========
+
+The segment space and the slot space are those of Magic's own res_high_po
+generator. Magic's rule capm.11 (1.34 um from the capm) is wider than the
+KLayout deck's 0.5 um, and the island also keeps the 1.2 um of capm.2b from
+the bottom plate.
 
 2 Trim DAC
 ==========
