@@ -1,25 +1,35 @@
 * ----------------------------------------------------------------------------
-* telvane_ota.spice : summing mirrors and B = 3 output branch
+* telvane_ota.spice : summing mirrors and boosted B = 3 output branch
 * ----------------------------------------------------------------------------
+* The boost amplifiers' outputs (bpo, bno) and the cascode gates (bpg, bng)
+* are separate ports of telvane_ota_core, so a testbench can open each boost
+* loop for injection. telvane_ota joins them.
 .subckt telvane_ota vdd vss dpa dpb dna dnb out pb nb
+Xcore vdd vss dpa dpb dna dnb out pb nb bpg bpg bng bng telvane_ota_core
+.ends telvane_ota
+
+.subckt telvane_ota_core vdd vss dpa dpb dna dnb out pb nb bpo bpg bno bng
 
 * ----------------------------------------------------------------------------
 * NMOS-pair loads
 * ----------------------------------------------------------------------------
-XMPA  dpa   dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMPA  ya    dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPAC dpa   vcp   ya    ya  sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMPB  dpb   dpb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMPBC dna   dpb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* dpa diode and its output copies at 5/4 run in moderate inversion. At 12/4
-* the gain at VDD - 0.2 V rose by 3 dB but the phase margin at tt fell from
-* 63 to 59 degrees (loop bench), so 5/4 is kept.
+* MPA is the dpa diode with its drain (ya) held by MPAC at the voltage the
+* boost amplifier keeps on the output devices, so the mirror ratio does not
+* move with the hold voltage. MPAC's well is on its source (no body effect).
 * dpb is copied 1:1 into the NMOS summing diode; L = 4 um for its ratio
 
 * ----------------------------------------------------------------------------
 * PMOS-pair loads
 * ----------------------------------------------------------------------------
-XMNA  dna   dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNA  yn    dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNAC dna   vcn   yn    vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMNB  dnb   dnb   vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XMNBC dpa   dnb   vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* MNA, the dna diode, has its drain (yn) held by MNAC as MPA's is.
 * lvt keeps dna and dnb low enough for the PMOS pair at Vin = 0.1 V;
 * L = 8 um because nfet_01v8_lvt's Early voltage is only about 10 V there.
 * dnb is copied 1:1 into the PMOS summing diode
@@ -39,17 +49,58 @@ XMBN3 dna   nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58
 * input offset of about dI/gm, so they repeat the bias units exactly
 
 * ----------------------------------------------------------------------------
+* Hold references
+* ----------------------------------------------------------------------------
+* MPX and MNX are one tenth of MPAC and MNAC at about half their current, so
+* the diode drains sit near 3 UT from the rails.
+XMPX  vcp   vcp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSX1 vcp   nb    sx    vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSX2 sx    nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNX  vcn   vcn   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSY1 vcn   pb    sy    vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSY2 sy    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two bias units in series, 0.25 uA
+
+* ----------------------------------------------------------------------------
+* Boost amplifier of the PMOS cascodes
+* ----------------------------------------------------------------------------
+* NMOS pair at the top rail compares the output device drain xp with ya.
+XMBA1 bpd   ya    bpt   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBA2 bpo   xp    bpt   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBL1 bpd   bpd   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBL2 bpo   bpd   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBT1 bpt   nb    bps   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBT2 bps   nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* Boost amplifier of the NMOS cascodes
+* ----------------------------------------------------------------------------
+* PMOS pair at the bottom rail compares the output device drain xn with yn.
+XMBB1 bnd   yn    bnt   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBB2 bno   xn    bnt   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBK1 bnd   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBK2 bno   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBU1 bnt   pb    bns   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBU2 bns   pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
 * Output branch, B = 3
 * ----------------------------------------------------------------------------
-XMPO1 out   dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMPO2 out   dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMPO3 out   dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMNO1 out   dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNO2 out   dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNO3 out   dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* three copies of each summing diode, B = 3, 1.5 uA standing
+XMPO1 xp    dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPO2 xp    dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPO3 xp    dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPC1 out   bpg   xp    vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPC2 out   bpg   xp    vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPC3 out   bpg   xp    vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMNC1 out   bng   xn    vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNC2 out   bng   xn    vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNC3 out   bng   xn    vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNO1 xn    dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNO2 xn    dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNO3 xn    dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* three copies of each summing diode, B = 3
 
 * compensation at the OTA output, inside the pad resistor
 XCO   out   vss             sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 * 15 pF keeps the loop stable with the probe lifted
-.ends telvane_ota
+.ends telvane_ota_core
