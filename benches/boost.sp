@@ -1,0 +1,183 @@
+telvane boost
+* ----------------------------------------------------------------------------
+* boost.sp : boost loop stability and output stack at the rails
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.include $ROOT/benches/telvane_boost_probed.inc
+
+* ----------------------------------------------------------------------------
+* Options
+* ----------------------------------------------------------------------------
+.options reltol=1e-5
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+.param vin     = 0.3
+.param rsource = 10k
+.param rlogic  = 1k
+
+* ----------------------------------------------------------------------------
+* Force
+* ----------------------------------------------------------------------------
+vdd    vdd    0      {vdd}
+vbias  vbsup  0      {vdd}
+ibias  vbsup  ibias  1u
+ven    en_s   0      {vdd}
+ren    en_s   en     {rlogic}
+vlow   low_s  0      0
+rlow   low_s  low    {rlogic}
+vhigh  high_s 0      {vdd}
+rhigh  high_s high   {rlogic}
+vnode  src    0      {vin}
+rnode  src    node0  {rsource}
+rrest  quiet  0      {rsource}
+
+* ----------------------------------------------------------------------------
+* DUT
+* ----------------------------------------------------------------------------
+* loop-gain probes between each boost amplifier's output (x) and its
+* cascode gates (y); the main loop stays closed
+xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
++      low low low high low low low low low bpo bpg bno bng telvane_boost_probed
+vprobp bpg    bpo    dc 0 ac 0
+iprobp 0      bpg    dc 0 ac 0
+vprobn bng    bno    dc 0 ac 0
+iprobn 0      bng    dc 0 ac 0
+cpad   pad    0      20p
+
+* ----------------------------------------------------------------------------
+* Measures
+* ----------------------------------------------------------------------------
+* T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), Tian's two-injection formula,
+* for each boost loop in turn, every 50 mV of input from 0.1 V to VDD - 0.1 V.
+* Stack current is the sum of the three main output devices against B times
+* the summing diode, read from the devices, so this part needs the schematic.
+
+* ----------------------------------------------------------------------------
+* Probe
+* ----------------------------------------------------------------------------
+.save v(bpg) i(vprobp) v(bng) i(vprobn) v(vdd) v(node0)
+.save v(xdut.out) v(xdut.xota.xp) v(xdut.xota.xn)
+.save @m.xdut.xota.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xdut.xota.xmpo1.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xdut.xota.xmpo2.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xdut.xota.xmpo3.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xdut.xota.xmna.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xdut.xota.xmno1.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xdut.xota.xmno2.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xdut.xota.xmno3.msky130_fd_pr__nfet_01v8_lvt[id]
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+op
+let points = floor((v(vdd) - 0.2)/0.05 + 0.5) + 1
+set npoints = "$&points"
+let vtop = v(vdd) - 0.1
+let vtop_start = v(vdd) - 0.3
+set vtop = "$&vtop"
+set vtop_start = "$&vtop_start"
+
+* boost loops
+foreach side p n
+  set pmworst = 1000
+  set fmin = 1e12
+  set fmax = 0
+  set gworst = 1000
+  set index = 0
+  repeat $npoints
+    let vnow = 0.1 + 0.05*$index
+    set vin = "$&vnow"
+    alter vnode dc = $vin
+    alter vprob{$side} ac = 1
+    alter iprob{$side} ac = 0
+    ac dec 20 1k 1g
+    set voltage_plot = $curplot
+    alter vprob{$side} ac = 0
+    alter iprob{$side} ac = 1
+    ac dec 20 1k 1g
+    alter iprob{$side} ac = 0
+    let v1 = {$voltage_plot}.v(b{$side}g)
+    let i1 = {$voltage_plot}.i(vprob{$side})
+    let tloop = -1/(1 - 1/(2*(i1*v(b{$side}g) - v1*i(vprob{$side})) + v1 + i(vprob{$side})))
+    let tdb = db(tloop)
+    let tphase = 180/pi*cph(tloop)
+    let fcross = 0
+    let phase_at = -180
+    meas ac fcross when tdb=0 fall=1
+    if fcross > 0
+      meas ac phase_at find tphase at=fcross
+    else
+      echo "boost $side: no unity crossing at $vin V"
+    end
+    let pm = 180 + phase_at
+    let gdc = tdb[0]
+    echo "boost $side at $vin V: dc gain $&gdc dB, unity $&fcross Hz, margin $&pm deg"
+    if pm lt $pmworst
+      set pmworst = "$&pm"
+    end
+    if fcross lt $fmin
+      set fmin = "$&fcross"
+    end
+    if fcross gt $fmax
+      set fmax = "$&fcross"
+    end
+    if gdc lt $gworst
+      set gworst = "$&gdc"
+    end
+    destroy $voltage_plot
+
+    let next = $index + 1
+    set index = "$&next"
+  end
+  let fmin_mhz = $fmin/1e6
+  let fmax_mhz = $fmax/1e6
+  echo "boost_{$side}_pm_min_deg = $pmworst"
+  echo "boost_{$side}_ugf_min_mhz = $&fmin_mhz"
+  echo "boost_{$side}_ugf_max_mhz = $&fmax_mhz"
+  echo "boost_{$side}_dc_min_db = $gworst"
+end
+
+* output stack, last 200 mV at the bottom
+dc vnode 0.1 0.3 0.01
+let iout = abs(@m.xdut.xota.xmno1.msky130_fd_pr__nfet_01v8_lvt[id])
++ + abs(@m.xdut.xota.xmno2.msky130_fd_pr__nfet_01v8_lvt[id])
++ + abs(@m.xdut.xota.xmno3.msky130_fd_pr__nfet_01v8_lvt[id])
+let ratio = 100*iout/(3*abs(@m.xdut.xota.xmna.msky130_fd_pr__nfet_01v8_lvt[id]))
+let vmain = 1000*v(xdut.xota.xn)
+let vcasc = 1000*(v(xdut.out) - v(xdut.xota.xn))
+meas dc stack_low_pct find ratio at=0.1
+meas dc vds_main_low_mv find vmain at=0.1
+meas dc vds_casc_low_mv find vcasc at=0.1
+meas dc vds_main_low2_mv find vmain at=0.2
+meas dc vds_casc_low2_mv find vcasc at=0.2
+set stack_low = "$&stack_low_pct"
+
+* output stack, last 200 mV at the top
+dc vnode $vtop_start $vtop 0.01
+let iout = abs(@m.xdut.xota.xmpo1.msky130_fd_pr__pfet_01v8_lvt[id])
++ + abs(@m.xdut.xota.xmpo2.msky130_fd_pr__pfet_01v8_lvt[id])
++ + abs(@m.xdut.xota.xmpo3.msky130_fd_pr__pfet_01v8_lvt[id])
+let ratio = 100*iout/(3*abs(@m.xdut.xota.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]))
+let vmain = 1000*(v(vdd) - v(xdut.xota.xp))
+let vcasc = 1000*(v(xdut.xota.xp) - v(xdut.out))
+meas dc stack_high_pct find ratio at=$vtop
+meas dc vds_main_high_mv find vmain at=$vtop
+meas dc vds_casc_high_mv find vcasc at=$vtop
+let vtop2 = $vtop - 0.1
+meas dc vds_main_high2_mv find vmain at=$&vtop2
+meas dc vds_casc_high2_mv find vcasc at=$&vtop2
+
+set worst = $stack_low
+if stack_high_pct lt $worst
+  set worst = "$&stack_high_pct"
+end
+echo "stack_min_pct = $worst"
+.endc
+.end
