@@ -40,9 +40,11 @@ rrest  quiet  0      {rsource}
 * DUT
 * ----------------------------------------------------------------------------
 * loop-gain probes between each boost amplifier's output (x) and its
-* cascode gates (y); the main loop stays closed
+* cascode gates (y); the main loop is closed through vprobe
 xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
-+      low low low high low low low low low bpo bpg bno bng telvane_boost_probed
++      low low low high low low low low low probe_x probe_y bpo bpg bno bng
++      telvane_boost_probed
+vprobe probe_y probe_x dc 0 ac 0
 vprobp bpg    bpo    dc 0 ac 0
 iprobp 0      bpg    dc 0 ac 0
 vprobn bng    bno    dc 0 ac 0
@@ -61,7 +63,7 @@ cpad   pad    0      20p
 * Probe
 * ----------------------------------------------------------------------------
 .save v(bpg) i(vprobp) v(bng) i(vprobn) v(vdd) v(node0)
-.save v(xdut.out) v(xdut.xota.xp) v(xdut.xota.xn)
+.save v(probe_x) v(probe_y) v(xdut.xota.xp) v(xdut.xota.xn)
 .save @m.xdut.xota.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xota.xmpo1.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xota.xmpo2.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -81,8 +83,37 @@ let points = floor((v(vdd) - 0.2)/0.05 + 0.5) + 1
 set npoints = "$&points"
 let vtop = v(vdd) - 0.1
 let vtop_start = v(vdd) - 0.3
+let vlin = v(vdd) - 0.199
 set vtop = "$&vtop"
 set vtop_start = "$&vtop_start"
+set vlin = "$&vlin"
+
+* output branch gain, OTA output against the inverting input, so the input
+* stage's load on inn is left out
+let bpoints = floor((v(vdd) - 0.4)/0.05 + 0.5) + 1
+set nbpoints = "$&bpoints"
+set bworst = 1000
+set bvworst = 0
+set index = 0
+alter vprobe ac = 1
+repeat $nbpoints
+  let vnow = 0.2 + 0.05*$index
+  set vin = "$&vnow"
+  alter vnode dc = $vin
+  ac lin 1 10 10
+  let bgain = db(-v(probe_x)/v(probe_y))
+  echo "branch gain at $vin V: $&bgain dB"
+  if bgain lt $bworst
+    set bworst = "$&bgain"
+    set bvworst = "$vin"
+  end
+  destroy $curplot
+  let next = $index + 1
+  set index = "$&next"
+end
+alter vprobe ac = 0
+echo "branch_gain_min_db = $bworst"
+echo "branch_gain_worst_v = $bvworst"
 
 * boost loops
 foreach side p n
@@ -122,11 +153,15 @@ foreach side p n
     if pm lt $pmworst
       set pmworst = "$&pm"
     end
-    if fcross lt $fmin
-      set fmin = "$&fcross"
-    end
-    if fcross gt $fmax
-      set fmax = "$&fcross"
+    * unity-gain frequency counts from 0.2 V to VDD - 0.2 V, because at
+    * 0.1 V from a rail the boost amplifier is meant to saturate
+    if ($vin ge 0.199) & ($vin le $vlin)
+      if fcross lt $fmin
+        set fmin = "$&fcross"
+      end
+      if fcross gt $fmax
+        set fmax = "$&fcross"
+      end
     end
     if gdc lt $gworst
       set gworst = "$&gdc"
@@ -151,7 +186,7 @@ let iout = abs(@m.xdut.xota.xmno1.msky130_fd_pr__nfet_01v8_lvt[id])
 + + abs(@m.xdut.xota.xmno3.msky130_fd_pr__nfet_01v8_lvt[id])
 let ratio = 100*iout/(3*abs(@m.xdut.xota.xmna.msky130_fd_pr__nfet_01v8_lvt[id]))
 let vmain = 1000*v(xdut.xota.xn)
-let vcasc = 1000*(v(xdut.out) - v(xdut.xota.xn))
+let vcasc = 1000*(v(probe_x) - v(xdut.xota.xn))
 meas dc stack_low_pct find ratio at=0.1
 meas dc vds_main_low_mv find vmain at=0.1
 meas dc vds_casc_low_mv find vcasc at=0.1
@@ -166,7 +201,7 @@ let iout = abs(@m.xdut.xota.xmpo1.msky130_fd_pr__pfet_01v8_lvt[id])
 + + abs(@m.xdut.xota.xmpo3.msky130_fd_pr__pfet_01v8_lvt[id])
 let ratio = 100*iout/(3*abs(@m.xdut.xota.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]))
 let vmain = 1000*(v(vdd) - v(xdut.xota.xp))
-let vcasc = 1000*(v(xdut.xota.xp) - v(xdut.out))
+let vcasc = 1000*(v(xdut.xota.xp) - v(probe_x))
 meas dc stack_high_pct find ratio at=$vtop
 meas dc vds_main_high_mv find vmain at=$vtop
 meas dc vds_casc_high_mv find vcasc at=$vtop

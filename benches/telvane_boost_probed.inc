@@ -3,10 +3,12 @@
 * ----------------------------------------------------------------------------
 * Same blocks and nets as cells/telvane.spice, except that the OTA is its core
 * with each boost amplifier's output (bpo, bno) and its cascode gates (bpg,
-* bng) brought out, so a bench can put a loop-gain probe between them.
+* bng) brought out, so a bench can put a loop-gain probe between them. The
+* OTA output (probe_x) and the inverting input (probe_y) are brought out too,
+* as in telvane_probed.inc.
 .subckt telvane_boost_probed vdd vss node0 node1 node2 node3 node4 node5 node6
 + node7 pad ibias en sel2 sel1 sel0 trim5 trim4 trim3 trim2 trim1 trim0
-+ bpo bpg bno bng
++ probe_x probe_y bpo bpg bno bng
 
 Xdecode vdd vss en sel2 sel1 sel0 on0 on1 on2 on3 on4 on5 on6 on7
 + onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_decode
@@ -14,9 +16,9 @@ Xmux vdd vss bus node0 node1 node2 node3 node4 node5 node6 node7
 + on0 on1 on2 on3 on4 on5 on6 on7 onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_mux
 
 Xbias vdd vss ibias en nb pb telvane_bias
-Xinput vdd vss bus out pb nb dpa dpb dna dnb dacref telvane_input
-Xota vdd vss dpa dpb dna dnb out pb nb bpo bpg bno bng telvane_ota_core
+Xinput vdd vss bus probe_y pb nb dpa dpb dna dnb dacref telvane_input
+Xota vdd vss dpa dpb dna dnb probe_x pb nb bpo bpg bno bng telvane_ota_core
 Xtrimdac vdd vss dna dnb dacref trim5 trim4 trim3 trim2 trim1 trim0 telvane_trimdac
 
-Xpad vdd vss out pad telvane_pad
+Xpad vdd vss probe_x pad telvane_pad
 .ends telvane_boost_probed

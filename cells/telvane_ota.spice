@@ -15,8 +15,8 @@ Xcore vdd vss dpa dpb dna dnb out pb nb bpg bpg bng bng telvane_ota_core
 * ----------------------------------------------------------------------------
 XMPA  ya    dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMPAC dpa   vcp   ya    ya  sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPB  dpb   dpb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMPBC dna   dpb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMPB  dpb   dpb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPBC dna   dpb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * MPA is the dpa diode with its drain (ya) held by MPAC at the voltage the
 * boost amplifier keeps on the output devices, so the mirror ratio does not
 * move with the hold voltage. MPAC's well is on its source (no body effect).
@@ -65,8 +65,8 @@ XMSY2 sy    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=
 * Boost amplifier of the PMOS cascodes
 * ----------------------------------------------------------------------------
 * NMOS pair at the top rail compares the output device drain xp with ya.
-XMBA1 bpd   ya    bpt   vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBA2 bpo   xp    bpt   vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBA1 bpd   ya    bpt   vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBA2 bpo   xp    bpt   vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBL1 bpd   bpd   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBL2 bpo   bpd   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBT1 bpt   nb    bps   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
