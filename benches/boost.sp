@@ -79,7 +79,7 @@ cpad   pad    0      20p
 .control
 set num_threads=1
 op
-let points = floor((v(vdd) - 0.2)/0.05 + 0.5) + 1
+let points = floor((v(vdd) - 0.2)/0.05 + 0.001) + 1
 set npoints = "$&points"
 let vtop = v(vdd) - 0.1
 let vtop_start = v(vdd) - 0.3
@@ -90,19 +90,18 @@ set vlin = "$&vlin"
 
 * output branch gain, OTA output against the inverting input, so the input
 * stage's load on inn is left out
-let bpoints = floor((v(vdd) - 0.4)/0.05 + 0.5) + 1
+let bpoints = floor((v(vdd) - 0.4)/0.01 + 0.5) + 1
 set nbpoints = "$&bpoints"
 set bworst = 1000
 set bvworst = 0
 set index = 0
 alter vprobe ac = 1
 repeat $nbpoints
-  let vnow = 0.2 + 0.05*$index
+  let vnow = 0.2 + 0.01*$index
   set vin = "$&vnow"
   alter vnode dc = $vin
   ac lin 1 10 10
   let bgain = db(-v(probe_x)/v(probe_y))
-  echo "branch gain at $vin V: $&bgain dB"
   if bgain lt $bworst
     set bworst = "$&bgain"
     set bvworst = "$vin"
