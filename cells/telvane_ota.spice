@@ -17,10 +17,11 @@ XMPA  ya    dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=
 XMPAC dpa   vcp   ya    ya  sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMPB  dpb   dpb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPBC dna   dpb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* MPA is the dpa diode with its drain (ya) held by MPAC at the voltage the
-* boost amplifier keeps on the output devices, so the mirror ratio does not
-* move with the hold voltage. MPAC's well is on its source (no body effect).
-* dpb is copied 1:1 into the NMOS summing diode; L = 4 um for its ratio
+* MPA and the output devices run at IC below 0.3. MPAC holds MPA's drain (ya)
+* where the boost amplifier holds the output devices' drains, so the mirror
+* ratio does not depend on the hold voltage. MPAC's well is on its source.
+* MPB at 40/2 leaves the NMOS pair 0.1 V at VDD - 0.1 V, ss_cold, with the
+* area of the first 10/4 doubled for its match; copied 1:1 into dna
 
 * ----------------------------------------------------------------------------
 * PMOS-pair loads
@@ -29,16 +30,14 @@ XMNA  yn    dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=
 XMNAC dna   vcn   yn    vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMNB  dnb   dnb   vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XMNBC dpa   dnb   vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-* MNA, the dna diode, has its drain (yn) held by MNAC as MPA's is.
-* lvt keeps dna and dnb low enough for the PMOS pair at Vin = 0.1 V;
-* L = 8 um because nfet_01v8_lvt's Early voltage is only about 10 V there.
-* dnb is copied 1:1 into the PMOS summing diode
+* MNA and MNAC as MPA and MPAC; lvt keeps dna and dnb low enough for the
+* PMOS pair at Vin = 0.1 V. dnb is copied 1:1 into the PMOS summing diode
 
 * ----------------------------------------------------------------------------
 * Bleed of the summing diodes
 * ----------------------------------------------------------------------------
 * Three quarters of each summing diode's 2 uA is bled, so the output branch
-* stands at B x 0.5 uA and its conductance falls four times while B x gm holds.
+* stands at B x 0.5 uA while B x gm holds.
 XMBP1 dpa   pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBP2 dpa   pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBP3 dpa   pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -51,8 +50,9 @@ XMBN3 dna   nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58
 * ----------------------------------------------------------------------------
 * Hold references
 * ----------------------------------------------------------------------------
-* MPX and MNX are one tenth of MPAC and MNAC at about half their current, so
-* the diode drains sit near 3 UT from the rails.
+* MPX and MNX carry 0.25 uA at a sixteenth and a twentieth of MPAC's and
+* MNAC's width, so ya and yn sit about 3 UT from the rails at the diodes'
+* highest current (0.06 to 0.10 V over corners and common mode).
 XMPX  vcp   vcp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSX1 vcp   nb    sx    vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSX2 sx    nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -64,22 +64,27 @@ XMSY2 sy    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=
 * ----------------------------------------------------------------------------
 * Boost amplifier of the PMOS cascodes
 * ----------------------------------------------------------------------------
-* NMOS pair at the top rail compares the output device drain xp with ya.
+* NMOS pair at the top rail compares the output devices' drain xp with ya.
+* 1/4 inputs for their Vgs, which leaves bpo room below the cascode gate at
+* ss_cold; short loads put the mirror pole above 10 MHz.
 XMBA1 bpd   ya    bpt   vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBA2 bpo   xp    bpt   vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBL1 bpd   bpd   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBL2 bpo   bpd   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBT1 bpt   nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one bias unit, 0.5 uA
 
 * ----------------------------------------------------------------------------
 * Boost amplifier of the NMOS cascodes
 * ----------------------------------------------------------------------------
-* PMOS pair at the bottom rail compares the output device drain xn with yn.
+* PMOS pair at the bottom rail compares the output devices' drain xn with yn.
+* Its well on vdd raises Vsg, which is the room bno has above the cascode gate.
 XMBB1 bnd   yn    bnt   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBB2 bno   xn    bnt   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBK1 bnd   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBK2 bno   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBU1 bnt   pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one bias unit, 0.5 uA
 
 * ----------------------------------------------------------------------------
 * Output branch, B = 3
@@ -91,13 +96,17 @@ XMPC1 out   bpg   xp    vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as
 XMPC2 out   bpg   xp    vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMPC3 out   bpg   xp    vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XCBP  bpg   vdd             sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* The cascodes' source pole falls with the output current. The MIM sets the
+* PMOS boost loop near 2 MHz, which keeps 60 degrees where the branch runs
+* at a third of its current (ss_cold, near the handover).
 XMNC1 out   bng   xn    vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMNC2 out   bng   xn    vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMNC3 out   bng   xn    vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMNO1 xn    dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNO2 xn    dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNO3 xn    dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* three copies of each summing diode, B = 3
+* three copies of each summing diode, B = 3; cascodes in weak inversion at
+* L = 1 um, so the boost amplifiers need little swing at 0.1 V from a rail
 
 * compensation at the OTA output, inside the pad resistor
 XCO   out   vss             sky130_fd_pr__cap_mim_m3_1 w=87 l=87

@@ -1,0 +1,102 @@
+telvane startup
+* ----------------------------------------------------------------------------
+* startup.sp : start-up from every node at 0 V
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.include $ROOT/cells/telvane.spice
+
+* ----------------------------------------------------------------------------
+* Options
+* ----------------------------------------------------------------------------
+.options reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+.param vin     = 0.3
+.param rsource = 10k
+.param rlogic  = 1k
+.param tramp   = 5u
+
+* ----------------------------------------------------------------------------
+* Force
+* ----------------------------------------------------------------------------
+* Each source carries its final value as its DC value, for the reference
+* operating point, and a ramp from 0 V for the transient, which starts from
+* every node at 0 V (uic).
+vdd    vdd    0      dc {vdd} pwl(0 0 {tramp} {vdd})
+vbias  vbsup  0      dc {vdd} pwl(0 0 {tramp} {vdd})
+ibias  vbsup  ibias  dc 1u pwl(0 0 {tramp} 1u)
+ven    en_s   0      dc {vdd} pwl(0 0 {tramp} {vdd})
+ren    en_s   en     {rlogic}
+vlow   low_s  0      0
+rlow   low_s  low    {rlogic}
+vhigh  high_s 0      dc {vdd} pwl(0 0 {tramp} {vdd})
+rhigh  high_s high   {rlogic}
+vnode  src    0      dc {vin} pwl(0 0 {tramp} {vin})
+rnode  src    node0  {rsource}
+rrest  quiet  0      {rsource}
+
+* ----------------------------------------------------------------------------
+* DUT
+* ----------------------------------------------------------------------------
+xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
++      low low low high low low low low low telvane
+cpad   pad    0      20p
+
+* ----------------------------------------------------------------------------
+* Measures
+* ----------------------------------------------------------------------------
+* The pad and the output devices' drains are read 95 us after the ramps end
+* and compared with the operating point at the same input.
+
+* ----------------------------------------------------------------------------
+* Probe
+* ----------------------------------------------------------------------------
+.save v(vdd) v(pad) v(xdut.xota.xcore.xp) v(xdut.xota.xcore.xn)
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+op
+let vhigh_in = v(vdd) - 0.15
+set inputs = ( 0.3 "$&vhigh_in" )
+set pad_worst = 0
+set hold_worst = 0
+foreach vstart $inputs
+  alterparam vin = $vstart
+  reset
+  op
+  let pad_op = v(pad)
+  let xp_op = v(xdut.xota.xcore.xp)
+  let xn_op = v(xdut.xota.xcore.xn)
+  set pad_ref = "$&pad_op"
+  set xp_ref = "$&xp_op"
+  set xn_ref = "$&xn_op"
+  tran 50n 100u uic
+  meas tran pad_end find v(pad) at=100u
+  meas tran xp_end find v(xdut.xota.xcore.xp) at=100u
+  meas tran xn_end find v(xdut.xota.xcore.xn) at=100u
+  let pad_diff = 1000*abs(pad_end - $pad_ref)
+  let xp_diff = 1000*abs(xp_end - $xp_ref)
+  let xn_diff = 1000*abs(xn_end - $xn_ref)
+  echo "start-up at $vstart V: pad $&pad_diff mV, xp $&xp_diff mV, xn $&xn_diff mV from the operating point"
+  if pad_diff gt $pad_worst
+    set pad_worst = "$&pad_diff"
+  end
+  if xp_diff gt $hold_worst
+    set hold_worst = "$&xp_diff"
+  end
+  if xn_diff gt $hold_worst
+    set hold_worst = "$&xn_diff"
+  end
+end
+echo "startup_error_mv = $pad_worst"
+echo "startup_hold_error_mv = $hold_worst"
+.endc
+.end
