@@ -56,8 +56,10 @@ cpad   pad    0      20p
 * ----------------------------------------------------------------------------
 * T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), Tian's two-injection formula,
 * for each boost loop in turn, every 50 mV of input from 0.1 V to VDD - 0.1 V.
-* Stack current is the sum of the three main output devices against B times
-* the summing diode, read from the devices, so this part needs the schematic.
+* Branch gain is -v(probe_x)/v(probe_y) under voltage injection alone, which
+* is the OTA's gain into its own output node. Stack current is the sum of the
+* three main output devices against B times the summing diode, read from the
+* devices, so this part needs the schematic.
 
 * ----------------------------------------------------------------------------
 * Probe

@@ -92,3 +92,63 @@ about 0.65 V at ss_cold. No size found meets the 80 kOhm resistance target
 and the 1 nA leakage together. The peak is 203 kOhm at 0.69 V at ss_cold
 (mux_ron bench), and the target stays open in signoff/pending. The sweeps are
 recorded in the mux and decoder note, section 2.
+
+9 Summing diodes in triode at the hold voltage
+==============================================
+
+The first boosted output branch kept the first cut's 5/4 PMOS summing diode
+(MPA) and output devices, in moderate inversion, with MPA's drain held near
+the rail as the output devices' are. At 0.04 to 0.07 V across it the diode
+needed a much larger source-gate voltage, so dpa fell to 0.48 V at 1.1 V and
+the NMOS pair on inp left saturation. The output error at 1.1 V was 21 mV
+(buffer operating points at code 32, 10 kOhm source, schematic, tt). MPA and
+the PMOS output devices are now 20/1, which puts them at an inversion
+coefficient of about 0.26, and the NMOS diode and output devices are 6/2.
+dpa then stays at 0.78 V at 1.1 V and the error there is 3.9 mV in the same
+run.
+
+10 Hold voltage lost at high diode current
+==========================================
+
+The hold references first used MPX and MNX at a tenth of MPAC's and MNAC's
+width. A summing diode carries from 0.3 uA to 0.8 uA over common mode, and at
+ff_hot, VDD - 0.2 V, MPA's drain sat only 0.02 V below the rail. The main
+output devices were then deep in triode, and the gain there was 47.1 dB
+(gain deck, schematic, ff_hot). The ratios are now 1/16 (MPX, MPAC) and 1/20
+(MNX, MNAC, whose body effect takes part of the drop), which holds 0.06 to
+0.10 V at every corner and common mode. The same gain run then gave 63.8 dB.
+
+11 Boost loop margin
+====================
+
+The boost amplifiers first had 2/4 and 2/2 loads. The mirror pole at bpd was
+near 1.8 MHz, against a boost loop unity-gain frequency of 5.9 MHz, and the
+PMOS boost loop had 41.6 degrees of margin at tt (boost bench). Loads of
+1/2 and inputs of 1/4 moved that pole above 10 MHz and gave 69 degrees.
+With the tails raised to 0.5 uA for settling (note 13) the PMOS loop fell to
+51 degrees at ss_cold near 0.85 V, where the pairs hand over and the output
+branch carries a third of its current, so the pole at the cascodes' source
+falls. An 8 x 8 um MIM from bpg to vdd puts the loop near 2 MHz and gives
+61.8 degrees there (boost bench, ss_cold).
+
+12 NMOS pair out of headroom at ss_cold
+=======================================
+
+The NMOS-pair diode MPB (10/4) needs 0.75 V of source-gate voltage at 1.7 uA
+at ss_cold. At Vin = 1.04 V (VDD - 0.1 V) the device of the NMOS pair on inn
+had 6 mV across it, and the loop settled with the output at 1.118 V, 78 mV
+above the input (buffer operating points, schematic, ss_cold). The first cut
+shows the same fault with 43 mV. MPB and its copy MPBC are now 40/2, twice
+the first area for the match of the NMOS side, and the error at 1.04 V is
+-3.2 mV in the same run.
+
+13 Falling step at ss_cold
+==========================
+
+With 0.25 uA in each boost amplifier the 0.7 V to 0.3 V step at ss_cold
+settled in 8.09 us (settle deck). During the slew the NMOS summing diode
+carries about 2.5 uA, its held drain falls to 0.03 V, and the boost
+amplifier has to lift the NMOS cascode gates by about 80 mV before the stack
+passes its share. Each boost tail is now one 0.5 uA unit, which gave
+8.03 us. The rest of that step is a tail with a time constant of about
+1.4 us that the first cut shows too (7.98 us), set outside the output branch.
