@@ -13,13 +13,14 @@ Xcore vdd vss dpa dpb dna dnb out pb nb bpg bpg bng bng telvane_ota_core
 * ----------------------------------------------------------------------------
 * NMOS-pair loads
 * ----------------------------------------------------------------------------
-XMPA  ya    dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPA  ya    dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPAC dpa   vcp   ya    ya  sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMPB  dpb   dpb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPBC dna   dpb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* MPA and the output devices run at IC below 0.3. MPAC holds MPA's drain (ya)
-* where the boost amplifier holds the output devices' drains, so the mirror
-* ratio does not depend on the hold voltage. MPAC's well is on its source.
+* MPAC holds MPA's drain (ya) where the boost amplifier holds the output
+* devices' drains, so the mirror ratio does not depend on the hold voltage.
+* MPA and its copies are 10/2, near IC = 1, because at 20/1 the offset moved
+* 1.2 mV between 27 C and 70 C. MPAC's well is on its source.
 * MPB at 40/2 leaves the NMOS pair 0.1 V at VDD - 0.1 V, ss_cold, with the
 * area of the first 10/4 doubled for its match; copied 1:1 into dna
 
@@ -30,8 +31,9 @@ XMNA  yn    dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=
 XMNAC dna   vcn   yn    vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMNB  dnb   dnb   vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XMNBC dpa   dnb   vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-* MNA and MNAC as MPA and MPAC; lvt keeps dna and dnb low enough for the
-* PMOS pair at Vin = 0.1 V. dnb is copied 1:1 into the PMOS summing diode
+* MNA and MNAC as MPA and MPAC, with MNA and its copies at IC below 0.3;
+* lvt keeps dna and dnb low enough for the PMOS pair at Vin = 0.1 V.
+* dnb is copied 1:1 into the PMOS summing diode
 
 * ----------------------------------------------------------------------------
 * Bleed of the summing diodes
@@ -89,9 +91,9 @@ XMBU1 bnt   pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=
 * ----------------------------------------------------------------------------
 * Output branch, B = 3
 * ----------------------------------------------------------------------------
-XMPO1 xp    dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPO2 xp    dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPO3 xp    dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPO1 xp    dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPO2 xp    dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPO3 xp    dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPC1 out   bpg   xp    vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMPC2 out   bpg   xp    vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMPC3 out   bpg   xp    vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -152,3 +152,16 @@ amplifier has to lift the NMOS cascode gates by about 80 mV before the stack
 passes its share. Each boost tail is now one 0.5 uA unit, which gave
 8.03 us. The rest of that step is a tail with a time constant of about
 1.4 us that the first cut shows too (7.98 us), set outside the output branch.
+
+14 Offset over temperature with short PMOS output devices
+==========================================================
+
+With MPA and the PMOS output devices at 20/1 the offset at 0.3 V and code 37
+moved by -0.28 mV at 0 C and +1.20 mV at 70 C from its 27 C value, against
+-0.13 and +0.23 mV for the first cut (buffer operating points at 1.2 V,
+schematic, tt). The stretch row on offset over temperature allows 1 mV.
+The drift follows the size of MPA and its copies: 10/1 gave +0.66 mV at
+70 C, 10/2 gave +0.34 mV and 5/4 gave +0.06 mV. The NMOS side at 4/8
+instead of 6/2 changed nothing. 10/2 was kept, because 5/4 lowers the
+phase margin into 20 pF from 76 to 72 degrees at tt (loop deck), while 10/2
+keeps 75 degrees.
