@@ -102,10 +102,10 @@ the rail as the output devices' are. At 0.04 to 0.07 V across it the diode
 needed a much larger source-gate voltage, so dpa fell to 0.48 V at 1.1 V and
 the NMOS pair on inp left saturation. The output error at 1.1 V was 21 mV
 (buffer operating points at code 32, 10 kOhm source, schematic, tt). MPA and
-the PMOS output devices are now 20/1, which puts them at an inversion
-coefficient of about 0.26, and the NMOS diode and output devices are 6/2.
-dpa then stays at 0.78 V at 1.1 V and the error there is 3.9 mV in the same
-run.
+the PMOS output devices were made 20/1, at an inversion coefficient of about
+0.26, and the NMOS diode and output devices 6/2. dpa then stayed at 0.78 V
+at 1.1 V and the error there was 3.9 mV in the same run. The PMOS devices
+later became 10/2 (note 14).
 
 10 Hold voltage lost at high diode current
 ==========================================
