@@ -168,7 +168,6 @@ foreach side p n
       set gworst = "$&gdc"
     end
     destroy $voltage_plot
-
     let next = $index + 1
     set index = "$&next"
   end
@@ -180,7 +179,7 @@ foreach side p n
   echo "boost_{$side}_dc_min_db = $gworst"
 end
 
-* output stack, last 200 mV at the bottom
+* output stack, last 200 mV at the bottom; Vds at 0.1 V and 0.2 V
 dc vnode 0.1 0.3 0.01
 let iout = abs(@m.xdut.xota.xmno1.msky130_fd_pr__nfet_01v8_lvt[id])
 + + abs(@m.xdut.xota.xmno2.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -188,14 +187,14 @@ let iout = abs(@m.xdut.xota.xmno1.msky130_fd_pr__nfet_01v8_lvt[id])
 let ratio = 100*iout/(3*abs(@m.xdut.xota.xmna.msky130_fd_pr__nfet_01v8_lvt[id]))
 let vmain = 1000*v(xdut.xota.xn)
 let vcasc = 1000*(v(probe_x) - v(xdut.xota.xn))
-meas dc stack_low_pct find ratio at=0.1
-meas dc vds_main_low_mv find vmain at=0.1
-meas dc vds_casc_low_mv find vcasc at=0.1
-meas dc vds_main_low2_mv find vmain at=0.2
-meas dc vds_casc_low2_mv find vcasc at=0.2
-set stack_low = "$&stack_low_pct"
+meas dc stack_bottom_pct find ratio at=0.1
+meas dc vds_main_bottom_mv find vmain at=0.1
+meas dc vds_casc_bottom_mv find vcasc at=0.1
+meas dc vds_main_bottom_range_mv find vmain at=0.2
+meas dc vds_casc_bottom_range_mv find vcasc at=0.2
+set stack_bottom = "$&stack_bottom_pct"
 
-* output stack, last 200 mV at the top
+* output stack, last 200 mV at the top; Vds at VDD - 0.1 V and VDD - 0.2 V
 dc vnode $vtop_start $vtop 0.01
 let iout = abs(@m.xdut.xota.xmpo1.msky130_fd_pr__pfet_01v8_lvt[id])
 + + abs(@m.xdut.xota.xmpo2.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -203,16 +202,16 @@ let iout = abs(@m.xdut.xota.xmpo1.msky130_fd_pr__pfet_01v8_lvt[id])
 let ratio = 100*iout/(3*abs(@m.xdut.xota.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]))
 let vmain = 1000*(v(vdd) - v(xdut.xota.xp))
 let vcasc = 1000*(v(xdut.xota.xp) - v(probe_x))
-meas dc stack_high_pct find ratio at=$vtop
-meas dc vds_main_high_mv find vmain at=$vtop
-meas dc vds_casc_high_mv find vcasc at=$vtop
-let vtop2 = $vtop - 0.1
-meas dc vds_main_high2_mv find vmain at=$&vtop2
-meas dc vds_casc_high2_mv find vcasc at=$&vtop2
+meas dc stack_top_pct find ratio at=$vtop
+meas dc vds_main_top_mv find vmain at=$vtop
+meas dc vds_casc_top_mv find vcasc at=$vtop
+let vtop_range = $vtop - 0.1
+meas dc vds_main_top_range_mv find vmain at=$&vtop_range
+meas dc vds_casc_top_range_mv find vcasc at=$&vtop_range
 
-set worst = $stack_low
-if stack_high_pct lt $worst
-  set worst = "$&stack_high_pct"
+set worst = $stack_bottom
+if stack_top_pct lt $worst
+  set worst = "$&stack_top_pct"
 end
 echo "stack_min_pct = $worst"
 .endc
