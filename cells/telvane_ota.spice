@@ -21,8 +21,9 @@ XMPBC dna   dpb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as
 * devices' drains, so the mirror ratio does not depend on the hold voltage.
 * MPA and its copies are 10/2, near IC = 1, because at 20/1 the offset moved
 * 1.2 mV between 27 C and 70 C. MPAC's well is on its source.
-* MPB at 40/2 leaves the NMOS pair 0.1 V at VDD - 0.1 V, ss_cold, with the
-* area of the first 10/4 doubled for its match; copied 1:1 into dna
+* MPB at 40/2 keeps the NMOS pair on inn out of triode at VDD - 0.1 V at
+* ss_cold, with twice the area of the first 10/4 for its match; copied 1:1
+* into dna
 
 * ----------------------------------------------------------------------------
 * PMOS-pair loads
