@@ -163,3 +163,76 @@ and ntap, were placed 1.5 um apart. Both decks reported nwell.2a, because
 two wells must be 1.27 um apart or merged. The second device was moved,
 which leaves 1.64 um between the wells. Devices that share a body net are
 better drawn in one well.
+
+15 Summing diodes in triode at the hold voltage
+===============================================
+
+The first boosted output branch kept the first cut's 5/4 PMOS summing diode
+(MPA) and output devices, in moderate inversion, with MPA's drain held near
+the rail as the output devices' are. At 0.04 to 0.07 V across it the diode
+needed a much larger source-gate voltage, so dpa fell to 0.48 V at 1.1 V and
+the NMOS pair on inp left saturation. The output error at 1.1 V was 21 mV
+(buffer operating points at code 32, 10 kOhm source, schematic, tt). MPA and
+the PMOS output devices were made 20/1, at an inversion coefficient of about
+0.26, and the NMOS diode and output devices 6/2. dpa then stayed at 0.78 V
+at 1.1 V and the error there was 3.9 mV in the same run. The PMOS devices
+later became 10/2 (note 14).
+
+16 Hold voltage lost at high diode current
+==========================================
+
+The hold references first used MPX and MNX at a tenth of MPAC's and MNAC's
+width. A summing diode carries from 0.3 uA to 0.8 uA over common mode, and at
+ff_hot, VDD - 0.2 V, MPA's drain sat only 0.02 V below the rail. The main
+output devices were then deep in triode, and the gain there was 47.1 dB
+(gain deck, schematic, ff_hot). The ratios are now 1/16 (MPX, MPAC) and 1/20
+(MNX, MNAC, whose body effect takes part of the drop), which holds 0.06 to
+0.10 V at every corner and common mode. The same gain run then gave 63.8 dB.
+
+17 Boost loop margin
+====================
+
+The boost amplifiers first had 2/4 and 2/2 loads. The mirror pole at bpd was
+near 1.8 MHz, against a boost loop unity-gain frequency of 5.9 MHz, and the
+PMOS boost loop had 41.6 degrees of margin at tt (boost bench). Loads of
+1/2 and inputs of 1/4 moved that pole above 10 MHz and gave 69 degrees.
+With the tails raised to 0.5 uA for settling (note 13) the PMOS loop fell to
+51 degrees at ss_cold near 0.85 V, where the pairs hand over and the output
+branch carries a third of its current, so the pole at the cascodes' source
+falls. An 8 x 8 um MIM from bpg to vdd puts the loop near 2 MHz and gives
+61.8 degrees there (boost bench, ss_cold).
+
+18 NMOS pair out of headroom at ss_cold
+=======================================
+
+The NMOS-pair diode MPB (10/4) needs 0.75 V of source-gate voltage at 1.7 uA
+at ss_cold. At Vin = 1.04 V (VDD - 0.1 V) the device of the NMOS pair on inn
+had 6 mV across it, and the loop settled with the output at 1.118 V, 78 mV
+above the input (buffer operating points, schematic, ss_cold). The first cut
+shows the same fault with 43 mV. MPB and its copy MPBC are now 40/2, twice
+the first area for the match of the NMOS side, and the error at 1.04 V is
+-3.2 mV in the same run.
+
+19 Falling step at ss_cold
+==========================
+
+With 0.25 uA in each boost amplifier the 0.7 V to 0.3 V step at ss_cold
+settled in 8.09 us (settle deck). During the slew the NMOS summing diode
+carries about 2.5 uA, its held drain falls to 0.03 V, and the boost
+amplifier has to lift the NMOS cascode gates by about 80 mV before the stack
+passes its share. Each boost tail is now one 0.5 uA unit, which gave
+8.03 us. The rest of that step is a tail with a time constant of about
+1.4 us that the first cut shows too (7.98 us), set outside the output branch.
+
+20 Offset over temperature with short PMOS output devices
+=========================================================
+
+With MPA and the PMOS output devices at 20/1 the offset at 0.3 V and code 37
+moved by -0.28 mV at 0 C and +1.20 mV at 70 C from its 27 C value, against
+-0.13 and +0.23 mV for the first cut (buffer operating points at 1.2 V,
+schematic, tt). The stretch row on offset over temperature allows 1 mV.
+The drift follows the size of MPA and its copies: 10/1 gave +0.66 mV at
+70 C, 10/2 gave +0.34 mV and 5/4 gave +0.06 mV. The NMOS side at 4/8
+instead of 6/2 changed nothing. 10/2 was kept, because 5/4 lowers the
+phase margin into 20 pF from 76 to 72 degrees at tt (loop deck), while 10/2
+keeps 75 degrees.
