@@ -176,7 +176,7 @@ the NMOS pair on inp left saturation. The output error at 1.1 V was 21 mV
 the PMOS output devices were made 20/1, at an inversion coefficient of about
 0.26, and the NMOS diode and output devices 6/2. dpa then stayed at 0.78 V
 at 1.1 V and the error there was 3.9 mV in the same run. The PMOS devices
-later became 10/2 (note 14).
+later became 10/2 (note 20).
 
 16 Hold voltage lost at high diode current
 ==========================================
@@ -196,7 +196,7 @@ The boost amplifiers first had 2/4 and 2/2 loads. The mirror pole at bpd was
 near 1.8 MHz, against a boost loop unity-gain frequency of 5.9 MHz, and the
 PMOS boost loop had 41.6 degrees of margin at tt (boost bench). Loads of
 1/2 and inputs of 1/4 moved that pole above 10 MHz and gave 69 degrees.
-With the tails raised to 0.5 uA for settling (note 13) the PMOS loop fell to
+With the tails raised to 0.5 uA for settling (note 19) the PMOS loop fell to
 51 degrees at ss_cold near 0.85 V, where the pairs hand over and the output
 branch carries a third of its current, so the pole at the cascodes' source
 falls. An 8 x 8 um MIM from bpg to vdd puts the loop near 2 MHz and gives
