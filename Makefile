@@ -22,13 +22,16 @@ cells/telvane_trimdac.spice: tools/gen_trimdac.py
 # ----------------------------------------------------------------------------
 # Layout of the drawn core
 # ----------------------------------------------------------------------------
-layout: build/gds/telvane_trimdac.gds
+DRAWN := telvane_trimdac telvane_ota
 
-build/gds/telvane_trimdac.gds: tools/draw_core.py
-	$(PYTHON) tools/draw_core.py
+layout: $(DRAWN:%=build/gds/%.gds)
 
-layout-picture: build/gds/telvane_trimdac.gds
+build/gds/%.gds: tools/draw_core.py
+	$(PYTHON) tools/draw_core.py $*
+
+layout-picture: layout
 	$(PYTHON) tools/plot_layout.py build/gds/telvane_trimdac.gds doc/img/layout_trimdac.png
+	$(PYTHON) tools/plot_layout.py build/gds/telvane_ota.gds doc/img/layout_ota.png
 
 # ----------------------------------------------------------------------------
 # Demo: whole macro at typical, each node against the pad

@@ -6,6 +6,12 @@ telvane settle
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
+.include $ROOT/cells/telvane_bias.spice
+.include $ROOT/cells/telvane_decode.spice
+.include $ROOT/cells/telvane_mux.spice
+.include $ROOT/cells/telvane_input.spice
+.include $ROOT/cells/telvane_trimdac.spice
+.include $ROOT/cells/telvane_pad.spice
 .include $ROOT/cells/telvane.spice
 
 * ----------------------------------------------------------------------------

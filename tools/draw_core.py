@@ -512,9 +512,226 @@ def draw_trimdac(library):
 
 
 # ----------------------------------------------------------------------------
+# telvane_ota
+# ----------------------------------------------------------------------------
+# Rows of devices from the bottom: NMOS bias units, PMOS bias units, boost
+# amplifiers, summing mirrors with their cascodes, and the tall NMOS-pair and
+# PMOS-pair loads. Each row is a list of segments of one polarity, with a tap
+# column between islands where the latch-up rules need one. The buses run
+# right of the rows, and C_out and the boost MIM right of the buses.
+OTA_ISLAND_GAP  = 0.27
+OTA_SEGMENT_GAP = 2.00    # keeps two wells of different segments 1.64 um apart
+OTA_ROW_GAP     = 1.00
+OTA_TRACK_GAP   = 0.35    # gate landing to the first track
+OTA_BUS_GAP     = 1.00
+OTA_CAP_GAP     = 2.00    # vss bus to the capacitors' tab landings
+OTA_COUT        = 87.0
+OTA_CBOOST      = 8.0
+OTA_CAP_SPACE   = 3.50    # boost MIM to C_out, clears capm.11 in Magic
+OTA_PORTS       = ["vdd", "vss", "dpa", "dpb", "dna", "dnb", "out", "pb", "nb"]
+TAP = "tap"
+
+NLVT = "nfet_01v8_lvt"
+PLVT = "pfet_01v8_lvt"
+NSVT = "nfet_01v8"
+
+
+def device(kind, w, l, nets, gates):
+    return (kind, w, l, nets, gates)
+
+
+def dummy(kind, w, l):
+    rail = "vdd" if kind.startswith("p") else "vss"
+    return (kind, w, l, [rail, rail], [rail])
+
+
+def units(kind, w, l, devices):
+    """Bias units of one size, each island between two tap columns."""
+    items = [TAP, dummy(kind, w, l), TAP]
+    for nets, gate in devices:
+        items += [device(kind, w, l, nets, [gate]), TAP]
+    return items + [dummy(kind, w, l), TAP]
+
+
+def ota_rows():
+    """Segments of each row, bottom row first, as (body, items)."""
+    nbias = units(NSVT, 2, 8, [(["dna", "vss"], "nb"), (["dna", "vss"], "nb"),
+                               (["dna", "vss"], "nb"), (["bpt", "vss"], "nb"),
+                               (["sx", "vss"], "nb"), (["vcp", "sx"], "nb")])
+    pbias = units(PLVT, 2, 8, [(["dpa", "vdd"], "pb"), (["dpa", "vdd"], "pb"),
+                               (["dpa", "vdd"], "pb"), (["bnt", "vdd"], "pb"),
+                               (["sy", "vdd"], "pb"), (["vcn", "sy"], "pb")])
+
+    # boost amplifiers, each pair and each load pair on one common source
+    nboost = [TAP, dummy(NSVT, 1, 4),
+              device(NSVT, 1, 4, ["bpd", "bpt", "bpg"], ["ya", "xp"]),
+              dummy(NSVT, 1, 4), TAP, dummy(NLVT, 1, 2),
+              device(NLVT, 1, 2, ["bnd", "vss", "bng"], ["bnd", "bnd"]),
+              dummy(NLVT, 1, 2), TAP,
+              device(NLVT, 2, 1, ["vcn", "vss"], ["vcn"]), TAP]
+    pboost = [TAP, dummy(PLVT, 1, 4),
+              device(PLVT, 1, 4, ["bnd", "bnt", "bng"], ["yn", "xn"]),
+              dummy(PLVT, 1, 4), TAP, dummy(PLVT, 1, 2),
+              device(PLVT, 1, 2, ["bpd", "vdd", "bpg"], ["bpd", "bpd"]),
+              dummy(PLVT, 1, 2), TAP,
+              device(PLVT, 2, 1, ["vcp", "vdd"], ["vcp"]), TAP]
+
+    # summing diodes among their three output devices, then the cascodes
+    nmirror = [TAP, dummy(NLVT, 6, 2),
+               device(NLVT, 6, 2, ["xn", "vss"], ["dna"]),
+               device(NLVT, 6, 2, ["yn", "vss"], ["dna"]),
+               device(NLVT, 6, 2, ["xn", "vss"], ["dna"]),
+               device(NLVT, 6, 2, ["xn", "vss"], ["dna"]),
+               dummy(NLVT, 6, 2), TAP,
+               device(NLVT, 12, 1, ["out", "xn", "out", "xn"], ["bng"] * 3), TAP]
+    pmirror = [TAP, dummy(PLVT, 10, 2),
+               device(PLVT, 10, 2, ["xp", "vdd"], ["dpa"]),
+               device(PLVT, 10, 2, ["ya", "vdd"], ["dpa"]),
+               device(PLVT, 10, 2, ["xp", "vdd"], ["dpa"]),
+               device(PLVT, 10, 2, ["xp", "vdd"], ["dpa"]),
+               dummy(PLVT, 10, 2), TAP,
+               device(PLVT, 12, 1, ["out", "xp", "out", "xp"], ["bpg"] * 3), TAP]
+
+    # pair loads; the 16/8 mirror keeps a tap on each side for LU.2
+    nload = [TAP, dummy(NLVT, 16, 8), TAP,
+             device(NLVT, 16, 8, ["dnb", "vss", "dpa"], ["dnb", "dnb"]),
+             TAP, dummy(NLVT, 16, 8), TAP,
+             device(NLVT, 40, 1, ["dna", "yn"], ["vcn"]), TAP]
+    pload = [TAP, dummy(PLVT, 40, 2),
+             device(PLVT, 40, 2, ["dpb", "vdd", "dna"], ["dpb", "dpb"]),
+             dummy(PLVT, 40, 2), TAP]
+    # MPAC's well is on its own source
+    pcascode = [device(PLVT, 32, 1, ["dpa", "ya"], ["vcp"]), TAP]
+
+    return [[("vss", nbias)],
+            [("vdd", pbias)],
+            [("vss", nboost), ("vdd", pboost)],
+            [("vss", nmirror), ("vdd", pmirror)],
+            [("vss", nload), ("vdd", pload), ("ya", pcascode)]]
+
+
+def draw_segment(cell, x, y, body, items):
+    """Islands and tap columns of one polarity, side by side from x."""
+    height = max(item[1] for item in items if item != TAP)
+    pmos = any(item[0].startswith("p") for item in items if item != TAP)
+    implant = "psdm" if pmos else "nsdm"
+    terminals = []
+    left = x
+    run = []
+    for index, item in enumerate(items + [TAP]):
+        # islands 0.27 um apart share one implant box (nsdm.1, psdm.1)
+        if item == TAP and run:
+            top = max(w for _, w in run)
+            box(cell, implant, run[0][0] - IMPLANT, y - IMPLANT, x + IMPLANT, y + top + IMPLANT)
+            run = []
+        if index == len(items):
+            break
+        if index:
+            x += OTA_ISLAND_GAP
+        if item == TAP:
+            devices, x = tap(cell, x, y, "ntap" if pmos else "ptap", height, body)
+        else:
+            kind, w, l, nets, gates = item
+            run.append((x, w))
+            devices, x = mos(cell, x, y, kind, w, l, nets, gates)
+        terminals += devices
+    if pmos:
+        margin = max(NWELL_DIFF, (NWELL_WIDTH - height) / 2)
+        box(cell, "nwell", left - NWELL_DIFF, y - margin, x + NWELL_DIFF, y + height + margin)
+    return terminals, x, height
+
+
+def draw_ota(library):
+    cell = library.new_cell("telvane_ota")
+    rows = ota_rows()
+
+    # nets that leave their row get a bus
+    row_nets = []
+    for segments in rows:
+        nets = []
+        for body, items in segments:
+            nets.append(body)
+            for item in items:
+                if item != TAP:
+                    nets += item[3] + item[4]
+        row_nets.append(list(dict.fromkeys(nets)))
+    count = {}
+    for nets in row_nets:
+        for net in nets:
+            count[net] = count.get(net, 0) + 1
+    bus_nets = [net for net in dict.fromkeys(sum(row_nets, []))
+                if count[net] > 1 or net in OTA_PORTS or net in ("bpg",)]
+    bus_nets.remove("vss")
+    bus_nets.append("vss")
+
+    # devices and their channels, row by row
+    placed = []
+    y = 0.0
+    right = 0.0
+    for segments, nets in zip(rows, row_nets):
+        x = 0.0
+        terminals = []
+        heights = []
+        for body, items in segments:
+            devices, x, height = draw_segment(cell, x, y, body, items)
+            terminals += devices
+            heights.append(height)
+            x += OTA_SEGMENT_GAP
+        right = max(right, x - OTA_SEGMENT_GAP)
+        supplies = [net for net in ("vss", "vdd") if net in nets]
+        order = {net: index for index, net in
+                 enumerate(supplies + [net for net in nets if net not in supplies])}
+        base = y + max(heights) + PAD_GAP + PAD + OTA_TRACK_GAP
+        placed.append((terminals, base, order))
+        y = track_y(base, len(order) - 1) + TRACK / 2 + OTA_ROW_GAP
+
+    bus_x = {net: right + OTA_BUS_GAP + index * BUS_PITCH for index, net in enumerate(bus_nets)}
+    rows_used = {net: [] for net in bus_nets}
+    for terminals, base, order in placed:
+        spans = channel(cell, terminals, base, order,
+                        {net: x for net, x in bus_x.items() if net in order})
+        for net in spans:
+            if net in bus_x:
+                yc = track_y(base, order[net])
+                via1(cell, bus_x[net], yc)
+                rows_used[net].append(yc)
+
+    # capacitors right of the buses, boost MIM below C_out
+    cap_x = bus_x["vss"] + OTA_CAP_GAP
+    boost_top, boost_bottom = mim(cell, cap_x, 0.0, OTA_CBOOST, OTA_CBOOST)
+    out_top, out_bottom = mim(cell, cap_x, OTA_CBOOST + OTA_CAP_SPACE, OTA_COUT, OTA_COUT)
+
+    # C_out's bottom plate joins the vss bus on met2
+    box(cell, "met2", bus_x["vss"], out_bottom[1] - BUS / 2, out_bottom[0], out_bottom[1] + BUS / 2)
+    rows_used["vss"].append(out_bottom[1])
+
+    # The other plates drop on met2 to straps below the rows and cross the
+    # buses on met1.
+    straps = [("out", out_top), ("bpg", boost_top), ("vdd", boost_bottom)]
+    for index, (net, (x, yc)) in enumerate(straps):
+        strap_y = -1.2 - index * TRACK_PITCH
+        box(cell, "met2", x - BUS / 2, strap_y - 0.2, x + BUS / 2, yc)
+        via1(cell, x, strap_y)
+        via1(cell, bus_x[net], strap_y)
+        box(cell, "met1", bus_x[net] - VIA / 2 - 0.085, strap_y - TRACK / 2,
+            x + VIA / 2 + 0.085, strap_y + TRACK / 2)
+        rows_used[net].append(strap_y)
+
+    # buses, ports at their foot
+    foot = -1.2 - len(straps) * TRACK_PITCH - 1.0
+    for net, ys in rows_used.items():
+        low, high = min(ys) - 0.2, max(ys) + 0.2
+        if net in OTA_PORTS:
+            low = foot
+            label(cell, "met2", net, bus_x[net] - BUS / 2, low, bus_x[net] + BUS / 2, low + 0.6)
+        bus(cell, bus_x[net], low, high)
+    return cell
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-BLOCKS = {"telvane_trimdac": draw_trimdac}
+BLOCKS = {"telvane_trimdac": draw_trimdac, "telvane_ota": draw_ota}
 
 
 def main():
