@@ -661,8 +661,10 @@ def draw_ota(library):
             count[net] = count.get(net, 0) + 1
     bus_nets = [net for net in dict.fromkeys(sum(row_nets, []))
                 if count[net] > 1 or net in OTA_PORTS or net in ("bpg",)]
-    bus_nets.remove("vss")
-    bus_nets.append("vss")
+    # out runs only beside supplies, away from the high-impedance boost nodes
+    for net in ("vdd", "out", "vss"):
+        bus_nets.remove(net)
+        bus_nets.append(net)
 
     # devices and their channels, row by row
     placed = []
@@ -678,7 +680,7 @@ def draw_ota(library):
             heights.append(height)
             x += OTA_SEGMENT_GAP
         right = max(right, x - OTA_SEGMENT_GAP)
-        supplies = [net for net in ("vss", "vdd") if net in nets]
+        supplies = [net for net in ("vss", "out", "vdd") if net in nets]
         order = {net: index for index, net in
                  enumerate(supplies + [net for net in nets if net not in supplies])}
         base = y + max(heights) + PAD_GAP + PAD + OTA_TRACK_GAP
