@@ -661,10 +661,11 @@ def draw_ota(library):
             count[net] = count.get(net, 0) + 1
     bus_nets = [net for net in dict.fromkeys(sum(row_nets, []))
                 if count[net] > 1 or net in OTA_PORTS or net in ("bpg",)]
-    # out runs only beside supplies, away from the high-impedance boost nodes
-    for net in ("vdd", "out", "vss"):
+    # The cascode gates (bng, bpg) are high-impedance, so each bus has a
+    # supply or an empty pitch beside it, and out runs only beside supplies.
+    for net in ("bng", "bpg", "vdd", "out", "vss"):
         bus_nets.remove(net)
-        bus_nets.append(net)
+    bus_nets = ["bng", None] + bus_nets + [None, "bpg", "vdd", "out", "vss"]
 
     # devices and their channels, row by row
     placed = []
@@ -680,15 +681,18 @@ def draw_ota(library):
             heights.append(height)
             x += OTA_SEGMENT_GAP
         right = max(right, x - OTA_SEGMENT_GAP)
-        supplies = [net for net in ("vss", "out", "vdd") if net in nets]
-        order = {net: index for index, net in
-                 enumerate(supplies + [net for net in nets if net not in supplies])}
+        first = [net for net in ("bng", "vss", "out", "vdd", "bpg") if net in nets]
+        rest = [net for net in nets if net not in first]
+        order = {net: index for index, net in enumerate(first)}
+        gap = 1 if "bpg" in first else 0
+        order.update({net: len(first) + gap + index for index, net in enumerate(rest)})
         base = y + max(heights) + PAD_GAP + PAD + OTA_TRACK_GAP
         placed.append((terminals, base, order))
-        y = track_y(base, len(order) - 1) + TRACK / 2 + OTA_ROW_GAP
+        y = track_y(base, max(order.values())) + TRACK / 2 + OTA_ROW_GAP
 
-    bus_x = {net: right + OTA_BUS_GAP + index * BUS_PITCH for index, net in enumerate(bus_nets)}
-    rows_used = {net: [] for net in bus_nets}
+    bus_x = {net: right + OTA_BUS_GAP + index * BUS_PITCH
+             for index, net in enumerate(bus_nets) if net}
+    rows_used = {net: [] for net in bus_x}
     for terminals, base, order in placed:
         spans = channel(cell, terminals, base, order,
                         {net: x for net, x in bus_x.items() if net in order})
