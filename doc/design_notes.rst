@@ -236,3 +236,26 @@ The drift follows the size of MPA and its copies: 10/1 gave +0.66 mV at
 instead of 6/2 changed nothing. 10/2 was kept, because 5/4 lowers the
 phase margin into 20 pF from 76 to 72 degrees at tt (loop deck), while 10/2
 keeps 75 degrees.
+
+21 Implant boxes of neighbouring islands
+========================================
+
+The first OTA layout drew each island with its own nsdm or psdm box,
+0.125 um beyond its diffusion. Two islands 0.27 um apart then left 0.02 um
+between their boxes, and KLayout reported 9 violations of nsdm.1 and 11 of
+psdm.1 (0.38 um). The islands between two tap columns now share one implant
+box, and DRC is clean in KLayout and Magic. The trim DAC is unchanged,
+because a tap column lies between every two of its units.
+
+22 Wiring on the boost loops
+============================
+
+The first OTA layout ordered the tracks of each row by first use. The out
+track ran for about 85 um beside bng and yn (8.2 and 6.8 fF), and bpg ran
+beside ya (12.5 fF). The extracted netlist settled in 5.93 us at ff_hot
+against 5.36 us for the schematic (settle deck). The same extracted deck run
+in ngspice without any wiring capacitor gave 5.37 us, without those on out
+5.64 us, and without those on bpg, bng, xp and xn 5.49 us. out now runs only
+beside supplies, and bng and bpg each have a supply on one side and an empty
+track or bus pitch on the other. The extracted netlist then settled in
+5.70 us at ff_hot and 6.02 us at tt, against 6.12 us at tt before.

@@ -5,7 +5,8 @@ Telvane core layout
 The input stage, the OTA and the trim DAC are drawn by one gdstk script,
 tools/draw_core.py, with one function a block on shared device primitives.
 `make layout` (and plain `make`) writes build/gds/CELL.gds for every block
-the script knows. Only telvane_trimdac is drawn so far. Each drawn block has
+the script knows. telvane_trimdac and telvane_ota are drawn so far, and
+the input stage is not. Each drawn block has
 its own configuration of kind analog, which runs DRC in KLayout and Magic,
 LVS in netgen against the block's schematic, extraction, and the block's row
 on the extracted netlist.
@@ -201,3 +202,110 @@ tests/faults/dac_contact_left_out.patch stops the contact loop of every
 source and drain column one contact short. The 0.42 um switches and inverter
 NMOS then have their sources and drains open, and the fault run of
 signoff/telvane_trimdac.toml shows LVS catching it.
+
+5 OTA
+=====
+
+The OTA holds the 43 MOSFETs and two MIMs of its schematic in five rows of
+devices, with 19 met2 buses to their right and the two capacitors right of
+the buses. The schematic wraps telvane_ota_core, whose boost outputs and
+cascode gates are separate ports for the boost bench. LVS flattens the
+wrapper, so the layout is one flat cell telvane_ota. The extracted netlist
+names the core's inner nets xcore_NET (xcore_ya, for example), while bpg and
+bng, which the wrapper joins, keep their names.
+
+5.1 Placement
+-------------
+
+Each row is made of segments of one polarity, 2.0 um apart, so that two
+wells of different segments stay 1.64 um apart (nwell.2a). Inside a segment
+the islands lie 0.27 um apart and share one implant box. A tap column sits
+at both ends of every segment and between every two bias units, so no
+diffusion lies more than 15 um from its tap (LU.2, LU.3). The rows are
+listed below from the bottom.
+
+===  =====================================  ==================================
+Row  Devices                                Matching
+===  =====================================  ==================================
+1    NMOS bias units 2/8: bleed MBN1 to     dummy unit at each end, a ptap
+     MBN3, boost tail MBT1, hold            column between every two units
+     reference MSX2 and MSX1
+2    PMOS bias units 2/8: bleed MBP1 to     as row 1, each unit above its
+     MBP3, boost tail MBU1, hold            NMOS counterpart
+     reference MSY2 and MSY1
+3    boost amplifiers: MBA1 and MBA2,       each input pair and each load
+     MBK1 and MBK2, MNX; MBB1 and MBB2,     pair on one island with a common
+     MBL1 and MBL2, MPX                     source, dummy at each end
+4    output branch: MNO1, MNA, MNO2,        summing diode second among its
+     MNO3 and MNC1 to MNC3; MPO1, MPA,      three output devices, dummy at
+     MPO2, MPO3 and MPC1 to MPC3            each end; cascodes as one island
+                                            of three gates
+5    pair loads: MNB and MNBC, MNAC;        each mirror on one island with a
+     MPB and MPBC, MPAC                     common source, dummy at each end
+===  =====================================  ==================================
+
+The two bleeds are of opposite polarity, so they cannot be interdigitated
+with each other. Their units lie in rows 1 and 2 at the same x positions,
+each among the other units of its own bias line. The 16/8 NMOS mirror of
+row 5 has a tap column on each side and its dummies outside them, because
+with the dummies beside it the middle of the island would lie 17.5 um from
+the nearest tap. MPAC stands in its own n-well on ya, 2.0 um from the vdd
+well of MPB and MPBC.
+
+The tracks of each row put out between vss and vdd, bng below vss, and bpg
+above vdd with an empty track above it. The bng bus has an empty pitch
+beside it and bpg a supply bus, and the out bus runs between vdd and vss.
+The cascode gates are high-impedance nodes of the boost loops, and design
+note 22 gives the settling that the first order cost.
+
+C_out (87 x 87 um, out on the top plate) and the boost MIM (8 x 8 um, bpg on
+the top plate) stand right of the buses, 3.5 um apart, which keeps Magic's
+capm.11 of 1.34 um from each capacitor to the other's met3. C_out's bottom
+plate joins the vss bus on met2. The other three plate landings drop on met2
+to straps below the rows, which cross the buses on met1.
+
+5.2 Ports
+---------
+
+Every port is labelled on met2 in the top cell, at the foot of its bus on
+the bottom edge, as listed below.
+
+==============  =====  ==============================================
+Port            Layer  Place
+==============  =====  ==============================================
+vdd, vss        met2   foot of the bus, right of the bus field
+out             met2   foot of the bus, between vdd and vss
+dpa, dpb        met2   foot of the bus
+dna, dnb        met2   foot of the bus
+pb, nb          met2   foot of the bus
+==============  =====  ==============================================
+
+5.3 Results
+-----------
+
+The figures below come from `signoff run signoff/telvane_ota.toml` (area,
+checks, wiring capacitance and the settling row at every corner on the
+extracted netlist) and from `signoff sim signoff/telvane_ota.toml settle
+--corner CORNER --samples 0 --schematic` for the schematic. The row has no
+mismatch samples, so both are nominal. The other blocks are schematics in
+both runs.
+
+==============================  =========  =========  =========  ===========
+Figure                          tt         ss_cold    ff_hot     Netlist
+==============================  =========  =========  =========  ===========
+Area, 180.9 x 102.3 um          18506 um2                        layout
+DRC errors, KLayout and Magic   0                                layout
+LVS, devices and ports          44, 9                            layout
+Wiring capacitance              1276 fF                          extracted
+Settling, 400 mV steps (us)     6.02       8.07       5.70       extracted
+Settling, 400 mV steps (us)     5.97       8.07       5.36       schematic
+==============================  =========  =========  =========  ===========
+
+Of the wiring capacitance, 677 fF lie between out and vss at C_out itself.
+The settling row (at most 10 us) is met at every corner on the extracted
+netlist, and the worst step is the falling step from 0.7 V to 0.3 V at
+ss_cold, as on the schematic (design note 19).
+
+The layout is shown below (`make layout-picture`).
+
+.. image:: img/layout_ota.png

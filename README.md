@@ -55,6 +55,7 @@ ngspice deck in `benches/`. The table below lists where each view lives.
 | Notes | `doc/design_notes.rst`, `doc/design_review.rst`, `doc/mux.rst` |
 | Core layout script (gdstk) | `tools/draw_core.py` (`make layout`, GDS in `build/gds/`), note in `doc/layout.rst` |
 | Trim DAC layout checks and trim step | `signoff/telvane_trimdac.toml` with the locked `signoff/telvane_trimdac.limits.toml` |
+| OTA layout checks and settling | `signoff/telvane_ota.toml` with the locked `signoff/telvane_ota.limits.toml` |
 
 ## 3 Signal interface
 
@@ -116,7 +117,7 @@ The status of each view is given below.
 | Schematic simulation | every transistor row has a bench; ss_cold is not closed |
 | Model | not built |
 | Control logic and flow | not built |
-| Layout, DRC, LVS, extraction | trim DAC drawn, DRC clean, LVS match, trim step met at tt and ff_hot on the extracted netlist and missed at ss_cold (design notes, section 12); input stage and OTA not drawn |
+| Layout, DRC, LVS, extraction | trim DAC drawn, DRC clean, LVS match, trim step met at tt and ff_hot on the extracted netlist and missed at ss_cold (design notes, section 12); OTA drawn, DRC clean, LVS match, settling met at every corner on the extracted netlist (doc/layout.rst, section 5); input stage not drawn |
 | Datasheet | not written |
 
 ## 6 Running
