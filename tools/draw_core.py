@@ -555,6 +555,7 @@ def units(kind, w, l, devices):
 
 def ota_rows():
     """Segments of each row, bottom row first, as (body, items)."""
+    # MBN1 to MBN3, MBT1, MSX2, MSX1 and the same order on pb above
     nbias = units(NSVT, 2, 8, [(["dna", "vss"], "nb"), (["dna", "vss"], "nb"),
                                (["dna", "vss"], "nb"), (["bpt", "vss"], "nb"),
                                (["sx", "vss"], "nb"), (["vcp", "sx"], "nb")])
@@ -562,7 +563,8 @@ def ota_rows():
                                (["dpa", "vdd"], "pb"), (["bnt", "vdd"], "pb"),
                                (["sy", "vdd"], "pb"), (["vcn", "sy"], "pb")])
 
-    # boost amplifiers, each pair and each load pair on one common source
+    # MBA1 and MBA2, MBK1 and MBK2, MNX; MBB1 and MBB2, MBL1 and MBL2, MPX.
+    # Each input pair and each load pair share their source.
     nboost = [TAP, dummy(NSVT, 1, 4),
               device(NSVT, 1, 4, ["bpd", "bpt", "bpg"], ["ya", "xp"]),
               dummy(NSVT, 1, 4), TAP, dummy(NLVT, 1, 2),
@@ -576,7 +578,7 @@ def ota_rows():
               dummy(PLVT, 1, 2), TAP,
               device(PLVT, 2, 1, ["vcp", "vdd"], ["vcp"]), TAP]
 
-    # summing diodes among their three output devices, then the cascodes
+    # MNO1, MNA, MNO2, MNO3, then MNC1 to MNC3; the same on the PMOS side
     nmirror = [TAP, dummy(NLVT, 6, 2),
                device(NLVT, 6, 2, ["xn", "vss"], ["dna"]),
                device(NLVT, 6, 2, ["yn", "vss"], ["dna"]),
@@ -592,7 +594,8 @@ def ota_rows():
                dummy(PLVT, 10, 2), TAP,
                device(PLVT, 12, 1, ["out", "xp", "out", "xp"], ["bpg"] * 3), TAP]
 
-    # pair loads; the 16/8 mirror keeps a tap on each side for LU.2
+    # MNB and MNBC, MNAC; MPB and MPBC. The 16/8 island keeps a tap column
+    # on each side, since with its dummies beside it LU.2 would fail.
     nload = [TAP, dummy(NLVT, 16, 8), TAP,
              device(NLVT, 16, 8, ["dnb", "vss", "dpa"], ["dnb", "dnb"]),
              TAP, dummy(NLVT, 16, 8), TAP,
@@ -660,7 +663,7 @@ def draw_ota(library):
         for net in nets:
             count[net] = count.get(net, 0) + 1
     bus_nets = [net for net in dict.fromkeys(sum(row_nets, []))
-                if count[net] > 1 or net in OTA_PORTS or net in ("bpg",)]
+                if count[net] > 1 or net in OTA_PORTS]
     # The cascode gates (bng, bpg) are high-impedance, so each bus has a
     # supply or an empty pitch beside it, and out runs only beside supplies.
     for net in ("bng", "bpg", "vdd", "out", "vss"):
