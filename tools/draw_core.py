@@ -524,7 +524,6 @@ OTA_SEGMENT_GAP = 2.00    # keeps two wells of different segments 1.64 um apart
 OTA_ROW_GAP     = 1.00
 OTA_TRACK_GAP   = 0.35    # gate landing to the first track
 OTA_BUS_GAP     = 1.00
-OTA_CAP_GAP     = 2.00    # vss bus to the capacitors' tab landings
 OTA_COUT        = 87.0
 OTA_CBOOST      = 8.0
 OTA_CAP_SPACE   = 3.50    # boost MIM to C_out, clears capm.11 in Magic
@@ -673,7 +672,6 @@ def draw_ota(library):
     # devices and their channels, row by row
     placed = []
     y = 0.0
-    right = 0.0
     for segments, nets in zip(rows, row_nets):
         x = 0.0
         terminals = []
@@ -683,7 +681,6 @@ def draw_ota(library):
             terminals += devices
             heights.append(height)
             x += OTA_SEGMENT_GAP
-        right = max(right, x - OTA_SEGMENT_GAP)
         first = [net for net in ("bng", "vss", "out", "vdd", "bpg") if net in nets]
         rest = [net for net in nets if net not in first]
         order = {net: index for index, net in enumerate(first)}
@@ -693,7 +690,8 @@ def draw_ota(library):
         placed.append((terminals, base, order))
         y = track_y(base, max(order.values())) + TRACK / 2 + OTA_ROW_GAP
 
-    bus_x = {net: right + OTA_BUS_GAP + index * BUS_PITCH
+    # buses left of the rows, vss nearest
+    bus_x = {net: -OTA_BUS_GAP - (len(bus_nets) - 1 - index) * BUS_PITCH
              for index, net in enumerate(bus_nets) if net}
     rows_used = {net: [] for net in bus_x}
     for terminals, base, order in placed:
@@ -705,29 +703,34 @@ def draw_ota(library):
                 via1(cell, bus_x[net], yc)
                 rows_used[net].append(yc)
 
-    # capacitors right of the buses, boost MIM below C_out
-    cap_x = bus_x["vss"] + OTA_CAP_GAP
-    boost_top, boost_bottom = mim(cell, cap_x, 0.0, OTA_CBOOST, OTA_CBOOST)
-    out_top, out_bottom = mim(cell, cap_x, OTA_CBOOST + OTA_CAP_SPACE, OTA_COUT, OTA_COUT)
-
-    # C_out's bottom plate joins the vss bus on met2
-    box(cell, "met2", bus_x["vss"], out_bottom[1] - BUS / 2, out_bottom[0], out_bottom[1] + BUS / 2)
+    # C_out lies over the rows and the boost MIM above them. Each bottom
+    # plate's tab lands straight on its bus (vss, vdd).
+    tab = M3_CAPM + 1.5 * LANDING
+    out_top, out_bottom = mim(cell, bus_x["vss"] + tab, 0.0, OTA_COUT, OTA_COUT)
+    boost_y = max(y - OTA_ROW_GAP, OTA_COUT) + OTA_CAP_SPACE
+    boost_top, boost_bottom = mim(cell, bus_x["vdd"] + tab, boost_y, OTA_CBOOST, OTA_CBOOST)
     rows_used["vss"].append(out_bottom[1])
+    rows_used["vdd"].append(boost_bottom[1])
 
-    # The other plates drop on met2 to straps below the rows and cross the
-    # buses on met1.
-    straps = [("out", out_top), ("bpg", boost_top), ("vdd", boost_bottom)]
-    for index, (net, (x, yc)) in enumerate(straps):
-        strap_y = -1.2 - index * TRACK_PITCH
-        box(cell, "met2", x - BUS / 2, strap_y - 0.2, x + BUS / 2, yc)
-        via1(cell, x, strap_y)
-        via1(cell, bus_x[net], strap_y)
-        box(cell, "met1", bus_x[net] - VIA / 2 - 0.085, strap_y - TRACK / 2,
-            x + VIA / 2 + 0.085, strap_y + TRACK / 2)
-        rows_used[net].append(strap_y)
+    # boost MIM top plate to its bus on met1, above the rows
+    x, yc = boost_top
+    via1(cell, x, yc)
+    via1(cell, bus_x["bpg"], yc)
+    box(cell, "met1", bus_x["bpg"] - VIA / 2 - 0.085, yc - TRACK / 2, x + VIA / 2 + 0.085, yc + TRACK / 2)
+    rows_used["bpg"].append(yc)
+
+    # C_out's top plate drops on met2 right of the rows to a strap below them
+    x, yc = out_top
+    strap_y = -1.2
+    box(cell, "met2", x - BUS / 2, strap_y - 0.2, x + BUS / 2, yc)
+    via1(cell, x, strap_y)
+    via1(cell, bus_x["out"], strap_y)
+    box(cell, "met1", bus_x["out"] - VIA / 2 - 0.085, strap_y - TRACK / 2,
+        x + VIA / 2 + 0.085, strap_y + TRACK / 2)
+    rows_used["out"].append(strap_y)
 
     # buses, ports at their foot
-    foot = -1.2 - len(straps) * TRACK_PITCH - 1.0
+    foot = strap_y - 1.2
     for net, ys in rows_used.items():
         low, high = min(ys) - 0.2, max(ys) + 0.2
         if net in OTA_PORTS:
