@@ -207,10 +207,10 @@ signoff/telvane_trimdac.toml shows LVS catching it.
 =====
 
 The OTA holds the 43 MOSFETs and two MIMs of its schematic in five rows of
-devices, with 19 met2 buses to their right and the two capacitors right of
-the buses. The schematic wraps telvane_ota_core, whose boost outputs and
-cascode gates are separate ports for the boost bench. LVS flattens the
-wrapper, so the layout is one flat cell telvane_ota. The extracted netlist
+devices, with 19 met2 buses to their left. C_out covers the rows, and the
+boost MIM stands above them. The schematic wraps telvane_ota_core, whose
+boost outputs and cascode gates are separate ports for the boost bench. LVS
+flattens the wrapper, so the layout is one flat cell telvane_ota. The extracted netlist
 names the core's inner nets xcore_NET (xcore_ya, for example), while bpg and
 bng, which the wrapper joins, keep their names.
 
@@ -258,23 +258,27 @@ beside it and bpg a supply bus, and the out bus runs between vdd and vss.
 The cascode gates are high-impedance nodes of the boost loops, and design
 note 22 gives the settling that the first order cost.
 
-C_out (87 x 87 um, out on the top plate) and the boost MIM (8 x 8 um, bpg on
-the top plate) stand right of the buses, 3.5 um apart, which keeps Magic's
-capm.11 of 1.34 um from each capacitor to the other's met3. C_out's bottom
-plate joins the vss bus on met2. The other three plate landings drop on met2
-to straps below the rows, which cross the buses on met1.
+C_out (87 x 87 um, out on the top plate) lies over the rows, whose wiring
+stays on li, met1 and met2, so its vss bottom plate shields them from the
+out plate. The boost MIM (8 x 8 um, bpg on the top plate) stands above the
+rows, 3.5 um from C_out, which keeps Magic's capm.11 of 1.34 um from each
+capacitor to the other's met3. The tab of each bottom plate lands straight
+on its bus (vss for C_out, vdd for the boost MIM). The boost MIM's top plate
+reaches the bpg bus on a met1 strap above the rows. C_out's top plate drops
+on met2 right of the rows to a met1 strap below them, which crosses the
+buses to the out bus.
 
 5.2 Ports
 ---------
 
 Every port is labelled on met2 in the top cell, at the foot of its bus on
-the bottom edge, as listed below.
+the bottom edge, left of the rows, as listed below.
 
 ==============  =====  ==============================================
 Port            Layer  Place
 ==============  =====  ==============================================
-vdd, vss        met2   foot of the bus, right of the bus field
-out             met2   foot of the bus, between vdd and vss
+vss             met2   foot of the bus nearest the rows
+vdd, out        met2   foot of the second and third bus from the rows
 dpa, dpb        met2   foot of the bus
 dna, dnb        met2   foot of the bus
 pb, nb          met2   foot of the bus
@@ -293,16 +297,18 @@ both runs.
 ==============================  =========  =========  =========  ===========
 Figure                          tt         ss_cold    ff_hot     Netlist
 ==============================  =========  =========  =========  ===========
-Area, 180.9 x 102.3 um          18506 um2                        layout
+Area, 102.4 x 101.2 um          10358 um2                        layout
 DRC errors, KLayout and Magic   0                                layout
 LVS, devices and ports          44, 9                            layout
-Wiring capacitance              1276 fF                          extracted
-Settling, 400 mV steps (us)     6.02       8.07       5.70       extracted
+Wiring capacitance              1327 fF                          extracted
+Settling, 400 mV steps (us)     6.02       8.07       5.63       extracted
 Settling, 400 mV steps (us)     5.97       8.07       5.36       schematic
 ==============================  =========  =========  =========  ===========
 
-Of the wiring capacitance, 677 fF lie between out and vss at C_out itself.
-The settling row (at most 10 us) is met at every corner on the extracted
+Of the wiring capacitance, 675 fF lie between out and vss at C_out itself.
+With C_out beside the rows instead of over them the layout took 18506 um2,
+1276 fF and 5.70 us at ff_hot, with the other figures unchanged. The
+settling row (at most 10 us) is met at every corner on the extracted
 netlist, and the worst step is the falling step from 0.7 V to 0.3 V at
 ss_cold, as on the schematic (design note 19).
 
