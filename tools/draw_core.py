@@ -518,7 +518,7 @@ def draw_trimdac(library):
 # amplifiers, summing mirrors with their cascodes, and the tall NMOS-pair and
 # PMOS-pair loads. Each row is a list of segments of one polarity, with a tap
 # column between islands where the latch-up rules need one. The buses run
-# right of the rows, and C_out and the boost MIM right of the buses.
+# left of the rows, C_out lies over them and the boost MIM above them.
 OTA_ISLAND_GAP  = 0.27
 OTA_SEGMENT_GAP = 2.00    # keeps two wells of different segments 1.64 um apart
 OTA_ROW_GAP     = 1.00
@@ -528,32 +528,29 @@ OTA_COUT        = 87.0
 OTA_CBOOST      = 8.0
 OTA_CAP_SPACE   = 3.50    # boost MIM to C_out, clears capm.11 in Magic
 OTA_PORTS       = ["vdd", "vss", "dpa", "dpb", "dna", "dnb", "out", "pb", "nb"]
-TAP = "tap"
-
-NLVT = "nfet_01v8_lvt"
-PLVT = "pfet_01v8_lvt"
-NSVT = "nfet_01v8"
-
-
-def device(kind, w, l, nets, gates):
-    return (kind, w, l, nets, gates)
-
-
-def dummy(kind, w, l):
-    rail = "vdd" if kind.startswith("p") else "vss"
-    return (kind, w, l, [rail, rail], [rail])
-
-
-def units(kind, w, l, devices):
-    """Bias units of one size, each island between two tap columns."""
-    items = [TAP, dummy(kind, w, l), TAP]
-    for nets, gate in devices:
-        items += [device(kind, w, l, nets, [gate]), TAP]
-    return items + [dummy(kind, w, l), TAP]
+OTA_TAP = "tap"
 
 
 def ota_rows():
-    """Segments of each row, bottom row first, as (body, items)."""
+    """Segments of each row, bottom row first, as (body, items).
+
+    An item is OTA_TAP or an island (kind, w, l, diffusion nets, gate nets).
+    """
+    NLVT, PLVT, NSVT = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8"
+
+    def device(kind, w, l, nets, gates):
+        return (kind, w, l, nets, gates)
+
+    def dummy(kind, w, l):
+        rail = "vdd" if kind.startswith("p") else "vss"
+        return (kind, w, l, [rail, rail], [rail])
+
+    def units(kind, w, l, devices):
+        items = [OTA_TAP, dummy(kind, w, l), OTA_TAP]
+        for nets, gate in devices:
+            items += [device(kind, w, l, nets, [gate]), OTA_TAP]
+        return items + [dummy(kind, w, l), OTA_TAP]
+
     # MBN1 to MBN3, MBT1, MSX2, MSX1 and the same order on pb above
     nbias = units(NSVT, 2, 8, [(["dna", "vss"], "nb"), (["dna", "vss"], "nb"),
                                (["dna", "vss"], "nb"), (["bpt", "vss"], "nb"),
@@ -564,46 +561,46 @@ def ota_rows():
 
     # MBA1 and MBA2, MBK1 and MBK2, MNX; MBB1 and MBB2, MBL1 and MBL2, MPX.
     # Each input pair and each load pair share their source.
-    nboost = [TAP, dummy(NSVT, 1, 4),
+    nboost = [OTA_TAP, dummy(NSVT, 1, 4),
               device(NSVT, 1, 4, ["bpd", "bpt", "bpg"], ["ya", "xp"]),
-              dummy(NSVT, 1, 4), TAP, dummy(NLVT, 1, 2),
+              dummy(NSVT, 1, 4), OTA_TAP, dummy(NLVT, 1, 2),
               device(NLVT, 1, 2, ["bnd", "vss", "bng"], ["bnd", "bnd"]),
-              dummy(NLVT, 1, 2), TAP,
-              device(NLVT, 2, 1, ["vcn", "vss"], ["vcn"]), TAP]
-    pboost = [TAP, dummy(PLVT, 1, 4),
+              dummy(NLVT, 1, 2), OTA_TAP,
+              device(NLVT, 2, 1, ["vcn", "vss"], ["vcn"]), OTA_TAP]
+    pboost = [OTA_TAP, dummy(PLVT, 1, 4),
               device(PLVT, 1, 4, ["bnd", "bnt", "bng"], ["yn", "xn"]),
-              dummy(PLVT, 1, 4), TAP, dummy(PLVT, 1, 2),
+              dummy(PLVT, 1, 4), OTA_TAP, dummy(PLVT, 1, 2),
               device(PLVT, 1, 2, ["bpd", "vdd", "bpg"], ["bpd", "bpd"]),
-              dummy(PLVT, 1, 2), TAP,
-              device(PLVT, 2, 1, ["vcp", "vdd"], ["vcp"]), TAP]
+              dummy(PLVT, 1, 2), OTA_TAP,
+              device(PLVT, 2, 1, ["vcp", "vdd"], ["vcp"]), OTA_TAP]
 
     # MNO1, MNA, MNO2, MNO3, then MNC1 to MNC3; the same on the PMOS side
-    nmirror = [TAP, dummy(NLVT, 6, 2),
+    nmirror = [OTA_TAP, dummy(NLVT, 6, 2),
                device(NLVT, 6, 2, ["xn", "vss"], ["dna"]),
                device(NLVT, 6, 2, ["yn", "vss"], ["dna"]),
                device(NLVT, 6, 2, ["xn", "vss"], ["dna"]),
                device(NLVT, 6, 2, ["xn", "vss"], ["dna"]),
-               dummy(NLVT, 6, 2), TAP,
-               device(NLVT, 12, 1, ["out", "xn", "out", "xn"], ["bng"] * 3), TAP]
-    pmirror = [TAP, dummy(PLVT, 10, 2),
+               dummy(NLVT, 6, 2), OTA_TAP,
+               device(NLVT, 12, 1, ["out", "xn", "out", "xn"], ["bng"] * 3), OTA_TAP]
+    pmirror = [OTA_TAP, dummy(PLVT, 10, 2),
                device(PLVT, 10, 2, ["xp", "vdd"], ["dpa"]),
                device(PLVT, 10, 2, ["ya", "vdd"], ["dpa"]),
                device(PLVT, 10, 2, ["xp", "vdd"], ["dpa"]),
                device(PLVT, 10, 2, ["xp", "vdd"], ["dpa"]),
-               dummy(PLVT, 10, 2), TAP,
-               device(PLVT, 12, 1, ["out", "xp", "out", "xp"], ["bpg"] * 3), TAP]
+               dummy(PLVT, 10, 2), OTA_TAP,
+               device(PLVT, 12, 1, ["out", "xp", "out", "xp"], ["bpg"] * 3), OTA_TAP]
 
     # MNB and MNBC, MNAC; MPB and MPBC. The 16/8 island keeps a tap column
     # on each side, since with its dummies beside it LU.2 would fail.
-    nload = [TAP, dummy(NLVT, 16, 8), TAP,
+    nload = [OTA_TAP, dummy(NLVT, 16, 8), OTA_TAP,
              device(NLVT, 16, 8, ["dnb", "vss", "dpa"], ["dnb", "dnb"]),
-             TAP, dummy(NLVT, 16, 8), TAP,
-             device(NLVT, 40, 1, ["dna", "yn"], ["vcn"]), TAP]
-    pload = [TAP, dummy(PLVT, 40, 2),
+             OTA_TAP, dummy(NLVT, 16, 8), OTA_TAP,
+             device(NLVT, 40, 1, ["dna", "yn"], ["vcn"]), OTA_TAP]
+    pload = [OTA_TAP, dummy(PLVT, 40, 2),
              device(PLVT, 40, 2, ["dpb", "vdd", "dna"], ["dpb", "dpb"]),
-             dummy(PLVT, 40, 2), TAP]
+             dummy(PLVT, 40, 2), OTA_TAP]
     # MPAC's well is on its own source
-    pcascode = [device(PLVT, 32, 1, ["dpa", "ya"], ["vcp"]), TAP]
+    pcascode = [device(PLVT, 32, 1, ["dpa", "ya"], ["vcp"]), OTA_TAP]
 
     return [[("vss", nbias)],
             [("vdd", pbias)],
@@ -612,17 +609,17 @@ def ota_rows():
             [("vss", nload), ("vdd", pload), ("ya", pcascode)]]
 
 
-def draw_segment(cell, x, y, body, items):
+def ota_segment(cell, x, y, body, items):
     """Islands and tap columns of one polarity, side by side from x."""
-    height = max(item[1] for item in items if item != TAP)
-    pmos = any(item[0].startswith("p") for item in items if item != TAP)
+    height = max(item[1] for item in items if item != OTA_TAP)
+    pmos = any(item[0].startswith("p") for item in items if item != OTA_TAP)
     implant = "psdm" if pmos else "nsdm"
     terminals = []
     left = x
     run = []
-    for index, item in enumerate(items + [TAP]):
+    for index, item in enumerate(items + [OTA_TAP]):
         # islands 0.27 um apart share one implant box (nsdm.1, psdm.1)
-        if item == TAP and run:
+        if item == OTA_TAP and run:
             top = max(w for _, w in run)
             box(cell, implant, run[0][0] - IMPLANT, y - IMPLANT, x + IMPLANT, y + top + IMPLANT)
             run = []
@@ -630,7 +627,7 @@ def draw_segment(cell, x, y, body, items):
             break
         if index:
             x += OTA_ISLAND_GAP
-        if item == TAP:
+        if item == OTA_TAP:
             devices, x = tap(cell, x, y, "ntap" if pmos else "ptap", height, body)
         else:
             kind, w, l, nets, gates = item
@@ -654,7 +651,7 @@ def draw_ota(library):
         for body, items in segments:
             nets.append(body)
             for item in items:
-                if item != TAP:
+                if item != OTA_TAP:
                     nets += item[3] + item[4]
         row_nets.append(list(dict.fromkeys(nets)))
     count = {}
@@ -677,7 +674,7 @@ def draw_ota(library):
         terminals = []
         heights = []
         for body, items in segments:
-            devices, x, height = draw_segment(cell, x, y, body, items)
+            devices, x, height = ota_segment(cell, x, y, body, items)
             terminals += devices
             heights.append(height)
             x += OTA_SEGMENT_GAP
