@@ -10,7 +10,7 @@ XMN1  dpa   inp   tailn vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.
 XMN2  dpb   inn   tailn vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 * 80 um2 each for 0.4 mV pair sigma; gm/ID near 23 at 2 uA
 
-* NMOS tail, 1:1 copy of the steered current in dt
+* NMOS tail, 1:1 copy of the switched current in dt
 XMNT1 tailn dt    vss   vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XMNT2 tailn dt    vss   vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XMNT3 tailn dt    vss   vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
@@ -36,79 +36,133 @@ XMPT8 sp    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=
 * I_T = 4 uA; L = 8 um holds it within 1 % as sp moves over 0.3 V
 
 * ----------------------------------------------------------------------------
-* Current switch
+* Current switch on the PMOS tail headroom
 * ----------------------------------------------------------------------------
-* Mx takes the tail from sp once inp clears two NMOS gate drops (Mx and the
-* dt diode), so the handover follows the NMOS threshold it protects.
-XMX   sp    inp   dt    vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=161 ps=161
+* Mx shares sp with the pair and takes the tail as the PMOS gates rise past
+* vsw. vsw sits one replica Vsg below VDD - 0.15 V, so with 90 % of the tail
+* in Mx the PMOS tail still has about 0.15 V across it.
+XMX1  dt    vsw   sp    vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=2 nf=1 ad=15.1 as=15.1 pd=104.6 ps=104.6
+XMX2  dt    vsw   sp    vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=2 nf=1 ad=15.1 as=15.1 pd=104.6 ps=104.6
+* same width as the pair, so half the tail moves at gp = vsw
 XMDT1 dt    dt    vss   vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XMDT2 dt    dt    vss   vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XMDT3 dt    dt    vss   vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XMDT4 dt    dt    vss   vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-* wide Mx and dt run in weak inversion, so the two drops sum to about 0.8 V
-* and the handover sits near 0.8 V at tt
+
+* switch reference
+XRSW  vdd   swa   vss       sky130_fd_pr__res_high_po w=1 l=738
+* 240 kOhm, 0.12 V at one 0.5 uA unit
+XMSWR vsw   vsw   swa   vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=2 nf=1 ad=3.77 as=3.77 pd=27.6 ps=27.6
+* replica at the density of Mx carrying the whole tail
+XMSWS vsw   nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Level-shift resistors and bypass
 * ----------------------------------------------------------------------------
-XRLP  inp   gp    vss       sky130_fd_pr__res_high_po w=1 l=1230
-XRLN  inn   gn    vss       sky130_fd_pr__res_high_po w=1 l=1230
-* R_ls = 400 kOhm, so 1 uA gives the 0.40 V clamp
+XRLP1 inp   tp    vss       sky130_fd_pr__res_high_po w=1 l=615
+XRLP2 tp    gp    vss       sky130_fd_pr__res_high_po w=1 l=615
+XRLN1 inn   tn    vss       sky130_fd_pr__res_high_po w=1 l=615
+XRLN2 tn    gn    vss       sky130_fd_pr__res_high_po w=1 l=615
+* R_ls = 400 kOhm in two halves; the generator senses the midpoint tp
 XCBP  inp   gp              sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 XCBN  inn   gn              sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 * 2.3 pF, five times the PMOS gate, moves the R_ls pole to a doublet
 
 * ----------------------------------------------------------------------------
-* Level-shift current generator
+* Generator supply, off with the bias
 * ----------------------------------------------------------------------------
-* Mf is a PMOS replica of the pair. Its current (VDD - Vin - Vsg)/R_gen falls
-* as Vin rises. The shift current in dg is what is left of I_T/4 after Mf's
-* copy and the fade replica, so it ramps with slope R_ls/R_gen from where Mf
-* starts to turn off, clamps at I_T/4 and falls to zero above the handover.
-XRG   vdd   sf    vss       sky130_fd_pr__res_high_po w=1 l=1300
-* R_gen = 420 kOhm, slope k = 0.95
-XMF   df    inp   sf    vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=2 nf=1 ad=7.54 as=7.54 pd=52.6 ps=52.6
-* half a pair device, so Vsg tracks the pair at 1 uA
-XMDF  df    df    vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCF  dg    df    vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1:1 copy of Mf's current; lvt leaves dg headroom for the degenerated diode
+XMEN  vg    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* a few mV at the generator's 4 uA; pb at vdd opens every path below vg
 
-* share of the tail, I_T/4 less the fade replica
-XMPM1 dg    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPM2 dg    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* two units, I_T/4 = 1 uA, set the 0.40 V clamp through R_ls
-* fade replica, a quarter of Mx and one dt unit, held back by 200 kOhm (0.1 V
-* at 0.5 uA), so the shift holds until most of the tail has left the PMOS pair
-XMFD  dg    inp   sfd   vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XRFD  sfd   dfd   vss       sky130_fd_pr__res_high_po w=1 l=615
-XMDFD dfd   dfd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* ratio taps of VDD
+XRDA  vg    vf    vss       sky130_fd_pr__res_high_po w=1 l=1182
+XRDB  vf    g1    vss       sky130_fd_pr__res_high_po w=1 l=2658
+XRDC  g1    g2    vss       sky130_fd_pr__res_high_po w=1 l=1514
+XRDD  g2    vss   vss       sky130_fd_pr__res_high_po w=1 l=2031
+* vf = 0.84, g1 = 0.48 and g2 = 0.275 of VDD, 0.5 uA
 
-* shift master diode, 0.2 V of degeneration at 1 uA
+* ----------------------------------------------------------------------------
+* Clamp reference
+* ----------------------------------------------------------------------------
+* Two flipped followers put g1 + Vsg and g2 + Vsg across equal replicas of
+* R_ls, so their shunt currents differ by exactly (g1 - g2)/R_ls, 0.185 VDD
+* over R_ls. Twice that difference is the clamp, S_max = 0.37 VDD.
+XRR1  vg    x1    vss       sky130_fd_pr__res_high_po w=1 l=1230
+XMF1  y1    g1    x1    x1  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=33.6 ps=33.6
+XMS1  x1    y1    vss   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMB1  y1    nb    vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=2.08 ps=2.08
+
+XRR2  vg    x2    vss       sky130_fd_pr__res_high_po w=1 l=1230
+XMF2  y2    g2    x2    x2  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=33.6 ps=33.6
+XMS2  x2    y2    vss   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMB2  y2    nb    vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=2.08 ps=2.08
+* 0.12 uA follower bias, equal in both so Vsg cancels
+
+* ----------------------------------------------------------------------------
+* Level-shift generator
+* ----------------------------------------------------------------------------
+* The same follower on tp draws (VDD - Vsg - V(tp))/R_gen. What the clamp
+* reference leaves over is the shift, so it starts where the follower's
+* shunt current equals the reference (V_on) and clamps where it reaches zero.
+* Sensing tp instead of inp feeds half the shift back (loop gain 0.9), which
+* keeps the follower in headroom up to the clamp. Slope 1.8/1.9 = 0.95.
+XRG   vg    xg    vss       sky130_fd_pr__res_high_po w=1 l=1230
+* R_gen = 444 kOhm, 2 R_ls/1.8
+XMFG  yg    tp    xg    xg  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a fifth of the pair's density, 0.05 V less Vsg, offsets the bias drop
+XMSG  xg    yg    vss   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMBG  yg    nb    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference into pr, less the fade
+XMC2  pr    y2    vss   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMPR  pr    pr    vg    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* shift current into dg, two copies of each term
+XMPO1 dg    pr    vg    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO2 dg    pr    vg    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC1A dg    y1    vss   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMC1B dg    y1    vss   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMCGA dg    yg    vss   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMCGB dg    yg    vss   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* ----------------------------------------------------------------------------
+* Fade on the input common mode
+* ----------------------------------------------------------------------------
+* A weak-inversion pair against vf steers 1 uA into pfd as inp passes
+* VDD - 0.16 V. Its copy feeds pr and takes the reference away, so the
+* shift, sinks and return sources reach zero together by VDD - 0.1 V.
+XMFA  pfd   inp   fs    vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB  vg    vf    fs    vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFT1 fs    nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFT2 fs    nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPFD pfd   pfd   vg    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPFC pr    pfd   vg    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* shift master diode, 150 kOhm of degeneration
 XMDG  dg    dg    sdg   vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRDG  sdg   vss   vss       sky130_fd_pr__res_high_po w=1 l=615
+XRDG  sdg   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
 
 * ----------------------------------------------------------------------------
 * Shift sinks at the PMOS gates
 * ----------------------------------------------------------------------------
 XMSP  gp    dg    ssp   vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRSP  ssp   vss   vss       sky130_fd_pr__res_high_po w=1 l=615
+XRSP  ssp   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
 XMSN  gn    dg    ssn   vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRSN  ssn   vss   vss       sky130_fd_pr__res_high_po w=1 l=615
-* 1:1 copies of dg; 200 kOhm degeneration matches sinks to returns
+XRSN  ssn   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
+* 1:1 copies of dg; 0.17 V of degeneration at the clamp current
 
 * ----------------------------------------------------------------------------
 * Return sources into inp and inn
 * ----------------------------------------------------------------------------
 XMRM  dr    dg    srm   vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRRM  srm   vss   vss       sky130_fd_pr__res_high_po w=1 l=615
+XRRM  srm   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
 XMDR  dr    dr    sdr   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XRDR  vdd   sdr   vss       sky130_fd_pr__res_high_po w=1 l=615
+XRDR  vdd   sdr   vss       sky130_fd_pr__res_high_po w=1 l=462
 XMRP  inp   dr    srp   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XRRP  vdd   srp   vss       sky130_fd_pr__res_high_po w=1 l=615
+XRRP  vdd   srp   vss       sky130_fd_pr__res_high_po w=1 l=462
 XMRN  inn   dr    srn   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XRRN  vdd   srn   vss       sky130_fd_pr__res_high_po w=1 l=615
-* same 200 kOhm degeneration as the sinks; L = 4 um keeps them saturated
-* with 0.3 V across up to the handover
+XRRN  vdd   srn   vss       sky130_fd_pr__res_high_po w=1 l=462
+* same degeneration as the sinks; the fade keeps 0.1 V across each device
 
 * ----------------------------------------------------------------------------
 * Trim DAC reference, I_T/8 - I_x/8 into the DAC's diode
