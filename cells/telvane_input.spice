@@ -138,31 +138,40 @@ XMFT2 fs    nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58
 XMPFD pfd   pfd   vg    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPFC pr    pfd   vg    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* The fade copy also pulls vsw down, so Mx holds the whole tail with sp
+* well below VDD - 0.1 V once the PMOS pair has left. It follows Vin, not
+* the switched current, so it closes no loop through the switch.
+XMPFS nfd   pfd   vg    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNFD nfd   nfd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNFS vsw   nfd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * shift master diode, 150 kOhm of degeneration
-XMDG  dg    dg    sdg   vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDG  dg    dg    sdg   vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 XRDG  sdg   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
 
 * ----------------------------------------------------------------------------
 * Shift sinks at the PMOS gates
 * ----------------------------------------------------------------------------
-XMSP  gp    dg    ssp   vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP  gp    dg    ssp   vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 XRSP  ssp   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
-XMSN  gn    dg    ssn   vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSN  gn    dg    ssn   vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 XRSN  ssn   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
-* 1:1 copies of dg; 0.17 V of degeneration at the clamp current
+* 1:1 copies of dg; 0.17 V of degeneration at the clamp current, and
+* moderate inversion, so they stay saturated with 0.1 V left at ss_cold
 
 * ----------------------------------------------------------------------------
 * Return sources into inp and inn
 * ----------------------------------------------------------------------------
-XMRM  dr    dg    srm   vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRM  dr    dg    srm   vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 XRRM  srm   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
-XMDR  dr    dr    sdr   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMDR  dr    dr    sdr   vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XRDR  vdd   sdr   vss       sky130_fd_pr__res_high_po w=1 l=462
-XMRP  inp   dr    srp   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMRP  inp   dr    srp   vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XRRP  vdd   srp   vss       sky130_fd_pr__res_high_po w=1 l=462
-XMRN  inn   dr    srn   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMRN  inn   dr    srn   vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XRRN  vdd   srn   vss       sky130_fd_pr__res_high_po w=1 l=462
-* same degeneration as the sinks; the fade keeps 0.1 V across each device
+* same degeneration as the sinks; the fade keeps 0.1 V across each device,
+* and 24/4 brings them near weak inversion, where 0.1 V is enough
 
 * ----------------------------------------------------------------------------
 * Trim DAC reference, I_T/8 - I_x/8 into the DAC's diode

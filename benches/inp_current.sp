@@ -1,0 +1,78 @@
+telvane inp_current
+* ----------------------------------------------------------------------------
+* inp_current.sp : current drawn from the selected node
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.include $ROOT/cells/telvane.spice
+
+* ----------------------------------------------------------------------------
+* Options
+* ----------------------------------------------------------------------------
+* 20 nA through 10 kOhm is 0.2 mV at up to 1.2 V
+.options reltol=1e-6
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+.param vin     = 0.1
+.param rsource = 10k
+.param rlogic  = 1k
+
+* ----------------------------------------------------------------------------
+* Force
+* ----------------------------------------------------------------------------
+vdd    vdd    0      {vdd}
+vbias  vbsup  0      {vdd}
+ibias  vbsup  ibias  1u
+ven    en_s   0      {vdd}
+ren    en_s   en     {rlogic}
+vlow   low_s  0      0
+rlow   low_s  low    {rlogic}
+vhigh  high_s 0      {vdd}
+rhigh  high_s high   {rlogic}
+rrest  quiet  0      {rsource}
+vnode  src    0      dc {vin}
+vsense src    srcm   dc 0
+rnode  srcm   node0  {rsource}
+
+* ----------------------------------------------------------------------------
+* DUT
+* ----------------------------------------------------------------------------
+xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
++      low low low high low low low low low telvane
+cpad   pad    0      20p
+
+* ----------------------------------------------------------------------------
+* Measures
+* ----------------------------------------------------------------------------
+* Code 32, Vin from 0.1 V to VDD - 0.1 V in 10 mV steps. The current is taken
+* positive into the buffer. The drop is Vin less the bus (buffer input), the
+* error that the current leaves through the 10 kOhm source and the channel.
+* Columns of inp_current.txt against Vin: current (nA), drop (mV).
+
+* ----------------------------------------------------------------------------
+* Probe
+* ----------------------------------------------------------------------------
+.save i(vsense) v(src) v(xdut.bus) v(vdd)
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+op
+let stop = v(vdd) - 0.1 + 1e-6
+set sweep_stop = "$&stop"
+dc vnode 0.1 $sweep_stop 0.01
+let iin = i(vsense)*1e9
+let drop = (v(src) - v(xdut.bus))*1000
+let iin_max = vecmax(abs(iin))
+let drop_max = vecmax(abs(drop))
+wrdata inp_current.txt iin drop
+echo "iin_max_na = $&iin_max"
+echo "drop_max_mv = $&drop_max"
+.endc
+.end
