@@ -72,7 +72,8 @@ XCBN  inn   gn              sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 * Generator supply, off with the bias
 * ----------------------------------------------------------------------------
 XMEN  vg    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-* a few mV at the generator's 4 uA; pb at vdd opens every path below vg
+* a few mV at the generator's 4 uA; pb at vdd opens every path below vg,
+* which with nb at vss leaves no path from vdd in this block
 
 * ratio taps of VDD
 XRDA  vg    vf    vss       sky130_fd_pr__res_high_po w=1 l=1182
@@ -85,8 +86,11 @@ XRDD  g2    vss   vss       sky130_fd_pr__res_high_po w=1 l=2031
 * Clamp reference
 * ----------------------------------------------------------------------------
 * Two flipped followers put g1 + Vsg and g2 + Vsg across equal replicas of
-* R_ls, so their shunt currents differ by exactly (g1 - g2)/R_ls, 0.185 VDD
-* over R_ls. Twice that difference is the clamp, S_max = 0.37 VDD.
+* R_ls, so their shunt currents differ by exactly (g1 - g2)/R_ls, 0.205 VDD
+* over R_ls. Twice that difference is the clamp current. The copies lose
+* about 8 % at the clamp, so S_max is about 0.37 VDD.
+* Each follower's n-well is on its own source, because body effect cut the
+* follower gain to 0.8 and put 44 mV between the two Vsg.
 XRR1  vg    x1    vss       sky130_fd_pr__res_high_po w=1 l=1230
 XMF1  y1    g1    x1    x1  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=33.6 ps=33.6
 XMS1  x1    y1    vss   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -96,7 +100,8 @@ XRR2  vg    x2    vss       sky130_fd_pr__res_high_po w=1 l=1230
 XMF2  y2    g2    x2    x2  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=33.6 ps=33.6
 XMS2  x2    y2    vss   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMB2  y2    nb    vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.15 pd=2.08 ps=2.08
-* 0.12 uA follower bias, equal in both so Vsg cancels
+* 0.12 uA follower bias, equal in both so Vsg cancels; lvt shunts keep y2
+* 0.1 V under x2 at ff_hot
 
 * ----------------------------------------------------------------------------
 * Level-shift generator
@@ -105,11 +110,12 @@ XMB2  y2    nb    vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.15 as=0.
 * reference leaves over is the shift, so it starts where the follower's
 * shunt current equals the reference (V_on) and clamps where it reaches zero.
 * Sensing tp instead of inp feeds half the shift back (loop gain 0.9), which
-* keeps the follower in headroom up to the clamp. Slope 1.8/1.9 = 0.95.
+* keeps the follower in headroom up to the clamp. With 2 R_ls/R_gen = 2 and
+* about 10 % lost in the copies at dg, the slope is 1.8/1.9 = 0.95.
 XRG   vg    xg    vss       sky130_fd_pr__res_high_po w=1 l=1230
-* R_gen = 444 kOhm, 2 R_ls/1.8
+* R_gen = R_ls
 XMFG  yg    tp    xg    xg  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* a fifth of the pair's density, 0.05 V less Vsg, offsets the bias drop
+* 0.25 uA bias; V_on = VDD - Vsg - (I_b + I_ref) R_gen, near Vc - 0.15 V
 XMSG  xg    yg    vss   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMBG  yg    nb    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -128,9 +134,10 @@ XMCGB dg    yg    vss   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=
 * ----------------------------------------------------------------------------
 * Fade on the input common mode
 * ----------------------------------------------------------------------------
-* A weak-inversion pair against vf steers 1 uA into pfd as inp passes
-* VDD - 0.16 V. Its copy feeds pr and takes the reference away, so the
-* shift, sinks and return sources reach zero together by VDD - 0.1 V.
+* A weak-inversion pair against vf (VDD - 0.19 V) steers 1 uA into pfd as
+* inp rises. Its copy feeds pr and takes the reference away, so the shift,
+* sinks and return sources hold 95 % at VDD - 0.3 V and reach zero together
+* by VDD - 0.1 V.
 XMFA  pfd   inp   fs    vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFB  vg    vf    fs    vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFT1 fs    nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -92,3 +92,72 @@ about 0.65 V at ss_cold. No size found meets the 80 kOhm resistance target
 and the 1 nA leakage together. The peak is 203 kOhm at 0.69 V at ss_cold
 (mux_ron bench), and the target stays open in signoff/pending. The sweeps are
 recorded in the mux and decoder note, section 2.
+
+9 Level-shift generator below its law
+=====================================
+
+The first generator ran its replica follower at a current that fell with
+the input, so its Vsg moved with the shift current. At ss_cold the slope was
+near 0.55 and the clamp came from a bias current, so it followed the
+resistor corner. In the repaired generator a flipped follower senses the
+midpoint of R_ls and holds its own current, and the clamp is the difference
+of two more followers on VDD ratio taps, across replicas of R_ls. With the
+followers' n-wells on vdd, body effect cut the follower gain to 0.79 and put
+44 mV between the two clamp followers (slope 0.79 at tt). Each follower's
+n-well is now on its own source. The shift copies into dg lose about 10 % to
+channel-length modulation as dg rises, so R_gen was set to R_ls to restore
+the slope. The slope is now 0.91 to 0.95 and the clamp 0.42 V at ss_cold
+(input bench, schematic).
+
+10 Clamp followers out of headroom
+==================================
+
+The two clamp followers must both regulate at ss_cold, where Vsg is largest,
+and at ff_hot, where their shunt current is largest. With taps at 0.40 and
+0.205 VDD the upper follower was starved at ss_cold and the lower one was in
+triode at tt and ff_hot (Vsd 0.05 and 0.01 V), so the clamp current was 25 %
+low at ff_hot. The taps are now 0.48 and 0.275 VDD, the follower bias is
+0.12 uA, and the shunts are 8/4 nfet_01v8_lvt. The lower follower keeps
+0.12 V at ff_hot.
+
+11 Switch starving the OTA
+==========================
+
+With the switch reference 0.15 V below VDD and the shift onset too close
+to it, the switch took 40 % of the tail at 0.3 V at ss_cold, where the NMOS
+pair is still off. That current is lost, and because each summing diode is
+bled by 1.5 of its 2 uA, the output branch starved and the error reached
+57 mV at 0.3 V (operating point, schematic). The onset now sits 0.15 to
+0.19 V below the switch reference (ss_cold, tt) and the reference drop is
+0.12 V, so the switch holds 3 to 7 % of the tail until the NMOS pair is on.
+
+12 Tail lost at the top of the range
+====================================
+
+With the switch holding the whole tail, the PMOS tail had 0.14 V across it,
+where its 2/8 units deliver only 72 % (tt) to 77 % (ss_cold) of their
+current. The NMOS pair then ran on 2.9 uA, the summing diodes were starved
+again, and the error at ss_cold rose at the top. A copy of the fade current
+now also pulls the switch reference down, so once the fade has started the
+tail has 0.25 to 0.36 V across it and delivers 3.8 to 3.9 uA. The fade is
+driven by the input, so this closes no loop through the switch.
+
+13 Current drawn during the fade
+================================
+
+At tt the selected node supplied 42 nA near VDD - 0.3 V, where the return
+sources have 0.13 to 0.15 V across them. The 8/4 return sources and 4/4
+sinks were in moderate inversion there and lost a few percent against their
+masters. Sinks and master are now 12/4 and the return sources 24/4. The
+largest current fell to 22.6 nA at tt, 20.5 nA at ss_cold and 24.0 nA at
+ff_hot (inp_current bench, nominal, schematic), still above the 20 nA target.
+
+14 Error at the top of the range at ss_cold
+===========================================
+
+At ss_cold the output error exceeds 12 mV above 0.99 V and reaches 65 mV at
+1.04 V (sweep bench, schematic). The shift has faded to zero there and the
+NMOS pair holds the tail, but the PMOS diode loads of the NMOS pair need
+0.68 V, so the pair has under 0.1 V across it and leaves saturation. The
+first cut showed the same rise (43 mV at 1.04 V). The loads belong to the
+OTA and are not changed here.
