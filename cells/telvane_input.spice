@@ -77,10 +77,11 @@ XMEN  vg    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 
 
 * ratio taps of VDD
 XRDA  vg    vf    vss       sky130_fd_pr__res_high_po w=1 l=1182
-XRDB  vf    g1    vss       sky130_fd_pr__res_high_po w=1 l=2658
+XRDB1 vf    va    vss       sky130_fd_pr__res_high_po w=1 l=1034
+XRDB2 va    g1    vss       sky130_fd_pr__res_high_po w=1 l=1624
 XRDC  g1    g2    vss       sky130_fd_pr__res_high_po w=1 l=1514
 XRDD  g2    vss   vss       sky130_fd_pr__res_high_po w=1 l=2031
-* vf = 0.84, g1 = 0.48 and g2 = 0.275 of VDD, 0.5 uA
+* vf = 0.84, va = 0.70, g1 = 0.48 and g2 = 0.275 of VDD, 0.5 uA
 
 * ----------------------------------------------------------------------------
 * Clamp reference
@@ -152,33 +153,42 @@ XMPFS nfd   pfd   vg    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=
 XMNFD nfd   nfd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNFS vsw   nfd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* A second pair against va (VDD - 0.36 V) adds 0.5 uA into nfd as inp rises
+* past the clamp, so the switch starts to move the tail while the PMOS pair
+* still has headroom and the NMOS pair is already on.
+XMAA  pas   inp   sas   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAB  vg    va    sas   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAT  sas   nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPAD pas   pas   vg    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPAS nfd   pas   vg    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * shift master diode, 150 kOhm of degeneration
-XMDG  dg    dg    sdg   vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMDG  dg    dg    sdg   vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XRDG  sdg   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
 
 * ----------------------------------------------------------------------------
 * Shift sinks at the PMOS gates
 * ----------------------------------------------------------------------------
-XMSP  gp    dg    ssp   vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMSP  gp    dg    ssp   vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XRSP  ssp   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
-XMSN  gn    dg    ssn   vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMSN  gn    dg    ssn   vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XRSN  ssn   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
 * 1:1 copies of dg; 0.17 V of degeneration at the clamp current, and
-* moderate inversion, so they stay saturated with 0.1 V left at ss_cold
+* L = 8 um, for matching (0.12 % sigma) and for channel-length modulation
 
 * ----------------------------------------------------------------------------
 * Return sources into inp and inn
 * ----------------------------------------------------------------------------
-XMRM  dr    dg    srm   vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMRM  dr    dg    srm   vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XRRM  srm   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
-XMDR  dr    dr    sdr   vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XMDR  dr    dr    sdr   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=1 ad=13.9 as=13.9 pd=97.8 ps=97.8
 XRDR  vdd   sdr   vss       sky130_fd_pr__res_high_po w=1 l=462
-XMRP  inp   dr    srp   vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XMRP  inp   dr    srp   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=1 ad=13.9 as=13.9 pd=97.8 ps=97.8
 XRRP  vdd   srp   vss       sky130_fd_pr__res_high_po w=1 l=462
-XMRN  inn   dr    srn   vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XMRN  inn   dr    srn   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=1 ad=13.9 as=13.9 pd=97.8 ps=97.8
 XRRN  vdd   srn   vss       sky130_fd_pr__res_high_po w=1 l=462
 * same degeneration as the sinks; the fade keeps 0.1 V across each device,
-* and 24/4 brings them near weak inversion, where 0.1 V is enough
+* and 48/8 keeps them near weak inversion, where 0.1 V is enough
 
 * ----------------------------------------------------------------------------
 * Trim DAC reference, I_T/8 - I_x/8 into the DAC's diode
