@@ -39,8 +39,9 @@ XMPT8 sp    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=
 * Current switch on the PMOS tail headroom
 * ----------------------------------------------------------------------------
 * Mx shares sp with the pair and takes the tail as the PMOS gates rise past
-* vsw. vsw sits one replica Vsg below VDD - 0.15 V, so with 90 % of the tail
-* in Mx the PMOS tail still has about 0.15 V across it.
+* vsw. vsw sits one replica Vsg below VDD - 0.12 V, so with 90 % of the tail
+* in Mx the PMOS tail keeps at least 0.12 V, more once the fade and the
+* assist below pull vsw down.
 XMX1  dt    vsw   sp    vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=2 nf=1 ad=15.1 as=15.1 pd=104.6 ps=104.6
 XMX2  dt    vsw   sp    vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=2 nf=1 ad=15.1 as=15.1 pd=104.6 ps=104.6
 * same width as the pair, so half the tail moves at gp = vsw

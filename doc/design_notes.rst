@@ -106,8 +106,10 @@ followers' n-wells on vdd, body effect cut the follower gain to 0.79 and put
 44 mV between the two clamp followers (slope 0.79 at tt). Each follower's
 n-well is now on its own source. The shift copies into dg lose about 10 % to
 channel-length modulation as dg rises, so R_gen was set to R_ls to restore
-the slope. The slope is now 0.91 to 0.95 and the clamp 0.42 V at ss_cold
-(input bench, schematic).
+the slope. The slope is now 0.94 at tt, 0.95 at ss_cold and 0.91 at ff_hot,
+and the shift clamps at 0.42 V at ss_cold and 0.44 V at tt (input bench,
+nominal, schematic). At ff_hot the ramp starts at 0.63 V and meets the fade
+at 0.32 V, before the clamp.
 
 10 Clamp followers out of headroom
 ==================================
@@ -138,9 +140,9 @@ With the switch holding the whole tail, the PMOS tail had 0.14 V across it,
 where its 2/8 units deliver only 72 % (tt) to 77 % (ss_cold) of their
 current. The NMOS pair then ran on 2.9 uA, the summing diodes were starved
 again, and the error at ss_cold rose at the top. A copy of the fade current
-now also pulls the switch reference down, so once the fade has started the
-tail has 0.25 to 0.36 V across it and delivers 3.8 to 3.9 uA. The fade is
-driven by the input, so this closes no loop through the switch.
+now also pulls the switch reference down, so above the handover the tail
+has 0.3 to 0.36 V across it and delivers 3.8 to 3.9 uA. The fade is driven
+by the input, so this closes no loop through the switch.
 
 13 Current drawn during the fade
 ================================
@@ -148,9 +150,13 @@ driven by the input, so this closes no loop through the switch.
 At tt the selected node supplied 42 nA near VDD - 0.3 V, where the return
 sources have 0.13 to 0.15 V across them. The 8/4 return sources and 4/4
 sinks were in moderate inversion there and lost a few percent against their
-masters. Sinks and master are now 12/4 and the return sources 24/4. The
-largest current fell to 22.6 nA at tt, 20.5 nA at ss_cold and 24.0 nA at
-ff_hot (inp_current bench, nominal, schematic), still above the 20 nA target.
+masters. With sinks and master at 12/4 and return sources at 24/4 the
+largest current was 22.6 nA at tt, 20.5 nA at ss_cold and 24.0 nA at ff_hot
+(inp_current bench, nominal, schematic). Channel-length modulation was the
+rest, so sinks and master are now 24/8 nfet_01v8 and the return sources
+48/8 pfet_01v8_lvt, which also brings the sink-to-return mismatch to about
+0.4 % sigma. The largest current is now 13.0 nA at tt, 12.0 nA at ss_cold and
+14.7 nA at ff_hot (nominal).
 
 14 Error at the top of the range at ss_cold
 ===========================================
@@ -161,3 +167,17 @@ NMOS pair holds the tail, but the PMOS diode loads of the NMOS pair need
 0.68 V, so the pair has under 0.1 V across it and leaves saturation. The
 first cut showed the same rise (43 mV at 1.04 V). The loads belong to the
 OTA and are not changed here.
+
+15 Handover too fast for the pair overlap
+=========================================
+
+The switch reference follows the PMOS tail's headroom, and in the fade the
+PMOS gate moves about three times faster than the input, so the switch moved
+the tail from 10 % to 90 % within 40 to 50 mV of Vin. Both pairs then carried
+at least 10 % of the tail over only 70 mV at tt and 75 mV at ff_hot (input
+bench). A second weak-inversion pair, against a tap at 0.70 VDD, now adds
+0.5 uA to the fade's pull on the switch reference as the input passes
+VDD - 0.36 V, after the clamp and with the NMOS pair already on. The overlap
+is now 115 mV at tt, 125 mV at ss_cold and 135 mV at ff_hot, and the PMOS
+tail has 0.28, 0.22 and 0.33 V across it where 90 % of the tail has moved
+(input bench, nominal, schematic).
