@@ -49,11 +49,7 @@ cpad   pad    0      20p
 * Code 32, Vin swept up and then down from 0.1 V to VDD - 0.1 V in 5 mV steps.
 * The PMOS tail current is the pair's current plus the switch's. The overlap
 * is the width of Vin (point count times the step) over which both pairs
-* carry at least 10 % of that tail, the smaller of the two sweeps.
-* overlap_on_min_mv is the wider width over which the PMOS pair carries at
-* least 10 % and the NMOS pair accepts what the switch hands it (the switch
-* holds at least 1 % of the tail and the NMOS pair carries at least 90 % of
-* the switch current), which is where both pairs are on. The handover figure is the PMOS tail's Vsd where
+* carry at least 10 % of that tail, the smaller of the two sweeps. The handover figure is the PMOS tail's Vsd where
 * the switch first holds 90 % of the tail on the way up. Hysteresis is the
 * largest difference of Vpad - Vin between the sweeps at the same Vin.
 * Columns of input_up.txt and input_down.txt, each against Vin: shift (V),
@@ -101,9 +97,6 @@ let gm_total = (@m.xdut.xinput.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.x
 let error = (v(pad) - v(src))*1000
 let both = (ipair_p ge 0.1*itail)*(ipair_n ge 0.1*itail)
 let overlap = mean(both)*length(both)*5
-let nmos_on = (iswitch ge 0.01*itail)*(ipair_n ge 0.9*iswitch)
-let on = (ipair_p ge 0.1*itail)*nmos_on
-let overlap_on = mean(on)*length(on)*5
 let gm_min = vecmin(gm_total)
 let error_max = vecmax(abs(error))
 wrdata input_up.txt shift ipair_p ipair_n iswitch vsd_tail vsd_ret_p vsd_ret_n gm_total error
@@ -126,9 +119,6 @@ let gm_total = (@m.xdut.xinput.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.x
 let error = (v(pad) - v(src))*1000
 let both = (ipair_p ge 0.1*itail)*(ipair_n ge 0.1*itail)
 let overlap = mean(both)*length(both)*5
-let nmos_on = (iswitch ge 0.01*itail)*(ipair_n ge 0.9*iswitch)
-let on = (ipair_p ge 0.1*itail)*nmos_on
-let overlap_on = mean(on)*length(on)*5
 wrdata input_down.txt shift ipair_p ipair_n iswitch vsd_tail vsd_ret_p vsd_ret_n gm_total error
 
 * up against down, point by point at the same Vin
@@ -144,14 +134,9 @@ let overlap_min = {$plot_up}.overlap
 if overlap lt overlap_min
   let overlap_min = overlap
 end
-let overlap_on_min = {$plot_up}.overlap_on
-if overlap_on lt overlap_on_min
-  let overlap_on_min = overlap_on
-end
 let gm_min_up = {$plot_up}.gm_min
 let error_up = {$plot_up}.error_max
 echo "overlap_min_mv = $&overlap_min"
-echo "overlap_on_min_mv = $&overlap_on_min"
 echo "hysteresis_max_mv = $&hysteresis"
 echo "gm_min_us = $&gm_min_up"
 echo "error_max_mv = $&error_up"

@@ -6,9 +6,10 @@
 * ----------------------------------------------------------------------------
 * NMOS pair
 * ----------------------------------------------------------------------------
-XMN1  dpa   inp   tailn vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XMN2  dpb   inn   tailn vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-* 80 um2 each for 0.4 mV pair sigma; gm/ID near 23 at 2 uA
+XMN1  dpa   inp   tailn vss sky130_fd_pr__nfet_01v8 w=12 l=7 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMN2  dpb   inn   tailn vss sky130_fd_pr__nfet_01v8 w=12 l=7 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* 84 um2 each for 0.4 mV pair sigma. W/L = 1.7 raises Vgs, so tailn sits
+* lower and the pair keeps its Vds under the OTA loads at VDD - 0.1 V, ss_cold.
 
 * NMOS tail, 1:1 copy of the switched current in dt
 XMNT1 tailn dt    vss   vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
@@ -183,11 +184,11 @@ XRSN  ssn   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
 XMRM  dr    dg    srm   vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XRRM  srm   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
 XMDR  dr    dr    sdr   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=1 ad=13.9 as=13.9 pd=97.8 ps=97.8
-XRDR  vdd   sdr   vss       sky130_fd_pr__res_high_po w=1 l=462
+XRDR  vdd   sdr   vss       sky130_fd_pr__res_high_po w=1 l=369
 XMRP  inp   dr    srp   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=1 ad=13.9 as=13.9 pd=97.8 ps=97.8
-XRRP  vdd   srp   vss       sky130_fd_pr__res_high_po w=1 l=462
+XRRP  vdd   srp   vss       sky130_fd_pr__res_high_po w=1 l=369
 XMRN  inn   dr    srn   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=1 ad=13.9 as=13.9 pd=97.8 ps=97.8
-XRRN  vdd   srn   vss       sky130_fd_pr__res_high_po w=1 l=462
+XRRN  vdd   srn   vss       sky130_fd_pr__res_high_po w=1 l=369
 * same degeneration as the sinks; the fade keeps 0.1 V across each device,
 * and 48/8 keeps them near weak inversion, where 0.1 V is enough
 
