@@ -165,33 +165,32 @@ XMPAD pas   pas   vg    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=
 XMPAS nfd   pas   vg    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * shift master diode, 150 kOhm of degeneration
-XMDG  dg    dg    sdg   vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XMDG  dg    dg    sdg   vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XRDG  sdg   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
 
 * ----------------------------------------------------------------------------
 * Shift sinks at the PMOS gates
 * ----------------------------------------------------------------------------
-XMSP  gp    dg    ssp   vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XMSP  gp    dg    ssp   vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XRSP  ssp   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
-XMSN  gn    dg    ssn   vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XMSN  gn    dg    ssn   vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XRSN  ssn   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
 * 1:1 copies of dg; 0.17 V of degeneration at the clamp current, and
-* L = 8 um, for matching (0.15 % sigma) and for channel-length modulation;
-* 16/8 rather than 24/8 halves the time dg takes to fall after the fade
+* L = 8 um, for matching (0.12 % sigma) and for channel-length modulation
 
 * ----------------------------------------------------------------------------
 * Return sources into inp and inn
 * ----------------------------------------------------------------------------
-XMRM  dr    dg    srm   vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XMRM  dr    dg    srm   vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XRRM  srm   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
-XMDR  dr    dr    sdr   vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=1 ad=9.28 as=9.28 pd=65.6 ps=65.6
+XMDR  dr    dr    sdr   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=1 ad=13.9 as=13.9 pd=97.8 ps=97.8
 XRDR  vdd   sdr   vss       sky130_fd_pr__res_high_po w=1 l=369
-XMRP  inp   dr    srp   vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=1 ad=9.28 as=9.28 pd=65.6 ps=65.6
+XMRP  inp   dr    srp   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=1 ad=13.9 as=13.9 pd=97.8 ps=97.8
 XRRP  vdd   srp   vss       sky130_fd_pr__res_high_po w=1 l=369
-XMRN  inn   dr    srn   vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=1 ad=9.28 as=9.28 pd=65.6 ps=65.6
+XMRN  inn   dr    srn   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=1 ad=13.9 as=13.9 pd=97.8 ps=97.8
 XRRN  vdd   srn   vss       sky130_fd_pr__res_high_po w=1 l=369
 * same degeneration as the sinks; the fade keeps 0.1 V across each device,
-* and 32/8 keeps them near weak inversion, where 0.1 V is enough
+* and 48/8 keeps them near weak inversion, where 0.1 V is enough
 
 * ----------------------------------------------------------------------------
 * Trim DAC reference, I_T/8 - I_x/8 into the DAC's diode
