@@ -164,25 +164,26 @@ XMAT  sas   nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58
 XMPAD pas   pas   vg    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPAS nfd   pas   vg    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* shift master diode, 150 kOhm of degeneration
+* shift master diode, 120 kOhm of degeneration
 XMDG  dg    dg    sdg   vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XRDG  sdg   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
+XRDG  sdg   vss   vss       sky130_fd_pr__res_high_po w=1 l=369
 
 * ----------------------------------------------------------------------------
 * Shift sinks at the PMOS gates
 * ----------------------------------------------------------------------------
 XMSP  gp    dg    ssp   vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XRSP  ssp   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
+XRSP  ssp   vss   vss       sky130_fd_pr__res_high_po w=1 l=369
 XMSN  gn    dg    ssn   vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XRSN  ssn   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
-* 1:1 copies of dg; 0.17 V of degeneration at the clamp current, and
+XRSN  ssn   vss   vss       sky130_fd_pr__res_high_po w=1 l=369
+* 1:1 copies of dg; 0.14 V of degeneration at the clamp current leaves the
+* sinks 0.1 V at ss_cold, where the PMOS gate sits near 0.27 V. Also
 * L = 8 um, for matching (0.12 % sigma) and for channel-length modulation
 
 * ----------------------------------------------------------------------------
 * Return sources into inp and inn
 * ----------------------------------------------------------------------------
 XMRM  dr    dg    srm   vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XRRM  srm   vss   vss       sky130_fd_pr__res_high_po w=1 l=462
+XRRM  srm   vss   vss       sky130_fd_pr__res_high_po w=1 l=369
 XMDR  dr    dr    sdr   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=1 ad=13.9 as=13.9 pd=97.8 ps=97.8
 XRDR  vdd   sdr   vss       sky130_fd_pr__res_high_po w=1 l=369
 XMRP  inp   dr    srp   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=1 ad=13.9 as=13.9 pd=97.8 ps=97.8

@@ -154,19 +154,24 @@ masters. With sinks and master at 12/4 and return sources at 24/4 the
 largest current was 22.6 nA at tt, 20.5 nA at ss_cold and 24.0 nA at ff_hot
 (inp_current bench, nominal, schematic). Channel-length modulation was the
 rest, so sinks and master are now 24/8 nfet_01v8 and the return sources
-48/8 pfet_01v8_lvt, which also brings the sink-to-return mismatch to about
-0.4 % sigma. The largest current is now 13.0 nA at tt, 12.0 nA at ss_cold and
-14.7 nA at ff_hot (nominal).
+48/8 pfet_01v8_lvt, and the return sources have 120 kOhm of degeneration
+instead of 150 kOhm, which gives them 0.03 V more near the top. The largest
+current is now 9.8 nA at tt, 10.5 nA at ss_cold and 10.5 nA at ff_hot
+(nominal), and 17.6 nA on the worst of 20 mismatch samples at tt.
 
 14 Error at the top of the range at ss_cold
 ===========================================
 
-At ss_cold the output error exceeds 12 mV above 0.99 V and reaches 65 mV at
+At ss_cold the output error exceeded 12 mV above 0.99 V and reached 65 mV at
 1.04 V (sweep bench, schematic). The shift has faded to zero there and the
-NMOS pair holds the tail, but the PMOS diode loads of the NMOS pair need
-0.68 V, so the pair has under 0.1 V across it and leaves saturation. The
-first cut showed the same rise (43 mV at 1.04 V). The loads belong to the
-OTA and are not changed here.
+NMOS pair holds the tail, but the OTA's PMOS diode loads need 0.68 V, so a
+40/2 NMOS pair had under 0.1 V across it and left saturation. The first cut
+showed the same rise (43 mV at 1.04 V). The NMOS pair is now 12/7, the same
+area, whose higher Vgs lowers tailn by about 0.06 V. The error at 1.04 V fell
+to 10.2 mV (sweep bench, ss_cold). The price is gm/ID at the top: the lowest
+loop gain at tt fell from 43.5 to 40.8 dB at 1.0 V (gain bench), and the
+error at VDD - 0.1 V moved from -1.6 to -3.4 mV at tt and from -5.7 to
+-7.8 mV at ff_hot (sweep bench), where the uncascoded output device sets it.
 
 15 Handover too fast for the pair overlap
 =========================================
@@ -178,6 +183,21 @@ at least 10 % of the tail over only 70 mV at tt and 75 mV at ff_hot (input
 bench). A second weak-inversion pair, against a tap at 0.70 VDD, now adds
 0.5 uA to the fade's pull on the switch reference as the input passes
 VDD - 0.36 V, after the clamp and with the NMOS pair already on. The overlap
-is now 115 mV at tt, 125 mV at ss_cold and 135 mV at ff_hot, and the PMOS
+is now 115 mV at tt, 120 mV at ss_cold and 135 mV at ff_hot, and the PMOS
 tail has 0.28, 0.22 and 0.33 V across it where 90 % of the tail has moved
 (input bench, nominal, schematic).
+
+16 Return sources slow to let go
+================================
+
+After a step to VDD - 0.1 V the fade turns the shift off, but the return
+master dr is charged only by its own diode, whose current and conductance
+fall together. The return sources then still push 21 nA into inp and inn
+6 us after the step, and the error at ss_cold creeps from 13.1 to 10.6 mV
+over the next 13 us (transient, schematic). The settle bench reads 9.75 us
+at ss_cold against the 10 us bound. Return sources of 32/8 (and 16/8 sinks)
+cut that to 9.09 us, but the worst of 20 mismatch samples then drew 23.0 nA
+from the node (inp_current bench, tt), so the larger sizes were kept. A sink
+of the fade current at dg shortened it to 9.49 us only, because dr, not dg,
+is the slow node, and it narrowed the pair overlap at tt to 105 mV, so it
+was not kept either.
