@@ -73,9 +73,10 @@ XCBN  inn   gn              sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 * ----------------------------------------------------------------------------
 * Generator supply, off with the bias
 * ----------------------------------------------------------------------------
-XMEN  vg    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-* a few mV at the generator's 4 uA; pb at vdd opens every path below vg,
-* which with nb at vss leaves no path from vdd in this block
+XMEN  vg    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* 4 to 13 mV at the generator's 4 uA; pb at vdd opens every path below vg,
+* which with nb at vss leaves no path from vdd in this block. L = 1 um: at
+* 0.5 um this switch leaked 0.19 uA when off at ff_hot.
 
 * ratio taps of VDD
 XRDA  vg    vf    vss       sky130_fd_pr__res_high_po w=1 l=1182
