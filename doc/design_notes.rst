@@ -156,8 +156,14 @@ largest current was 22.6 nA at tt, 20.5 nA at ss_cold and 24.0 nA at ff_hot
 rest, so sinks and master are now 24/8 nfet_01v8 and the return sources
 48/8 pfet_01v8_lvt, and the return sources have 120 kOhm of degeneration
 instead of 150 kOhm, which gives them 0.03 V more near the top. The largest
-current is now 9.8 nA at tt, 10.5 nA at ss_cold and 10.5 nA at ff_hot
-(nominal), and 17.6 nA on the worst of 20 mismatch samples at tt.
+current was then 9.8 nA at tt, 10.5 nA at ss_cold and 10.5 nA at ff_hot
+(nominal). On 20 mismatch samples a sample at ss_cold drew 25.4 nA near
+0.66 V, where the PMOS gate sits near 0.27 V and the sinks had under 0.1 V
+across them, so the sinks and master now have 120 kOhm of degeneration as
+well. The largest current is now 10.0, 11.0 and 10.3 nA at tt, ss_cold and
+ff_hot (nominal), and on the worst of 20 mismatch samples 17.9 and 18.4 nA
+at tt and ss_cold and 22.3 nA at ff_hot, where one sample misses the 20 nA
+target near 1.1 V (inp_current bench, schematic).
 
 14 Error at the top of the range at ss_cold
 ===========================================
@@ -183,7 +189,7 @@ at least 10 % of the tail over only 70 mV at tt and 75 mV at ff_hot (input
 bench). A second weak-inversion pair, against a tap at 0.70 VDD, now adds
 0.5 uA to the fade's pull on the switch reference as the input passes
 VDD - 0.36 V, after the clamp and with the NMOS pair already on. The overlap
-is now 115 mV at tt, 120 mV at ss_cold and 135 mV at ff_hot, and the PMOS
+is now 110 mV at tt, 120 mV at ss_cold and 135 mV at ff_hot, and the PMOS
 tail has 0.28, 0.22 and 0.33 V across it where 90 % of the tail has moved
 (input bench, nominal, schematic).
 
@@ -192,12 +198,22 @@ tail has 0.28, 0.22 and 0.33 V across it where 90 % of the tail has moved
 
 After a step to VDD - 0.1 V the fade turns the shift off, but the return
 master dr is charged only by its own diode, whose current and conductance
-fall together. The return sources then still push 21 nA into inp and inn
-6 us after the step, and the error at ss_cold creeps from 13.1 to 10.6 mV
-over the next 13 us (transient, schematic). The settle bench reads 9.75 us
-at ss_cold against the 10 us bound. Return sources of 32/8 (and 16/8 sinks)
-cut that to 9.09 us, but the worst of 20 mismatch samples then drew 23.0 nA
-from the node (inp_current bench, tt), so the larger sizes were kept. A sink
-of the fade current at dg shortened it to 9.49 us only, because dr, not dg,
-is the slow node, and it narrowed the pair overlap at tt to 105 mV, so it
-was not kept either.
+fall together. In a transient at ss_cold the return sources still pushed
+30 nA into inp and inn 6 us after the step, and the error crept from 13.2
+to 10.7 mV over the next 12 us. The settle bench reads 9.7 us at ss_cold
+against the 10 us bound. Return sources of 32/8 (and 16/8 sinks) cut that
+to 9.1 us, but the worst of 20 mismatch samples then drew 23.0 nA from the
+node (inp_current bench, tt), so the larger sizes were kept. A sink of the
+fade current at dg gave 9.5 us only, because dr, not dg, is the slow node,
+and it narrowed the pair overlap at tt to 105 mV, so it was not kept either.
+
+17 Generator supply switch leaking when off
+===========================================
+
+With en low the whole macro drew 1.7 nA at tt, against 1.3 uA with the
+first-cut input stage, but the 40/0.5 pfet_01v8_lvt switch that feeds the
+generator leaked 192 nA at ff_hot with Vsg = 0 (operating point,
+schematic). At L = 0.5 um its drain-induced barrier lowering dominates. The
+switch is now 80/1 and drops 4 to 13 mV when on. With en low the macro now
+draws 0.6 nA at tt, 0.14 nA at ss_cold and 63 nA at ff_hot, 39 nA of it in
+this switch.
