@@ -106,10 +106,10 @@ followers' n-wells on vdd, body effect cut the follower gain to 0.79 and put
 44 mV between the two clamp followers (slope 0.79 at tt). Each follower's
 n-well is now on its own source. The shift copies into dg lose about 10 % to
 channel-length modulation as dg rises, so R_gen was set to R_ls to restore
-the slope. The slope is now 0.94 at tt, 0.95 at ss_cold and 0.91 at ff_hot,
+the slope. The slope is now 0.95 at tt, 0.96 at ss_cold and 0.92 at ff_hot,
 and the shift clamps at 0.42 V at ss_cold and 0.44 V at tt (input bench,
-nominal, schematic). At ff_hot the ramp starts at 0.63 V and meets the fade
-at 0.32 V, before the clamp.
+nominal, schematic). At ff_hot the ramp starts at 0.62 V and meets the fade
+at 0.33 V, before the clamp.
 
 10 Clamp followers out of headroom
 ==================================
