@@ -259,3 +259,128 @@ in ngspice without any wiring capacitor gave 5.37 us, without those on out
 beside supplies, and bng and bpg each have a supply on one side and an empty
 track or bus pitch on the other. The extracted netlist then settled in
 5.70 us at ff_hot and 6.02 us at tt, against 6.12 us at tt before.
+
+23 Level-shift generator below its law
+======================================
+
+The first generator ran its replica follower at a current that fell with
+the input, so its Vsg moved with the shift current. At ss_cold the slope was
+near 0.55 and the clamp came from a bias current, so it followed the
+resistor corner. In the repaired generator a flipped follower senses the
+midpoint of R_ls and holds its own current, and the clamp is the difference
+of two more followers on VDD ratio taps, across replicas of R_ls. With the
+followers' n-wells on vdd, body effect cut the follower gain to 0.79 and put
+44 mV between the two clamp followers (slope 0.79 at tt). Each follower's
+n-well is now on its own source. The shift copies into dg lose about 10 % to
+channel-length modulation as dg rises, so R_gen was set to R_ls to restore
+the slope. The slope is now 0.95 at tt, 0.96 at ss_cold and 0.92 at ff_hot,
+and the shift clamps at 0.42 V at ss_cold and 0.44 V at tt (input bench,
+nominal, schematic). At ff_hot the ramp starts at 0.62 V and meets the fade
+at 0.33 V, before the clamp.
+
+24 Clamp followers out of headroom
+==================================
+
+The two clamp followers must both regulate at ss_cold, where Vsg is largest,
+and at ff_hot, where their shunt current is largest. With taps at 0.40 and
+0.205 VDD the upper follower was starved at ss_cold and the lower one was in
+triode at tt and ff_hot (Vsd 0.05 and 0.01 V), so the clamp current was 25 %
+low at ff_hot. The taps are now 0.48 and 0.275 VDD, the follower bias is
+0.12 uA, and the shunts are 8/4 nfet_01v8_lvt. The lower follower keeps
+0.12 V at ff_hot.
+
+25 Switch starving the OTA
+==========================
+
+With the switch reference 0.15 V below VDD and the shift onset too close
+to it, the switch took 40 % of the tail at 0.3 V at ss_cold, where the NMOS
+pair is still off. That current is lost, and because each summing diode is
+bled by 1.5 of its 2 uA, the output branch starved and the error reached
+57 mV at 0.3 V (operating point, schematic). The onset now sits 0.15 to
+0.19 V below the switch reference (ss_cold, tt) and the reference drop is
+0.12 V, so the switch holds 3 to 7 % of the tail until the NMOS pair is on.
+
+26 Tail lost at the top of the range
+====================================
+
+With the switch holding the whole tail, the PMOS tail had 0.14 V across it,
+where its 2/8 units deliver only 72 % (tt) to 77 % (ss_cold) of their
+current. The NMOS pair then ran on 2.9 uA, the summing diodes were starved
+again, and the error at ss_cold rose at the top. A copy of the fade current
+now also pulls the switch reference down, so above the handover the tail
+has 0.3 to 0.36 V across it and delivers 3.8 to 3.9 uA. The fade is driven
+by the input, so this closes no loop through the switch.
+
+27 Current drawn during the fade
+================================
+
+At tt the selected node supplied 42 nA near VDD - 0.3 V, where the return
+sources have 0.13 to 0.15 V across them. The 8/4 return sources and 4/4
+sinks were in moderate inversion there and lost a few percent against their
+masters. With sinks and master at 12/4 and return sources at 24/4 the
+largest current was 22.6 nA at tt, 20.5 nA at ss_cold and 24.0 nA at ff_hot
+(inp_current bench, nominal, schematic). Channel-length modulation was the
+rest, so sinks and master are now 24/8 nfet_01v8 and the return sources
+48/8 pfet_01v8_lvt, and the return sources have 120 kOhm of degeneration
+instead of 150 kOhm, which gives them 0.03 V more near the top. The largest
+current was then 9.8 nA at tt, 10.5 nA at ss_cold and 10.5 nA at ff_hot
+(nominal). On 20 mismatch samples a sample at ss_cold drew 25.4 nA near
+0.66 V, where the PMOS gate sits near 0.27 V and the sinks had under 0.1 V
+across them, so the sinks and master now have 120 kOhm of degeneration as
+well. The largest current is now 10.0, 11.0 and 10.3 nA at tt, ss_cold and
+ff_hot (nominal), and on the worst of 20 mismatch samples 17.9 and 18.4 nA
+at tt and ss_cold and 22.3 nA at ff_hot, where one sample misses the 20 nA
+target near 1.1 V (inp_current bench, schematic).
+
+28 Error at the top of the range at ss_cold
+===========================================
+
+At ss_cold the output error exceeded 12 mV above 0.99 V and reached 65 mV at
+1.04 V (sweep bench, schematic). The shift has faded to zero there and the
+NMOS pair holds the tail, but the OTA's PMOS diode loads need 0.68 V, so a
+40/2 NMOS pair had under 0.1 V across it and left saturation. The first cut
+showed the same rise (43 mV at 1.04 V). The NMOS pair is now 12/7, the same
+area, whose higher Vgs lowers tailn by about 0.06 V. The error at 1.04 V fell
+to 10.2 mV (sweep bench, ss_cold). The price is gm/ID at the top: the lowest
+loop gain at tt fell from 43.5 to 40.8 dB at 1.0 V (gain bench), and the
+error at VDD - 0.1 V moved from -1.6 to -3.4 mV at tt and from -5.7 to
+-7.8 mV at ff_hot (sweep bench), where the uncascoded output device sets it.
+
+29 Handover too fast for the pair overlap
+=========================================
+
+The switch reference follows the PMOS tail's headroom, and in the fade the
+PMOS gate moves about three times faster than the input, so the switch moved
+the tail from 10 % to 90 % within 40 to 50 mV of Vin. Both pairs then carried
+at least 10 % of the tail over only 70 mV at tt and 75 mV at ff_hot (input
+bench). A second weak-inversion pair, against a tap at 0.70 VDD, now adds
+0.5 uA to the fade's pull on the switch reference as the input passes
+VDD - 0.36 V, after the clamp and with the NMOS pair already on. The overlap
+is now 110 mV at tt, 120 mV at ss_cold and 135 mV at ff_hot, and the PMOS
+tail has 0.28, 0.22 and 0.33 V across it where 90 % of the tail has moved
+(input bench, nominal, schematic).
+
+30 Return sources slow to let go
+================================
+
+After a step to VDD - 0.1 V the fade turns the shift off, but the return
+master dr is charged only by its own diode, whose current and conductance
+fall together. In a transient at ss_cold the return sources still pushed
+30 nA into inp and inn 6 us after the step, and the error crept from 13.2
+to 10.7 mV over the next 12 us. The settle bench reads 9.7 us at ss_cold
+against the 10 us bound. Return sources of 32/8 (and 16/8 sinks) cut that
+to 9.1 us, but the worst of 20 mismatch samples then drew 23.0 nA from the
+node (inp_current bench, tt), so the larger sizes were kept. A sink of the
+fade current at dg gave 9.5 us only, because dr, not dg, is the slow node,
+and it narrowed the pair overlap at tt to 105 mV, so it was not kept either.
+
+31 Generator supply switch leaking when off
+===========================================
+
+With en low the whole macro drew 1.7 nA at tt, against 1.3 uA with the
+first-cut input stage, but the 40/0.5 pfet_01v8_lvt switch that feeds the
+generator leaked 192 nA at ff_hot with Vsg = 0 (operating point,
+schematic). At L = 0.5 um its drain-induced barrier lowering dominates. The
+switch is now 80/1 and drops 4 to 13 mV when on. With en low the macro now
+draws 0.6 nA at tt, 0.14 nA at ss_cold and 63 nA at ff_hot, 39 nA of it in
+this switch.
