@@ -384,3 +384,34 @@ schematic). At L = 0.5 um its drain-induced barrier lowering dominates. The
 switch is now 80/1 and drops 4 to 13 mV when on. With en low the macro now
 draws 0.6 nA at tt, 0.14 nA at ss_cold and 63 nA at ff_hot, 39 nA of it in
 this switch.
+
+32 Mux resistance peak from body effect
+=======================================
+
+With each channel's PMOS in an n-well on vdd, the on-resistance peaked at
+203 kOhm at 0.69 V at ss_cold (mux_ron bench), where the PMOS carries most of
+the channel current and sits 0.45 V below its well. Neither wider channels nor
+the series gates of the plan met 80 kOhm within the 1 nA leakage limit. Each
+channel's PMOS now has a well of its own, switched to the bus while the channel
+is closed and to vdd while it is open. The peak fell to 76.4 kOhm at ss_cold,
+and the leakage at ff_hot stayed at 0.71 nA (leak bench). The mux and decoder
+note, section 2, holds the three attempts.
+
+33 Benches slowed by cold operating points
+==========================================
+
+Every operating point of the macro from a cold start fails its first 100
+Newton iterations and is finished by dynamic gmin stepping, about 420
+iterations at tt. No single device causes it. The closed loop starts with
+every device off, and the first attempt wanders. Nodesets on the OTA summing
+nodes and the output brought it to 33 iterations at tt but not at the other
+corners. The cost was multiplied by signoff's HSPICE compatibility mode
+(ngbehavior=hsa in the .spiceinit that it writes), in which ngspice solves
+every point of a .dc sweep as a fresh operating point instead of starting
+from the point before. The trim bench's output-error sweep of about 100
+points took 17 s of its 20 s at tt. The output-error sweeps of the trim and
+sweep benches are now slow transient ramps (0.05 V/ms), which move the error
+by 0.017 mV against the .dc sweep at tt. The gain bench runs both Tian
+injections in one AC analysis, in quadrature at 1 mHz, so it needs one
+operating point for each common mode instead of two. The results matched the
+old benches within 0.02 mV and 0.1 dB at tt, ss_cold and ff_hot.
