@@ -96,3 +96,50 @@ S4     Trim polarity undefined                         A higher code lowers Vpad
                                                        table; the search keeps a bit while              (-LSB/2, LSB/2] with mean under LSB/20. Fixed.
                                                        Vpad - Vin + LSB/2 > 0
 =====  ==============================================  ===============================================  ===============================================
+
+4 Review of the revised plan
+============================
+
+The plan was revised after the first cut was measured (gain-boosted output
+cascodes, a current switch that follows the PMOS pair's headroom, a shift
+faded by the input common mode) and reviewed again by reading it against the
+specification. The findings and the runs that cover them are listed below.
+Figures are from the schematic, from the spec run of `signoff run
+signoff/telvane.toml --only spec` on the merged design unless a row names
+another run.
+
+=====  ==============================================  ========  ===============================================  ===============================================
+No.    Failing case                                    Severity  Fix                                              Test or run, result
+=====  ==============================================  ========  ===============================================  ===============================================
+R11    Shift held at its clamp until a late            serious   Shift, sinks and return sources faded by the     input bench, DC sweep up and down at every
+       handover starves the return sources near                  input common mode against a 0.84 VDD tap; the    corner: return-source Vsd at least 0.139 V
+       VDD - 0.3 V, so the output is loaded and the              switch reference is pulled by the same fade     wherever the shift exceeds 10 mV (ss_cold).
+       node supplies the shortfall                                                                                gain bench at VDD - 0.2 V: 56.6 dB (tt),
+                                                                                                                  58.9 dB (ss_cold), 52.9 dB (ff_hot, at 1.08 V).
+                                                                                                                  inp_current bench, 20 samples: see section 5.
+R12    Output stack delivering 80 % of B x I_diode     serious   Boosted cascodes on both output devices, the     boost bench: stack current at least 97.9 % of
+       at 0.1 V from a rail leaves 8.5 to 11 mV of               summing diodes' drains held at the output        B x I_diode at 0.1 V from each rail (ss_cold),
+       error                                                     devices' drain voltage                           99.7 % (tt). Output error, 20 samples: 8.25 mV
+                                                                                                                  worst (ff_hot).
+R13    Fade driven by the switched current snaps and   serious   Deleted; the fade and the switch reference are   input bench: largest difference between the up
+       leaves 0.9 uA in sinks and returns                        driven by the input common mode only             and down sweeps 6e-8 mV (ss_cold), against 1 mV.
+=====  ==============================================  ========  ===============================================  ===============================================
+
+The minor findings of that review and their outcomes are listed below.
+
+=====  ==============================================  ===============================================
+No.    Finding                                         Outcome
+=====  ==============================================  ===============================================
+M7     A weak-inversion switch cannot hand over 90 %   Switch reference pulled by the fade and an
+       of the tail within 0.1 V of input               assist pair against a 0.70 VDD tap; input bench:
+                                                       PMOS tail Vsd at 90 % moved is 0.219 V (ss_cold),
+                                                       0.282 V (tt), 0.328 V (ff_hot), against 0.10 V.
+M8     Output devices copying moderate-inversion       Summing diodes held at the output devices'
+       loads are in triode at the hold voltage         drain voltage (design note 15). trim bench,
+                                                       offset over temperature: 1.43 mV worst of 60
+                                                       samples (stretch row, listed as missed).
+M9     A trim job is about 110 operating points        The output-error sweep runs as one slow
+                                                       transient ramp, because signoff's HSPICE
+                                                       compatibility mode solves every .dc point
+                                                       from a cold operating point (design note 33).
+=====  ==============================================  ===============================================
