@@ -17,7 +17,6 @@ telvane inp_current
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-.param vin     = 0.1
 .param rsource = 10k
 .param rlogic  = 1k
 
@@ -34,7 +33,8 @@ rlow   low_s  low    {rlogic}
 vhigh  high_s 0      {vdd}
 rhigh  high_s high   {rlogic}
 rrest  quiet  0      {rsource}
-vnode  src    0      dc {vin}
+* 5 mV/ms ramp from 0.1 V to VDD - 0.1 V after 100 us at 0.1 V
+vnode  src    0      pwl(0 0.1 100u 0.1 {100u + (vdd - 0.2)/5} {vdd - 0.1})
 vsense src    srcm   dc 0
 rnode  srcm   node0  {rsource}
 
@@ -48,10 +48,14 @@ cpad   pad    0      20p
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
-* Code 32, Vin from 0.1 V to VDD - 0.1 V in 10 mV steps. The current is taken
+* Code 32, Vin ramped from 0.1 V to VDD - 0.1 V. The ramp replaces a .dc
+* sweep, whose every point signoff's HSPICE compatibility mode solves from a
+* cold operating point. At 5 mV/ms the input capacitance, bypass capacitors
+* included, carries under 0.05 nA of it. The current is taken
 * positive into the buffer. The drop is Vin less the bus (buffer input), the
 * error that the current leaves through the 10 kOhm source and the channel.
-* Columns of inp_current.txt against Vin: current (nA), drop (mV).
+* Columns of inp_current.txt, each against time: Vin (V), current (nA),
+* drop (mV).
 
 * ----------------------------------------------------------------------------
 * Probe
@@ -64,14 +68,14 @@ cpad   pad    0      20p
 .control
 set num_threads=1
 op
-let stop = v(vdd) - 0.1 + 1e-6
-set sweep_stop = "$&stop"
-dc vnode 0.1 $sweep_stop 0.01
+let ramp_end = 100u + (v(vdd) - 0.2)/5
+set ramp_end = "$&ramp_end"
+tran 100u $ramp_end 0 100u
 let iin = i(vsense)*1e9
 let drop = (v(src) - v(xdut.bus))*1000
 let iin_max = vecmax(abs(iin))
 let drop_max = vecmax(abs(drop))
-wrdata inp_current.txt iin drop
+wrdata inp_current.txt v(src) iin drop
 echo "iin_max_na = $&iin_max"
 echo "drop_max_mv = $&drop_max"
 .endc

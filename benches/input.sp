@@ -16,7 +16,6 @@ telvane input
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-.param vin     = 0.1
 .param rsource = 10k
 .param rlogic  = 1k
 
@@ -33,7 +32,10 @@ rlow   low_s  low    {rlogic}
 vhigh  high_s 0      {vdd}
 rhigh  high_s high   {rlogic}
 rrest  quiet  0      {rsource}
-vnode  src    0      dc {vin}
+* 5 mV/ms from 0.1 V up to VDD - 0.1 V and back, 100 us at each end
+vnode  src    0      pwl(0 0.1 100u 0.1 {100u + (vdd - 0.2)/5} {vdd - 0.1}
++                        {200u + (vdd - 0.2)/5} {vdd - 0.1}
++                        {200u + 2*(vdd - 0.2)/5} 0.1)
 rnode  src    node0  {rsource}
 
 * ----------------------------------------------------------------------------
@@ -46,13 +48,19 @@ cpad   pad    0      20p
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
-* Code 32, Vin swept up and then down from 0.1 V to VDD - 0.1 V in 5 mV steps.
+* Code 32, Vin ramped up and then down between 0.1 V and VDD - 0.1 V. The
+* ramps replace .dc sweeps, whose every point signoff's HSPICE compatibility
+* mode solves from a cold operating point. The fade and the return sources
+* settle slowly, so at 0.05 V/ms the two directions still differed by
+* 0.35 mV near VDD - 0.15 V at tt. At 5 mV/ms they differ by 0.014 mV, the
+* floor of the hysteresis figure. Figures are sampled every 5 mV of Vin.
 * The PMOS tail current is the pair's current plus the switch's. The overlap
-* is the width of Vin (point count times the step) over which both pairs
-* carry at least 10 % of that tail, the smaller of the two sweeps. The handover figure is the PMOS tail's Vsd where
+* is the width of Vin over which both pairs carry at least 10 % of that
+* tail, the smaller of the two ramps. The handover figure is the PMOS tail's
+* Vsd where
 * the switch first holds 90 % of the tail on the way up. Hysteresis is the
-* largest difference of Vpad - Vin between the sweeps at the same Vin.
-* Columns of input_up.txt and input_down.txt, each against Vin: shift (V),
+* largest difference of Vpad - Vin between the ramps at the same Vin.
+* Columns of input_ramp.txt, each against time: Vin (V), shift (V),
 * PMOS pair, NMOS pair and switch currents (uA), PMOS tail Vsd (V), Vsd of the return
 * sources into inp and inn (V), total input gm of one side (uS) and
 * Vpad - Vin (mV).
@@ -77,12 +85,17 @@ cpad   pad    0      20p
 .control
 set num_threads=1
 op
-let stop = v(vdd) - 0.1 + 1e-6
-set sweep_stop = "$&stop"
+let ramp = (v(vdd) - 0.2)/5
+let t_top = 100u + ramp
+let t_back = 200u + ramp
+let t_end = 200u + 2*ramp
+let points = floor(ramp*5/0.005 + 1e-6) + 1
+set t_top = "$&t_top"
+set t_back = "$&t_back"
+set t_end = "$&t_end"
+set points = "$&points"
+tran 100u $t_end 0 100u
 
-* up
-dc vnode 0.1 $sweep_stop 0.005
-set plot_up = $curplot
 let vin = v(src)
 let shift = v(xdut.bus) - v(xdut.xinput.gp)
 let ipair_p = (@m.xdut.xinput.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xinput.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
@@ -96,49 +109,38 @@ let vsd_ret_n = v(xdut.xinput.srn) - v(xdut.out)
 let gm_total = (@m.xdut.xinput.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xinput.xmn1.msky130_fd_pr__nfet_01v8[gm])*1e6
 let error = (v(pad) - v(src))*1000
 let both = (ipair_p ge 0.1*itail)*(ipair_n ge 0.1*itail)
-let overlap = mean(both)*length(both)*5
-let gm_min = vecmin(gm_total)
-let error_max = vecmax(abs(error))
-wrdata input_up.txt shift ipair_p ipair_n iswitch vsd_tail vsd_ret_p vsd_ret_n gm_total error
-meas dc tail_vsd_handover_v find vsd_tail when moved=0.9 rise=1
-meas dc handover_vin_v find vin when moved=0.9 rise=1
+wrdata input_ramp.txt vin shift ipair_p ipair_n iswitch vsd_tail vsd_ret_p vsd_ret_n gm_total error
 
-* down
-dc vnode $sweep_stop 0.1 -0.005
-set plot_down = $curplot
-let vin = v(src)
-let shift = v(xdut.bus) - v(xdut.xinput.gp)
-let ipair_p = (@m.xdut.xinput.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xinput.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-let iswitch = (@m.xdut.xinput.xmx1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xinput.xmx2.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-let ipair_n = (@m.xdut.xinput.xmn1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xinput.xmn2.msky130_fd_pr__nfet_01v8[id])*1e6
-let itail = ipair_p + iswitch
-let vsd_tail = v(vdd) - v(xdut.xinput.sp)
-let vsd_ret_p = v(xdut.xinput.srp) - v(xdut.bus)
-let vsd_ret_n = v(xdut.xinput.srn) - v(xdut.out)
-let gm_total = (@m.xdut.xinput.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xinput.xmn1.msky130_fd_pr__nfet_01v8[gm])*1e6
-let error = (v(pad) - v(src))*1000
-let both = (ipair_p ge 0.1*itail)*(ipair_n ge 0.1*itail)
-let overlap = mean(both)*length(both)*5
-wrdata input_down.txt shift ipair_p ipair_n iswitch vsd_tail vsd_ret_p vsd_ret_n gm_total error
+* overlap in each direction, the time both pairs carry times the ramp rate
+meas tran both_up integ both from=100u to=$t_top
+meas tran both_down integ both from=$t_back to=$t_end
+let overlap_up = both_up*5e3
+let overlap_down = both_down*5e3
+let overlap_min = overlap_up
+if overlap_down lt overlap_min
+  let overlap_min = overlap_down
+end
 
-* up against down, point by point at the same Vin
-let points = length(error)
-let difference = vector(points)
+meas tran tail_vsd_handover_v find vsd_tail when moved=0.9 rise=1
+meas tran handover_vin_v find vin when moved=0.9 rise=1
+meas tran gm_min_us min gm_total from=100u to=$t_top
+let error_abs = abs(error)
+meas tran error_max_mv max error_abs from=100u to=$t_top
+
+* up against down every 5 mV of Vin
+let difference = vector($points)
 let index = 0
-while index lt points
-  let difference[index] = abs({$plot_up}.error[index] - error[points - 1 - index])
+while index lt $points
+  let step_time = index*0.005/5
+  let t_up = 100u + step_time
+  let t_down = $t_end - step_time
+  meas tran e_up find error at=$&t_up
+  meas tran e_down find error at=$&t_down
+  let difference[index] = abs(e_up - e_down)
   let index = index + 1
 end
 let hysteresis = vecmax(difference)
-let overlap_min = {$plot_up}.overlap
-if overlap lt overlap_min
-  let overlap_min = overlap
-end
-let gm_min_up = {$plot_up}.gm_min
-let error_up = {$plot_up}.error_max
 echo "overlap_min_mv = $&overlap_min"
 echo "hysteresis_max_mv = $&hysteresis"
-echo "gm_min_us = $&gm_min_up"
-echo "error_max_mv = $&error_up"
 .endc
 .end

@@ -32,8 +32,8 @@ rlow   low_s  low    {rlogic}
 vhigh  high_s 0      {vdd}
 rhigh  high_s high   {rlogic}
 rrest  quiet  0      {rsource}
-* 0.05 V/ms ramp from 0.1 V to VDD - 0.1 V after 100 us at 0.1 V
-vnode  src    0      pwl(0 0.1 100u 0.1 {100u + (vdd - 0.2)/50} {vdd - 0.1})
+* 5 mV/ms ramp from 0.1 V to VDD - 0.1 V after 100 us at 0.1 V
+vnode  src    0      pwl(0 0.1 100u 0.1 {100u + (vdd - 0.2)/5} {vdd - 0.1})
 rnode  src    node0  {rsource}
 
 * ----------------------------------------------------------------------------
@@ -49,8 +49,8 @@ cpad   pad    0      20p
 * Vpad - Vin from 0.1 V to VDD - 0.1 V at code 32, written to sweep.txt for
 * the datasheet plot. The sweep is a slow transient ramp, because signoff's
 * HSPICE compatibility mode solves every .dc point from a cold operating
-* point. At 0.05 V/ms the load and compensation capacitors move the error by
-* under 0.02 mV.
+* point. At 5 mV/ms a ramp up and a ramp down of the input bench differ by
+* under 0.03 mV.
 
 * ----------------------------------------------------------------------------
 * Probe
@@ -63,9 +63,9 @@ cpad   pad    0      20p
 .control
 set num_threads=1
 op
-let ramp_end = 100u + (v(vdd) - 0.2)/50
+let ramp_end = 100u + (v(vdd) - 0.2)/5
 set ramp_end = "$&ramp_end"
-tran 10u $ramp_end 0 10u
+tran 100u $ramp_end 0 100u
 let error = (v(pad) - v(src))*1000
 let error_abs = abs(error)
 meas tran error_untrimmed_max_mv max error_abs from=100u

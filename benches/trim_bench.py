@@ -22,9 +22,9 @@ TRIM_INPUT   = 0.3
 OFFSET_TEMPS = (0, 70)
 SWEEP_EDGE   = 0.1
 SWEEP_STEP   = 0.01
-RAMP_RATE    = 50.0        # V/s, 0.05 V/ms
+RAMP_RATE    = 5.0         # V/s, 5 mV/ms
 RAMP_HOLD    = 100e-6
-RAMP_TMAX    = 10e-6
+RAMP_TMAX    = 100e-6
 RELTOL       = 1e-5
 OTHER_NODES  = (1.00, 0.15, 0.45, 0.60, 0.75, 0.90, 0.20)
 
@@ -179,9 +179,9 @@ def run(spice, vdd, temp):
 
     # output error at the corner
     # Signoff's HSPICE compatibility mode solves every point of a .dc sweep from a
-    # cold operating point, so the sweep is a slow transient ramp instead. At
-    # 0.05 V/ms the load and compensation capacitors need under 2 nA, which moves
-    # the error by under 0.02 mV (0.017 mV against a .dc sweep at tt).
+    # cold operating point, so the sweep is a slow transient ramp instead. The
+    # fade and the return sources settle slowly, and at 5 mV/ms a ramp up and a
+    # ramp down of the input bench differ by under 0.03 mV.
     tester.supply(vdd)
     tester.temperature(temp)
     tester.drive(SWEEP_EDGE)
