@@ -32,7 +32,8 @@ rlow   low_s  low    {rlogic}
 vhigh  high_s 0      {vdd}
 rhigh  high_s high   {rlogic}
 rrest  quiet  0      {rsource}
-* 5 mV/ms from 0.1 V up to VDD - 0.1 V and back, 100 us at each end
+* 5 mV/ms from 0.1 V up to VDD - 0.1 V and back, 100 us at each end and
+* 100 us more after the return, so every sample lies inside the run
 vnode  src    0      pwl(0 0.1 100u 0.1 {100u + (vdd - 0.2)/5} {vdd - 0.1}
 +                        {200u + (vdd - 0.2)/5} {vdd - 0.1}
 +                        {200u + 2*(vdd - 0.2)/5} 0.1)
@@ -89,12 +90,14 @@ let ramp = (v(vdd) - 0.2)/5
 let t_top = 100u + ramp
 let t_back = 200u + ramp
 let t_end = 200u + 2*ramp
+let t_stop = 300u + 2*ramp
 let points = floor(ramp*5/0.005 + 1e-6) + 1
 set t_top = "$&t_top"
 set t_back = "$&t_back"
 set t_end = "$&t_end"
+set t_stop = "$&t_stop"
 set points = "$&points"
-tran 100u $t_end 0 100u
+tran 100u $t_stop 0 100u
 
 let vin = v(src)
 let shift = v(xdut.bus) - v(xdut.xinput.gp)
