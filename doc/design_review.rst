@@ -143,3 +143,42 @@ M9     A trim job is about 110 operating points        The output-error sweep ru
                                                        compatibility mode solves every .dc point
                                                        from a cold operating point (design note 33).
 =====  ==============================================  ===============================================
+
+5 Corner runs of the first review
+=================================
+
+The runs that the first review planned at the corners were made on the
+repaired design. Each row names its bench and corner, and every figure is
+from the schematic.
+
+=====  ===================================================  ===============================================
+No.    Run                                                  Result
+=====  ===================================================  ===============================================
+R1     input bench (ramps up and down, 5 mV samples) at     Pair overlap 120 mV at ss_cold, 110 mV at
+       ss_cold, at ss_cold with res low and at both         ss_cold with res low, 131 and 155 mV at the
+       skews (corners and crossings note, section 1)        fast-PMOS skew, 178 and 110 mV at the
+                                                            fast-NMOS skew, against 100 mV. The slope
+                                                            extremes (0.9 and 1.0) were not run as
+                                                            separate copies.
+R3     boost bench at ff_hot: last 200 mV at each end       Main output devices at 86 mV (bottom) and
+                                                            66 to 81 mV (top) with the buffer 0.1 V from a
+                                                            rail, stack current 99.1 % of B x I_diode.
+                                                            Gain 52.9 dB at ff_hot (gain bench, lowest
+                                                            from 0.2 V to VDD - 0.2 V). The gain at 0.1 V
+                                                            from a rail was not run.
+R4     operating point of the PMOS pair at Vin = 0.1 V      Vsd 0.195 and 0.278 V at ff_hot, 0.256 and
+       and 0.2 V (input bench deck at 0 C and 70 C,         0.339 V at ff and 0 C, 0.265 and 0.348 V at tt;
+       ff, and tt)                                          device gm 33.6 to 37.6 uS. At the fast-PMOS
+                                                            skew, 70 C, the pair runs out of headroom at
+                                                            0.1 V (corners and crossings note, section 2).
+R5     trim bench, 20 samples at each corner; loop and      Untrimmed sigma 2.34 to 2.36 mV, above the
+       settle benches at ss_cold                            1.76 mV that puts the +/-8.8 mV range at
+                                                            5 sigma; every one of the 60 samples trimmed to
+                                                            0.149 mV or less. Phase margin 72.3 deg and
+                                                            settling 6.90 us at ss_cold. AC from inn to the
+                                                            PMOS gate was not run.
+R6     inp_current bench, 20 samples at ss_cold and         18.4 nA at ss_cold and 21.9 nA at ff_hot
+       ff_hot, 0.1 V to VDD - 0.1 V                         (one sample near 1.1 V), against 20 nA; listed
+                                                            as pending.
+R10    planted copies with slope 0.7 and a narrow PMOS      Not run.
+=====  ===================================================  ===============================================
