@@ -8,7 +8,9 @@ plan against the specification. Each finding below names its failing case,
 its severity, the fix taken in the plan or the circuit, and the test or run
 that covers it with its result or status. Figures come from the schematic
 (first cut) at the corners named, from the run named in the last column.
-Runs listed as planned belong to closing the corners and have not been run.
+Runs listed as planned in sections 1 and 2 were made later on the repaired
+design, and section 5 gives their results. Sections 1 to 3 keep the figures of
+the first cut.
 
 1 Serious findings
 ==================
