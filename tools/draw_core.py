@@ -738,9 +738,327 @@ def draw_ota(library):
 
 
 # ----------------------------------------------------------------------------
+# telvane_input
+# ----------------------------------------------------------------------------
+# Four rows of res_high_po arrays at the bottom, R_ls+ and R_ls- interleaved
+# under their bypass MIMs, then six rows of devices. The buses run left of
+# the rows, with gp nearest the rows beside vss and gn outermost beside vdd.
+IN_ISLAND_GAP  = 0.27
+IN_SEGMENT_GAP = 2.00
+IN_ARRAY_GAP   = 1.30    # rpm.2 of 0.84 um between arrays
+IN_ROW_GAP     = 1.00
+IN_TRACK_GAP   = 0.35
+IN_HEAD_GAP    = 0.30    # resistor head to its channel
+IN_BUS_GAP     = 1.00
+IN_SEGMENT     = 41.0    # target res_high_po segment length
+IN_BYPASS      = 34.0
+IN_BYPASS_GAP  = 6.00    # capm to capm, clears capm.11 from tab and island
+IN_BYPASS_DROP = 3.00    # second MIM lower, so the four plate straps part
+IN_PORTS       = ["vdd", "vss", "inp", "inn", "pb", "nb", "dpa", "dpb", "dna", "dnb", "dacref"]
+IN_TAP = "tap"
+
+
+def input_resistors():
+    """Resistor rows, bottom first, as lists of arrays (l, segment nets, links).
+
+    Every string keeps a segment length near IN_SEGMENT, so the head
+    resistance that extraction adds scales each resistor alike and the
+    generator's ratios hold.
+    """
+    def array(strings, length, taps=None):
+        """strings: (name, first, last); taps: inner node renamed to a net."""
+        count = round(length / IN_SEGMENT)
+        nets, links = interleave([(name, name + "_end") for name, _, _ in strings], count, "vss")
+        rename = {name: first for name, first, _ in strings}
+        rename.update({name + "_end": last for name, _, last in strings})
+        for name, index, net in taps or []:
+            rename[f"{name}_{index}"] = net
+        nets = [(rename.get(low, low), rename.get(high, high)) for low, high in nets]
+        links = {rename.get(node, node): index for node, index in links.items()}
+        return snap(length / count), nets, links
+
+    # R_ls+ and R_ls-, 615 um halves, midpoints tp and tn
+    level_shift = array([("rlp", "inp", "gp"), ("rln", "inn", "gn")], 1230,
+                        [("rlp", 15, "tp"), ("rln", 15, "tn")])
+    # RDG, RSP, RSN, RRM and RDR, RRP, RRN, 369 um each
+    sinks = array([("rsp", "ssp", "vss"), ("rdg", "sdg", "vss"),
+                   ("rrm", "srm", "vss"), ("rsn", "ssn", "vss")], 369)
+    sources = array([("rrp", "vdd", "srp"), ("rdr", "vdd", "sdr"),
+                     ("rrn", "vdd", "srn")], 369)
+    # RR1, RG, RR2, R_gen between the two replicas
+    followers = array([("rr1", "vg", "x1"), ("rg", "vg", "xg"), ("rr2", "vg", "x2")], 1230)
+    switch = array([("rsw", "vdd", "swa")], 738)
+    # VDD taps: RDA, RDB1, RDB2, RDC, RDD
+    taps = [array([("rda", "vg", "vf")], 1182), array([("rdb1", "vf", "va")], 1034),
+            array([("rdb2", "va", "g1")], 1624), array([("rdc", "g1", "g2")], 1514),
+            array([("rdd", "g2", "vss")], 2031)]
+    return [[level_shift, sinks], [followers, switch], taps[:3], taps[3:] + [sources]]
+
+
+def input_rows():
+    """Device rows, bottom first, as segments (body, items).
+
+    An item is IN_TAP or an island (kind, w, l, diffusion nets, gate nets).
+    """
+    NLVT, PLVT = "nfet_01v8_lvt", "pfet_01v8_lvt"
+    NSVT = "nfet_01v8"
+
+    def dummy(kind, w, l):
+        rail = "vdd" if kind.startswith("p") else "vss"
+        return (kind, w, l, [rail, rail], [rail])
+
+    def guarded(kind, w, l, islands):
+        """Islands between tap columns, a dummy outside each end tap."""
+        items = [IN_TAP, dummy(kind, w, l), IN_TAP]
+        for island in islands:
+            items += [island, IN_TAP]
+        return items + [dummy(kind, w, l), IN_TAP]
+
+    # MSP, MDG, MRM, MSN, each as two 12/8 fingers on a shared drain
+    sinks = guarded(NSVT, 12, 8, [
+        (NSVT, 12, 8, ["ssp", "gp", "ssp"], ["dg", "dg"]),
+        (NSVT, 12, 8, ["sdg", "dg", "sdg"], ["dg", "dg"]),
+        (NSVT, 12, 8, ["srm", "dr", "srm"], ["dg", "dg"]),
+        (NSVT, 12, 8, ["ssn", "gn", "ssn"], ["dg", "dg"])])
+
+    # MNT1 to MNT4 (A), MDT1 to MDT4 (B) and MXD (C) as 10/1 finger pairs,
+    # A B A B A B A B C B A B A B A B A
+    def fingers(drains):
+        nets = ["vss"]
+        for drain in drains:
+            nets += [drain, "vss"]
+        return (NLVT, 10, 1, nets, ["dt"] * (len(nets) - 1))
+    tail = guarded(NLVT, 10, 1, [fingers(["tailn", "dt", "tailn", "dt"]),
+                                 fingers(["tailn", "dt", "tailn", "dt"]),
+                                 fingers(["dacref"]),
+                                 fingers(["dt", "tailn", "dt", "tailn"]),
+                                 fingers(["dt", "tailn", "dt", "tailn"])])
+
+    # MN1 and MN2 as a cross-quad of 6/7 halves, one half a row
+    pair_n = [guarded(NSVT, 6, 7, [(NSVT, 6, 7, ["dpa", "tailn", "dpb"], ["inp", "inn"])]),
+              guarded(NSVT, 6, 7, [(NSVT, 6, 7, ["dpb", "tailn", "dpa"], ["inn", "inp"])])]
+
+    # MP1 and MP2 as a cross-quad of 13/2 fingers, the switch MX1 and MX2
+    # as four fingers at the ends of each row, all on sp
+    pair_p = [guarded(PLVT, 13, 2, [(PLVT, 13, 2,
+                      ["sp", "dt", "sp", "dna", "sp", "dnb", "sp", "dt", "sp"],
+                      ["vsw", "vsw", "gp", "gp", "gn", "gn", "vsw", "vsw"])]),
+              guarded(PLVT, 13, 2, [(PLVT, 13, 2,
+                      ["sp", "dt", "sp", "dnb", "sp", "dna", "sp", "dt", "sp"],
+                      ["vsw", "vsw", "gn", "gn", "gp", "gp", "vsw", "vsw"])])]
+
+    # MPT1 to MPT8 as finger pairs with MPD in the middle
+    tail_p = guarded(PLVT, 2, 8, [(PLVT, 2, 8, ["vdd", "sp", "vdd"], ["pb", "pb"]),
+                                  (PLVT, 2, 8, ["vdd", "sp", "vdd"], ["pb", "pb"]),
+                                  (PLVT, 2, 8, ["dacref", "vdd"], ["pb"]),
+                                  (PLVT, 2, 8, ["vdd", "sp", "vdd"], ["pb", "pb"]),
+                                  (PLVT, 2, 8, ["vdd", "sp", "vdd"], ["pb", "pb"])])
+
+    # MRP, MDR, MRN as two 24/8 fingers each, then MEN as eight 10/1 fingers
+    returns = guarded(PLVT, 24, 8, [(PLVT, 24, 8, ["srp", "inp", "srp"], ["dr", "dr"]),
+                                    (PLVT, 24, 8, ["sdr", "dr", "sdr"], ["dr", "dr"]),
+                                    (PLVT, 24, 8, ["srn", "inn", "srn"], ["dr", "dr"])])
+    returns += [(PLVT, 10, 1, ["vdd", "vg"] * 4 + ["vdd"], ["pb"] * 8), IN_TAP]
+
+    # generator mirrors on vg: MPO1, MPR, MPO2; MPFC, MPFD, MPFS; MPAD, MPAS
+    def p44(drain, gate):
+        return (PLVT, 4, 4, [drain, "vg"], [gate])
+    mirrors = [IN_TAP, dummy(PLVT, 4, 4), p44("dg", "pr"), p44("pr", "pr"), p44("dg", "pr"),
+               IN_TAP, p44("pr", "pfd"), p44("pfd", "pfd"), p44("nfd", "pfd"), IN_TAP,
+               p44("pas", "pas"), p44("nfd", "pas"), dummy(PLVT, 4, 4), IN_TAP,
+               (PLVT, 13, 2, ["swa", "vsw"], ["vsw"]), IN_TAP]
+
+    # clamp and generator followers, each n-well on its own source
+    def follower(drain, gate, source, w, fingers):
+        nets = [drain, source, drain][:fingers + 1]
+        return (source, [(PLVT, w, 2, nets, [gate] * fingers), IN_TAP])
+
+    # MS1, MC1A, MC1B, MS2, MC2, MSG, MCGA, MCGB at 8/4
+    def n84(drain, gate):
+        return (NLVT, 8, 4, [drain, "vss"], [gate])
+    shunts = [IN_TAP, dummy(NLVT, 8, 4), n84("x1", "y1"), n84("dg", "y1"), n84("dg", "y1"),
+              n84("x2", "y2"), IN_TAP, n84("pr", "y2"), n84("xg", "yg"), n84("dg", "yg"),
+              n84("dg", "yg"), dummy(NLVT, 8, 4), IN_TAP]
+
+    # bias units on nb, then the fade and assist pairs and the vsw pull-down
+    def n8(drain, w):
+        return (NSVT, w, 8, [drain, "vss"], ["nb"])
+    bias = [IN_TAP, n8("y1", 0.5), n8("y2", 0.5), n8("yg", 1), n8("vsw", 2), IN_TAP,
+            n8("fs", 2), n8("fs", 2), n8("sas", 2), IN_TAP]
+    fade = [IN_TAP, (NLVT, 4, 1, ["pfd", "fs", "vg"], ["inp", "vf"]),
+            (NLVT, 4, 1, ["pas", "sas", "vg"], ["inp", "va"]), IN_TAP,
+            (NLVT, 2, 4, ["nfd", "vss", "vsw"], ["nfd", "nfd"]), IN_TAP]
+
+    return [[("vss", sinks), ("vss", tail)],
+            [("vss", pair_n[0]), ("vss", shunts)],
+            [("vss", pair_n[1]), ("vss", bias), ("vss", fade)],
+            [("vdd", pair_p[0]), ("vdd", tail_p)],
+            [("vdd", pair_p[1]), ("vdd", mirrors)],
+            [("vdd", returns), follower("y1", "g1", "x1", 8, 2),
+             follower("y2", "g2", "x2", 8, 2), follower("yg", "tp", "xg", 4, 1)]]
+
+
+def draw_input(library):
+    cell = library.new_cell("telvane_input")
+    resistor_rows = input_resistors()
+    device_rows = input_rows()
+
+    def segment(x, y, body, items):
+        """Islands and tap columns of one polarity, side by side from x."""
+        height = max(item[1] for item in items if item != IN_TAP)
+        pmos = any(item[0].startswith("p") for item in items if item != IN_TAP)
+        implant = "psdm" if pmos else "nsdm"
+        terminals = []
+        left = x
+        run = []
+        for index, item in enumerate(items + [IN_TAP]):
+            # islands 0.27 um apart share one implant box (nsdm.1, psdm.1)
+            if item == IN_TAP and run:
+                top = max(w for _, w in run)
+                box(cell, implant, run[0][0] - IMPLANT, y - IMPLANT, x + IMPLANT, y + top + IMPLANT)
+                run = []
+            if index == len(items):
+                break
+            if index:
+                x += IN_ISLAND_GAP
+            if item == IN_TAP:
+                devices, x = tap(cell, x, y, "ntap" if pmos else "ptap", height, body)
+            else:
+                kind, w, l, nets, gates = item
+                run.append((x, w))
+                devices, x = mos(cell, x, y, kind, w, l, nets, gates)
+            terminals += devices
+        if pmos:
+            margin = max(NWELL_DIFF, (NWELL_WIDTH - height) / 2)
+            box(cell, "nwell", left - NWELL_DIFF, y - margin, x + NWELL_DIFF, y + height + margin)
+        return terminals, x, height
+
+    # nets of every channel, to find the ones that need a bus
+    channels = []
+    for arrays in resistor_rows:
+        below = {net for _, nets, _ in arrays for net in (pair[0] for pair in nets)}
+        above = {net for _, nets, _ in arrays for net in (pair[1] for pair in nets)}
+        links = {node: index for _, _, found in arrays for node, index in found.items()}
+        channels += [(below, links), (above, links)]
+    for segments in device_rows:
+        nets = set()
+        for body, items in segments:
+            nets.add(body)
+            for item in items:
+                if item != IN_TAP:
+                    nets.update(item[3] + item[4])
+        channels.append((nets, {}))
+    count = {}
+    for nets, links in channels:
+        for net in nets:
+            if net not in links or net == "tp":
+                count[net] = count.get(net, 0) + 1
+    # R_ls and the bypass MIMs also reach inp, inn, gp and gn on buses
+    bus_nets = sorted(net for net in count if count[net] > 1 or net in IN_PORTS
+                      or net in ("gp", "gn", "tp"))
+    for net in ("gn", "vdd", "vss", "gp"):
+        bus_nets.remove(net)
+    bus_nets = ["gn", "vdd"] + bus_nets + ["vss", "gp"]
+    bus_x = {net: -IN_BUS_GAP - (len(bus_nets) - 1 - index) * BUS_PITCH
+             for index, net in enumerate(bus_nets)}
+    rows_used = {net: [] for net in bus_x}
+
+    def track_order(nets, links, supply):
+        """gp, the supply, gn lowest with an empty track above, then the rest."""
+        first = [net for net in ("gp", supply, "gn") if net in nets]
+        order = {net: index for index, net in enumerate(first)}
+        start = len(first) + (1 if "gp" in first or "gn" in first else 0)
+        rest = sorted(net for net in nets if net not in order and (net not in links or net in bus_x))
+        order.update({net: start + index for index, net in enumerate(rest)})
+        start += len(rest)
+        for node, index in links.items():
+            if node not in order:
+                order[node] = start + index
+        return order
+
+    def wire(terminals, base, order):
+        spans = channel(cell, terminals, base, order,
+                        {net: x for net, x in bus_x.items() if net in order})
+        for net in spans:
+            if net in bus_x:
+                yc = track_y(base, order[net])
+                via1(cell, bus_x[net], yc)
+                rows_used[net].append(yc)
+
+    # resistor rows, a channel below and above each
+    y = 0.0
+    bypass_row = None
+    for arrays in resistor_rows:
+        below, links = {n for _, nets, _ in arrays for n, _ in nets}, {}
+        for _, _, found in arrays:
+            links.update(found)
+        above = {n for _, nets, _ in arrays for _, n in nets}
+        order_below = track_order(below, links, "vss")
+        order_above = track_order(above, links, "vss")
+        low_base = y
+        body = track_y(low_base, max(order_below.values())) + TRACK / 2 + IN_HEAD_GAP + RES_HEAD
+        x = 0.0
+        bottoms, tops = [], []
+        for length, nets, _ in arrays:
+            found_bottoms, found_tops, right = resistor_array(cell, x, body, 1.0, length, nets)
+            bottoms += found_bottoms
+            tops += found_tops
+            x = right + IN_ARRAY_GAP
+        longest = max(length for length, _, _ in arrays)
+        high_base = body + longest + RES_HEAD + IN_HEAD_GAP + TRACK / 2
+        wire(bottoms, low_base, order_below)
+        wire(tops, high_base, order_above)
+        if bypass_row is None:
+            bypass_row = (body, arrays[0][0])
+        y = track_y(high_base, max(order_above.values())) + TRACK / 2 + IN_ROW_GAP
+
+    # bypass MIMs over R_ls, plates strapped on met1 across the resistor
+    # bodies to their buses
+    body, length = bypass_row
+    first_y = body + (length - IN_BYPASS) / 2 + IN_BYPASS_DROP / 2
+    for index, (top_net, bottom_net) in enumerate((("inp", "gp"), ("inn", "gn"))):
+        x = 2.0 + index * (IN_BYPASS + IN_BYPASS_GAP)
+        top, bottom = mim(cell, x, first_y - index * IN_BYPASS_DROP, IN_BYPASS, IN_BYPASS)
+        for net, (xc, yc) in ((top_net, top), (bottom_net, bottom)):
+            via1(cell, xc, yc)
+            via1(cell, bus_x[net], yc)
+            box(cell, "met1", bus_x[net] - VIA / 2 - 0.085, yc - TRACK / 2,
+                xc + VIA / 2 + 0.085, yc + TRACK / 2)
+            rows_used[net].append(yc)
+
+    # device rows, a channel above each
+    for segments in device_rows:
+        x = 0.0
+        terminals = []
+        heights = []
+        nets = set()
+        for body_net, items in segments:
+            devices, x, height = segment(x, y, body_net, items)
+            terminals += devices
+            heights.append(height)
+            nets.update(net for _, _, net in devices)
+            x += IN_SEGMENT_GAP
+        supply = "vdd" if any(body_net == "vdd" for body_net, _ in segments) else "vss"
+        order = track_order(nets, {}, supply)
+        base = y + max(heights) + PAD_GAP + PAD + IN_TRACK_GAP
+        wire(terminals, base, order)
+        y = track_y(base, max(order.values())) + TRACK / 2 + IN_ROW_GAP
+
+    # buses, ports at their foot
+    foot = -1.2
+    for net, ys in rows_used.items():
+        low, high = min(ys) - 0.2, max(ys) + 0.2
+        if net in IN_PORTS:
+            low = foot
+            label(cell, "met2", net, bus_x[net] - BUS / 2, low, bus_x[net] + BUS / 2, low + 0.6)
+        bus(cell, bus_x[net], low, high)
+    return cell
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-BLOCKS = {"telvane_trimdac": draw_trimdac, "telvane_ota": draw_ota}
+BLOCKS = {"telvane_trimdac": draw_trimdac, "telvane_ota": draw_ota, "telvane_input": draw_input}
 
 
 def main():
