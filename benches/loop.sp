@@ -6,6 +6,12 @@ telvane loop
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
+.include $ROOT/cells/telvane_bias.spice
+.include $ROOT/cells/telvane_decode.spice
+.include $ROOT/cells/telvane_mux.spice
+.include $ROOT/cells/telvane_ota.spice
+.include $ROOT/cells/telvane_trimdac.spice
+.include $ROOT/cells/telvane_pad.spice
 .include $ROOT/benches/telvane_probed.inc
 
 * ----------------------------------------------------------------------------
