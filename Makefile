@@ -22,7 +22,7 @@ cells/telvane_trimdac.spice: tools/gen_trimdac.py
 # ----------------------------------------------------------------------------
 # Layout of the drawn core
 # ----------------------------------------------------------------------------
-DRAWN := telvane_trimdac telvane_ota
+DRAWN := telvane_trimdac telvane_ota telvane_input
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -32,6 +32,7 @@ build/gds/%.gds: tools/draw_core.py
 layout-picture: layout
 	$(PYTHON) tools/plot_layout.py build/gds/telvane_trimdac.gds doc/img/layout_trimdac.png
 	$(PYTHON) tools/plot_layout.py build/gds/telvane_ota.gds doc/img/layout_ota.png
+	$(PYTHON) tools/plot_layout.py build/gds/telvane_input.gds doc/img/layout_input.png
 
 # ----------------------------------------------------------------------------
 # Demo: whole macro at typical, each node against the pad
