@@ -384,3 +384,12 @@ schematic). At L = 0.5 um its drain-induced barrier lowering dominates. The
 switch is now 80/1 and drops 4 to 13 mV when on. With en low the macro now
 draws 0.6 nA at tt, 0.14 nA at ss_cold and 63 nA at ff_hot, 39 nA of it in
 this switch.
+
+32 Resistor arrays too close
+============================
+
+The first input-stage layout placed the resistor arrays of one row 1.0 um
+apart. Each array draws its own rpm box 0.2 um beyond its poly, so the boxes
+of two arrays were 0.6 um apart, and KLayout reported 6 violations of rpm.2
+(0.84 um). The arrays of a row now lie 1.3 um apart, which leaves 0.9 um
+between their rpm boxes.

@@ -5,11 +5,9 @@ Telvane core layout
 The input stage, the OTA and the trim DAC are drawn by one gdstk script,
 tools/draw_core.py, with one function a block on shared device primitives.
 `make layout` (and plain `make`) writes build/gds/CELL.gds for every block
-the script knows. telvane_trimdac and telvane_ota are drawn so far, and
-the input stage is not. Each drawn block has
-its own configuration of kind analog, which runs DRC in KLayout and Magic,
-LVS in netgen against the block's schematic, extraction, and the block's row
-on the extracted netlist.
+the script knows. Each drawn block has its own configuration of kind
+analog, which runs DRC in KLayout and Magic, LVS in netgen against the
+block's schematic, extraction, and the block's row on the extracted netlist.
 
 1 Drawing style
 ===============
@@ -315,3 +313,96 @@ ss_cold, as on the schematic (design note 19).
 The layout is shown below (`make layout-picture`).
 
 .. image:: img/layout_ota.png
+
+6 Input stage
+=============
+
+The input stage holds the 87 devices of its schematic in ten rows: four rows
+of res_high_po arrays at the bottom and six rows of MOSFETs above them. The
+43 met2 buses run left of the rows, and the two bypass MIMs (34 x 34 um) lie
+over R_ls+ and R_ls-. The layout is one flat cell telvane_input.
+
+6.1 Placement
+-------------
+
+Every resistor is cut into segments of w = 1 um and about 41 um of body,
+with the segment count rounded from the schematic's length, so the head
+resistance that extraction adds to each segment is the same fraction of every
+resistor. The shift slope, the clamp and the VDD taps are ratios of these
+resistors, so they keep their schematic values. Strings that must match are
+interleaved by the interleave primitive, with a dummy segment on vss at each
+end of every array. The rows are listed below from the bottom.
+
+===  =====================================  ==================================
+Row  Devices                                Matching
+===  =====================================  ==================================
+1    R_ls+ and R_ls- (XRLP1, XRLP2, XRLN1,  two strings of 30 segments laid
+     XRLN2), 615 um halves with tp and tn   A B A B, under both MIMs;
+     after the 15th segment; RSP, RDG,      degeneration of sinks and master
+     RRM, RSN                               interleaved, 9 segments each
+2    RR1, RG, RR2; RSW                      the two replicas with R_gen
+                                            between them, 30 segments each
+3    RDA, RDB1, RDB2                        one array each, 29, 25 and 40
+                                            segments
+4    RDC, RDD; RRP, RDR, RRN                37 and 50 segments; return
+                                            degeneration interleaved
+5    sinks MSP, MDG, MRM, MSN (two 12/8     each device on its own island
+     fingers each); NMOS tail MNT1 to       between tap columns, dummy at
+     MNT4, diode MDT1 to MDT4 and MXD as    each end; tail fingers in pairs
+     10/1 finger pairs                      A B A B A B A B C B A B A B A B A
+6    first half of the NMOS-pair            cross-quad with row 7; shunts
+     cross-quad (6/7); shunts and copies    with a dummy at each end
+     MS1, MC1A, MC1B, MS2, MC2, MSG,
+     MCGA, MCGB (8/4)
+7    second half of the NMOS-pair           cross-quad with row 6
+     cross-quad; bias units MB1, MB2,
+     MBG, MSWS, MFT1, MFT2, MAT; fade and
+     assist pairs MFA, MFB, MAA, MAB;
+     MNFD and MNFS
+8    first half of the PMOS-pair            MP1 and MP2 as a cross-quad of
+     cross-quad with the switch MX1, MX2    13/2 fingers with row 9, the four
+     (13/2 fingers, all on sp); PMOS tail   switch fingers of each row at its
+     MPT1 to MPT8 and MPD (2/8)             ends; tail units in finger pairs
+                                            with MPD in the middle
+9    second half of the PMOS-pair           cross-quad with row 8; mirrors
+     cross-quad; generator mirrors MPO1,    of one gate net side by side
+     MPR, MPO2, MPFC, MPFD, MPFS, MPAD,
+     MPAS (4/4) and MSWR
+10   return sources MRP, MDR, MRN (two      master between its two copies,
+     24/8 fingers each), MEN (eight 10/1    dummy at each end
+     fingers); followers MF1, MF2, MFG
+     in their own n-wells on x1, x2, xg
+===  =====================================  ==================================
+
+Each half of a cross-quad opens its row, so the two halves of every pair
+device lie at the same x in the two rows. The pair and switch fingers share
+sp in one island. The followers' n-wells are on their own sources, so each
+stands in its own well with its own ntap, 2.0 um from its neighbours.
+
+The PMOS gates gp and gn sit behind R_ls (400 kOhm) and are the
+highest-impedance nodes of the block. The gp bus runs nearest the rows with
+the vss bus beside it, and the gn bus runs outermost with the vdd bus beside
+it. In every row's channel gp and gn take the lowest tracks, with the
+supply between them and an empty track above. Each MIM has its top plate
+(met4) on the input side of its resistor (inp, inn) and its bottom plate
+(met3) on the gate (gp, gn). The four plates reach their buses on met1
+straps that cross the resistor bodies of row 1, where the array has no met1.
+The second MIM sits 3 um lower than the first, so the straps of the two
+MIMs lie 2.4 um apart.
+
+6.2 Ports
+---------
+
+Every port is labelled on met2 in the top cell, at the foot of its bus on the
+bottom edge, left of the rows, as listed below.
+
+==============  =====  ==============================================
+Port            Layer  Place
+==============  =====  ==============================================
+vdd             met2   foot of the second bus from the left
+vss             met2   foot of the second bus from the rows
+inp, inn        met2   foot of the bus
+dpa, dpb        met2   foot of the bus
+dna, dnb        met2   foot of the bus
+pb, nb, dacref  met2   foot of the bus
+==============  =====  ==============================================
