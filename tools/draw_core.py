@@ -933,13 +933,15 @@ def draw_input(library):
             box(cell, "nwell", left - NWELL_DIFF, y - margin, x + NWELL_DIFF, y + height + margin)
         return terminals, x, height
 
-    # nets of every channel, to find the ones that need a bus
-    channels = []
+    # nets of every channel; a net in more than one channel, or a port, has
+    # a bus, and the string links of an array keep to their own channel
+    resistor_channels = []
     for arrays in resistor_rows:
-        below = {net for _, nets, _ in arrays for net in (pair[0] for pair in nets)}
-        above = {net for _, nets, _ in arrays for net in (pair[1] for pair in nets)}
         links = {node: index for _, _, found in arrays for node, index in found.items()}
-        channels += [(below, links), (above, links)]
+        below = {low for _, nets, _ in arrays for low, _ in nets}
+        above = {high for _, nets, _ in arrays for _, high in nets}
+        resistor_channels.append((below, above, links))
+    device_nets = []
     for segments in device_rows:
         nets = set()
         for body, items in segments:
@@ -947,15 +949,12 @@ def draw_input(library):
             for item in items:
                 if item != IN_TAP:
                     nets.update(item[3] + item[4])
-        channels.append((nets, {}))
+        device_nets.append(nets)
     count = {}
-    for nets, links in channels:
+    for nets in [side for below, above, _ in resistor_channels for side in (below, above)] + device_nets:
         for net in nets:
-            if net not in links or net == "tp":
-                count[net] = count.get(net, 0) + 1
-    # R_ls and the bypass MIMs also reach inp, inn, gp and gn on buses
-    bus_nets = sorted(net for net in count if count[net] > 1 or net in IN_PORTS
-                      or net in ("gp", "gn", "tp"))
+            count[net] = count.get(net, 0) + 1
+    bus_nets = sorted(net for net in count if count[net] > 1 or net in IN_PORTS)
     for net in ("gn", "vdd", "vss", "gp"):
         bus_nets.remove(net)
     bus_nets = ["gn", "vdd"] + bus_nets + ["vss", "gp"]
@@ -988,11 +987,7 @@ def draw_input(library):
     # resistor rows, a channel below and above each
     y = 0.0
     bypass_row = None
-    for arrays in resistor_rows:
-        below, links = {n for _, nets, _ in arrays for n, _ in nets}, {}
-        for _, _, found in arrays:
-            links.update(found)
-        above = {n for _, nets, _ in arrays for _, n in nets}
+    for arrays, (below, above, links) in zip(resistor_rows, resistor_channels):
         order_below = track_order(below, links, "vss")
         order_above = track_order(above, links, "vss")
         low_base = y
@@ -1027,16 +1022,14 @@ def draw_input(library):
             rows_used[net].append(yc)
 
     # device rows, a channel above each
-    for segments in device_rows:
+    for segments, nets in zip(device_rows, device_nets):
         x = 0.0
         terminals = []
         heights = []
-        nets = set()
         for body_net, items in segments:
             devices, x, height = segment(x, y, body_net, items)
             terminals += devices
             heights.append(height)
-            nets.update(net for _, _, net in devices)
             x += IN_SEGMENT_GAP
         supply = "vdd" if any(body_net == "vdd" for body_net, _ in segments) else "vss"
         order = track_order(nets, {}, supply)
