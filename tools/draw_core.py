@@ -755,6 +755,7 @@ IN_BYPASS      = 34.0
 IN_BYPASS_GAP  = 6.00    # capm to capm, clears capm.11 from tab and island
 IN_BYPASS_DROP = 3.00    # second MIM lower, so the four plate straps part
 IN_PORTS       = ["vdd", "vss", "inp", "inn", "pb", "nb", "dpa", "dpb", "dna", "dnb", "dacref"]
+IN_FOOT_PORTS  = ["vdd", "vss", "inp", "inn"]
 IN_TAP = "tap"
 
 
@@ -883,19 +884,22 @@ def input_rows():
     # bias units on nb, then the fade and assist pairs and the vsw pull-down
     def n8(drain, w):
         return (NSVT, w, 8, [drain, "vss"], ["nb"])
-    bias = [IN_TAP, n8("y1", 0.5), n8("y2", 0.5), n8("yg", 1), n8("vsw", 2), IN_TAP,
-            n8("fs", 2), n8("fs", 2), n8("sas", 2), IN_TAP]
+    bias = [IN_TAP, n8("y1", 0.5), n8("y2", 0.5), IN_TAP, n8("yg", 1), n8("vsw", 2), IN_TAP,
+            n8("fs", 2), n8("fs", 2), IN_TAP, n8("sas", 2), IN_TAP]
     fade = [IN_TAP, (NLVT, 4, 1, ["pfd", "fs", "vg"], ["inp", "vf"]),
             (NLVT, 4, 1, ["pas", "sas", "vg"], ["inp", "va"]), IN_TAP,
             (NLVT, 2, 4, ["nfd", "vss", "vsw"], ["nfd", "nfd"]), IN_TAP]
 
+    # The pair rows lie at the top, next to the ports of the folding nodes.
+    # Both halves of each cross-quad open their row, so the halves of each
+    # pair device lie at the same x in the two rows.
     return [[("vss", sinks), ("vss", tail)],
-            [("vss", pair_n[0]), ("vss", shunts)],
-            [("vss", pair_n[1]), ("vss", bias), ("vss", fade)],
-            [("vdd", pair_p[0]), ("vdd", tail_p)],
-            [("vdd", pair_p[1]), ("vdd", mirrors)],
             [("vdd", returns), follower("y1", "g1", "x1", 8, 2),
-             follower("y2", "g2", "x2", 8, 2), follower("yg", "tp", "xg", 4, 1)]]
+             follower("y2", "g2", "x2", 8, 2), follower("yg", "tp", "xg", 4, 1)],
+            [("vss", shunts), ("vss", bias), ("vss", fade)],
+            [("vdd", tail_p), ("vdd", mirrors)],
+            [("vss", pair_n[0]), ("vdd", pair_p[0])],
+            [("vss", pair_n[1]), ("vdd", pair_p[1])]]
 
 
 def draw_input(library):
@@ -1037,13 +1041,17 @@ def draw_input(library):
         wire(terminals, base, order)
         y = track_y(base, max(order.values())) + TRACK / 2 + IN_ROW_GAP
 
-    # buses, ports at their foot
-    foot = -1.2
+    # buses, ports of the supplies and inputs at their foot, the others at
+    # their head, so the folding nodes' buses stay short
+    foot, head = -1.2, y - IN_ROW_GAP + 1.2
     for net, ys in rows_used.items():
         low, high = min(ys) - 0.2, max(ys) + 0.2
-        if net in IN_PORTS:
+        if net in IN_FOOT_PORTS:
             low = foot
             label(cell, "met2", net, bus_x[net] - BUS / 2, low, bus_x[net] + BUS / 2, low + 0.6)
+        elif net in IN_PORTS:
+            high = head
+            label(cell, "met2", net, bus_x[net] - BUS / 2, high - 0.6, bus_x[net] + BUS / 2, high)
         bus(cell, bus_x[net], low, high)
     return cell
 
