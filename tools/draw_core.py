@@ -741,7 +741,7 @@ def draw_ota(library):
 # telvane_input
 # ----------------------------------------------------------------------------
 # Four rows of res_high_po arrays at the bottom, R_ls+ and R_ls- interleaved
-# under their bypass MIMs, then six rows of devices. The buses run left of
+# under their bypass MIMs, then five rows of devices. The buses run left of
 # the rows, with gp nearest the rows beside vss and gn outermost beside vdd.
 IN_ISLAND_GAP  = 0.27
 IN_SEGMENT_GAP = 2.00
@@ -897,9 +897,8 @@ def input_rows():
             [("vdd", returns), follower("y1", "g1", "x1", 8, 2),
              follower("y2", "g2", "x2", 8, 2), follower("yg", "tp", "xg", 4, 1)],
             [("vss", shunts), ("vss", bias), ("vss", fade)],
-            [("vdd", tail_p), ("vdd", mirrors)],
-            [("vss", pair_n[0]), ("vdd", pair_p[0])],
-            [("vss", pair_n[1]), ("vdd", pair_p[1])]]
+            [("vss", pair_n[0]), ("vdd", pair_p[0]), ("vdd", mirrors)],
+            [("vss", pair_n[1]), ("vdd", pair_p[1]), ("vdd", tail_p)]]
 
 
 def draw_input(library):
