@@ -393,3 +393,32 @@ apart. Each array draws its own rpm box 0.2 um beyond its poly, so the boxes
 of two arrays were 0.6 um apart, and KLayout reported 6 violations of rpm.2
 (0.84 um). The arrays of a row now lie 1.3 um apart, which leaves 0.9 um
 between their rpm boxes.
+
+33 Wiring on the folding nodes
+==============================
+
+The first input-stage layout had the pair rows in the middle of the device
+rows and every port at the foot of its bus, so the buses of dpa, dpb, dna
+and dnb ran the whole height of the block. Each carried 53 to 73 fF of
+wiring, and the extracted netlist gave a phase margin of 73.4 degrees at tt
+and 70.3 degrees at ss_cold, against 76.9 and 75.2 degrees for the
+schematic (loop bench, nominal). The loop deck was then run in ngspice at
+ss_cold over 0.6 to 0.85 V into 20 pF, on copies of the extracted netlist
+with some wiring capacitors removed, as listed below.
+
+=====================================  ==============
+Extracted netlist                      Margin (deg)
+=====================================  ==============
+as extracted                           70.3
+without wiring on gp and gn            70.3
+without wiring on dna and dnb          72.8
+without wiring on dpa, dpb, dna, dnb   74.7
+without any wiring capacitor           75.3
+=====================================  ==============
+
+The folding nodes are the OTA's mirror poles, so their wiring costs margin,
+while the gates gp and gn are held by their 2.3 pF bypass MIMs and the
+resistor heads cost nothing. The pair rows now lie at the top of the block,
+and the ports of the folding nodes are at the head of their buses there.
+The folding nodes carry 25 to 41 fF, and the margin is 74.9 degrees at tt
+and 72.7 degrees at ss_cold on the extracted netlist.

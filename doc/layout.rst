@@ -317,10 +317,11 @@ The layout is shown below (`make layout-picture`).
 6 Input stage
 =============
 
-The input stage holds the 87 devices of its schematic in ten rows: four rows
-of res_high_po arrays at the bottom and six rows of MOSFETs above them. The
-43 met2 buses run left of the rows, and the two bypass MIMs (34 x 34 um) lie
-over R_ls+ and R_ls-. The layout is one flat cell telvane_input.
+The input stage holds the 87 devices of its schematic in nine rows: four
+rows of res_high_po arrays at the bottom and five rows of MOSFETs above
+them. The 43 met2 buses run left of the rows, and the two bypass MIMs
+(34 x 34 um) lie over R_ls+ and R_ls-. The layout is one flat cell
+telvane_input.
 
 6.1 Placement
 -------------
@@ -337,7 +338,7 @@ end of every array. The rows are listed below from the bottom.
 Row  Devices                                Matching
 ===  =====================================  ==================================
 1    R_ls+ and R_ls- (XRLP1, XRLP2, XRLN1,  two strings of 30 segments laid
-     XRLN2), 615 um halves with tp and tn   A B A B, under both MIMs;
+     XRLN2), 615 um halves with tp and tn   A B A B under both MIMs;
      after the 15th segment; RSP, RDG,      degeneration of sinks and master
      RRM, RSN                               interleaved, 9 segments each
 2    RR1, RG, RR2; RSW                      the two replicas with R_gen
@@ -350,34 +351,37 @@ Row  Devices                                Matching
      fingers each); NMOS tail MNT1 to       between tap columns, dummy at
      MNT4, diode MDT1 to MDT4 and MXD as    each end; tail fingers in pairs
      10/1 finger pairs                      A B A B A B A B C B A B A B A B A
-6    first half of the NMOS-pair            cross-quad with row 7; shunts
-     cross-quad (6/7); shunts and copies    with a dummy at each end
-     MS1, MC1A, MC1B, MS2, MC2, MSG,
-     MCGA, MCGB (8/4)
-7    second half of the NMOS-pair           cross-quad with row 6
-     cross-quad; bias units MB1, MB2,
-     MBG, MSWS, MFT1, MFT2, MAT; fade and
-     assist pairs MFA, MFB, MAA, MAB;
-     MNFD and MNFS
-8    first half of the PMOS-pair            MP1 and MP2 as a cross-quad of
-     cross-quad with the switch MX1, MX2    13/2 fingers with row 9, the four
-     (13/2 fingers, all on sp); PMOS tail   switch fingers of each row at its
-     MPT1 to MPT8 and MPD (2/8)             ends; tail units in finger pairs
-                                            with MPD in the middle
-9    second half of the PMOS-pair           cross-quad with row 8; mirrors
-     cross-quad; generator mirrors MPO1,    of one gate net side by side
-     MPR, MPO2, MPFC, MPFD, MPFS, MPAD,
-     MPAS (4/4) and MSWR
-10   return sources MRP, MDR, MRN (two      master between its two copies,
-     24/8 fingers each), MEN (eight 10/1    dummy at each end
+6    return sources MRP, MDR, MRN (two      master between its copies, dummy
+     24/8 fingers each), MEN (eight 10/1    at each end
      fingers); followers MF1, MF2, MFG
-     in their own n-wells on x1, x2, xg
+7    shunts and copies MS1, MC1A, MC1B,     dummy at each end of the shunts
+     MS2, MC2, MSG, MCGA, MCGB (8/4); bias
+     units MB1, MB2, MBG, MSWS, MFT1,
+     MFT2, MAT; fade and assist pairs
+     MFA, MFB, MAA, MAB; MNFD and MNFS
+8    first halves of the NMOS pair (6/7)    cross-quads with row 9
+     and of the PMOS pair with the switch
+     MX1, MX2 (13/2 fingers on sp);
+     generator mirrors MPO1, MPR, MPO2,
+     MPFC, MPFD, MPFS, MPAD, MPAS (4/4)
+     and MSWR
+9    second halves of both pairs; PMOS      tail units in finger pairs with
+     tail MPT1 to MPT8 and MPD (2/8)        MPD in the middle
 ===  =====================================  ==================================
 
-Each half of a cross-quad opens its row, so the two halves of every pair
-device lie at the same x in the two rows. The pair and switch fingers share
-sp in one island. The followers' n-wells are on their own sources, so each
-stands in its own well with its own ntap, 2.0 um from its neighbours.
+Each pair is a cross-quad over rows 8 and 9. Both halves open their row,
+so the two halves of every pair device lie at the same x. The PMOS island
+holds, from left to right, two switch fingers, two fingers of one pair
+device, two of the other and two switch fingers, all on sp, and row 9
+swaps the two pair devices. The followers' n-wells are on their own
+sources, so each stands in its own well with its own ntap, 2.0 um from its
+neighbours.
+
+The pair rows lie at the top, and the ports of the folding nodes (dpa, dpb,
+dna, dnb) are at the head of their buses, so these buses stay short. With
+the pair rows in the middle and every port at the foot, each folding node
+carried 53 to 73 fF of wiring, and the loop lost 4.9 degrees of margin at
+ss_cold (design note 33).
 
 The PMOS gates gp and gn sit behind R_ls (400 kOhm) and are the
 highest-impedance nodes of the block. The gp bus runs nearest the rows with
@@ -393,8 +397,8 @@ MIMs lie 2.4 um apart.
 6.2 Ports
 ---------
 
-Every port is labelled on met2 in the top cell, at the foot of its bus on the
-bottom edge, left of the rows, as listed below.
+Every port is labelled on met2 in the top cell, at one end of its bus, as
+listed below.
 
 ==============  =====  ==============================================
 Port            Layer  Place
@@ -402,7 +406,7 @@ Port            Layer  Place
 vdd             met2   foot of the second bus from the left
 vss             met2   foot of the second bus from the rows
 inp, inn        met2   foot of the bus
-dpa, dpb        met2   foot of the bus
-dna, dnb        met2   foot of the bus
-pb, nb, dacref  met2   foot of the bus
+dpa, dpb        met2   head of the bus, top edge
+dna, dnb        met2   head of the bus, top edge
+pb, nb, dacref  met2   head of the bus, top edge
 ==============  =====  ==============================================
