@@ -410,3 +410,38 @@ dpa, dpb        met2   head of the bus, top edge
 dna, dnb        met2   head of the bus, top edge
 pb, nb, dacref  met2   head of the bus, top edge
 ==============  =====  ==============================================
+
+6.3 Results
+-----------
+
+The figures below come from `signoff run signoff/telvane_input.toml`
+(area, checks, wiring capacitance and the phase margin at every corner on
+the extracted netlist) and from `signoff sim signoff/telvane_input.toml loop
+--corner CORNER --samples 0 --schematic` for the schematic. The row has no
+mismatch samples, so both are nominal. The other blocks are schematics in
+both runs. The margin with the probe lifted (2 pF) is printed by the same
+bench and judged in the whole macro's configuration, not here.
+
+================================  =========  =========  =========  ===========
+Figure                            tt         ss_cold    ff_hot     Netlist
+================================  =========  =========  =========  ===========
+Area, 205.3 x 332.8 um            68324 um2                        layout
+DRC errors, KLayout and Magic     0                                layout
+LVS, devices and ports            87, 11                           layout
+Wiring capacitance                3286 fF                          extracted
+Phase margin, 20 pF (deg)         74.9       72.7       74.5       extracted
+Phase margin, 20 pF (deg)         76.9       75.2       76.4       schematic
+Worst common mode, 20 pF (V)      0.80       0.75       0.95       extracted
+Phase margin, 2 pF (deg)          63.2       59.4       62.3       extracted
+Phase margin, 2 pF (deg)          65.4       62.6       64.0       schematic
+================================  =========  =========  =========  ===========
+
+Of the wiring capacitance, 503 fF lie between vdd and vss, and 101 fF
+(gp to inp) and 107 fF (gn to inn) lie in parallel with the bypass MIMs.
+Between each gate and the other input there are less than 2 fF. The row (at least 60 degrees) is met at every corner on the extracted
+netlist, which loses 2.0 to 2.5 degrees against the schematic, mostly on the
+folding nodes (design note 33).
+
+The layout is shown below (`make layout-picture`).
+
+.. image:: img/layout_input.png

@@ -56,6 +56,7 @@ ngspice deck in `benches/`. The table below lists where each view lives.
 | Core layout script (gdstk) | `tools/draw_core.py` (`make layout`, GDS in `build/gds/`), note in `doc/layout.rst` |
 | Trim DAC layout checks and trim step | `signoff/telvane_trimdac.toml` with the locked `signoff/telvane_trimdac.limits.toml` |
 | OTA layout checks and settling | `signoff/telvane_ota.toml` with the locked `signoff/telvane_ota.limits.toml` |
+| Input-stage layout checks and loop margin | `signoff/telvane_input.toml` with the locked `signoff/telvane_input.limits.toml` |
 
 ## 3 Signal interface
 
@@ -117,7 +118,7 @@ The status of each view is given below.
 | Schematic simulation | every transistor row has a bench; ss_cold is not closed |
 | Model | not built |
 | Control logic and flow | not built |
-| Layout, DRC, LVS, extraction | trim DAC drawn, DRC clean, LVS match, trim step met at tt and ff_hot on the extracted netlist and missed at ss_cold (design notes, section 12); OTA drawn, DRC clean, LVS match, settling met at every corner on the extracted netlist (doc/layout.rst, section 5); input stage not drawn |
+| Layout, DRC, LVS, extraction | trim DAC drawn, DRC clean, LVS match, trim step met at tt and ff_hot on the extracted netlist and missed at ss_cold (design notes, section 12); OTA drawn, DRC clean, LVS match, settling met at every corner on the extracted netlist (doc/layout.rst, section 5); input stage drawn, DRC clean, LVS match, phase margin met at every corner on the extracted netlist (doc/layout.rst, section 6) |
 | Datasheet | not written |
 
 ## 6 Running
