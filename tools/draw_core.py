@@ -870,9 +870,9 @@ def input_rows():
                (PLVT, 13, 2, ["swa", "vsw"], ["vsw"]), IN_TAP]
 
     # clamp and generator followers, each n-well on its own source
-    def follower(drain, gate, source, w, fingers):
-        nets = [drain, source, drain][:fingers + 1]
-        return (source, [(PLVT, w, 2, nets, [gate] * fingers), IN_TAP])
+    def follower(drain, gate, source, w, count):
+        nets = [drain, source, drain][:count + 1]
+        return (source, [(PLVT, w, 2, nets, [gate] * count), IN_TAP])
 
     # MS1, MC1A, MC1B, MS2, MC2, MSG, MCGA, MCGB at 8/4
     def n84(drain, gate):
