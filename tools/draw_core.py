@@ -756,6 +756,7 @@ IN_BYPASS_GAP  = 6.00    # capm to capm, clears capm.11 from tab and island
 IN_BYPASS_DROP = 3.00    # second MIM lower, so the four plate straps part
 IN_PORTS       = ["vdd", "vss", "inp", "inn", "pb", "nb", "dpa", "dpb", "dna", "dnb", "dacref"]
 IN_FOOT_PORTS  = ["vdd", "vss", "inp", "inn"]
+IN_FOLDING     = ["dna", "dpa", "dnb", "dpb"]
 IN_TAP = "tap"
 
 
@@ -971,6 +972,17 @@ def draw_input(library):
         order = {net: index for index, net in enumerate(first)}
         start = len(first) + (1 if "gp" in first or "gn" in first else 0)
         rest = sorted(net for net in nets if net not in order and (net not in links or net in bus_x))
+        # each folding node between two quiet nets, supplies first and the
+        # inputs last
+        folding = [net for net in IN_FOLDING if net in rest]
+        others = sorted((net for net in rest if net not in folding),
+                        key=lambda net: (net not in ("vdd", "vss"), net in ("inp", "inn"), net))
+        rest = []
+        for index, net in enumerate(others):
+            rest.append(net)
+            if index < len(folding):
+                rest.append(folding[index])
+        rest += folding[len(others):]
         order.update({net: start + index for index, net in enumerate(rest)})
         start += len(rest)
         for node, index in links.items():
