@@ -420,5 +420,8 @@ The folding nodes are the OTA's mirror poles, so their wiring costs margin,
 while the gates gp and gn are held by their 2.3 pF bypass MIMs and the
 resistor heads cost nothing. The pair rows now lie at the top of the block,
 and the ports of the folding nodes are at the head of their buses there.
-The folding nodes carry 25 to 41 fF, and the margin is 74.9 degrees at tt
-and 72.7 degrees at ss_cold on the extracted netlist.
+The folding nodes then carried 25 to 41 fF, and the margin rose to
+74.9 degrees at tt and 72.7 degrees at ss_cold. Their tracks still lay side
+by side in the pair rows (16 fF between dna and dnb). Each folding-node
+track now lies between two quiet tracks, which gives 75.4 degrees at tt and
+73.4 degrees at ss_cold (loop bench, nominal, extracted).

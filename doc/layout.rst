@@ -378,7 +378,9 @@ sources, so each stands in its own well with its own ntap, 2.0 um from its
 neighbours.
 
 The pair rows lie at the top, and the ports of the folding nodes (dpa, dpb,
-dna, dnb) are at the head of their buses, so these buses stay short. With
+dna, dnb) are at the head of their buses, so these buses stay short. In
+every channel each folding-node track lies between two quiet tracks (a
+supply or a bias net), away from the other folding nodes and the inputs. With
 the pair rows in the middle and every port at the foot, each folding node
 carried 53 to 73 fF of wiring, and the loop lost 4.9 degrees of margin at
 ss_cold (design note 33).
@@ -428,19 +430,20 @@ Figure                            tt         ss_cold    ff_hot     Netlist
 Area, 205.3 x 332.8 um            68324 um2                        layout
 DRC errors, KLayout and Magic     0                                layout
 LVS, devices and ports            87, 11                           layout
-Wiring capacitance                3286 fF                          extracted
-Phase margin, 20 pF (deg)         74.9       72.7       74.5       extracted
+Wiring capacitance                3275 fF                          extracted
+Phase margin, 20 pF (deg)         75.4       73.4       74.9       extracted
 Phase margin, 20 pF (deg)         76.9       75.2       76.4       schematic
 Worst common mode, 20 pF (V)      0.80       0.75       0.95       extracted
-Phase margin, 2 pF (deg)          63.2       59.4       62.3       extracted
+Phase margin, 2 pF (deg)          64.0       60.2       63.0       extracted
 Phase margin, 2 pF (deg)          65.4       62.6       64.0       schematic
 ================================  =========  =========  =========  ===========
 
-Of the wiring capacitance, 503 fF lie between vdd and vss, and 101 fF
-(gp to inp) and 107 fF (gn to inn) lie in parallel with the bypass MIMs.
-Between each gate and the other input there are less than 2 fF. The row (at least 60 degrees) is met at every corner on the extracted
-netlist, which loses 2.0 to 2.5 degrees against the schematic, mostly on the
-folding nodes (design note 33).
+Of the wiring capacitance, 527 fF lie between vdd and vss, and 101 fF
+(gp to inp) and 105 fF (gn to inn) lie in parallel with the bypass MIMs.
+Less than 2 fF lie between each gate and the other input. The row (at
+least 60 degrees) is met at every corner on the extracted netlist, which
+loses 1.5 to 1.8 degrees against the schematic, mostly on the folding nodes
+(design note 33).
 
 The layout is shown below (`make layout-picture`).
 
