@@ -5,11 +5,9 @@ Telvane core layout
 The input stage, the OTA and the trim DAC are drawn by one gdstk script,
 tools/draw_core.py, with one function a block on shared device primitives.
 `make layout` (and plain `make`) writes build/gds/CELL.gds for every block
-the script knows. telvane_trimdac and telvane_ota are drawn so far, and
-the input stage is not. Each drawn block has
-its own configuration of kind analog, which runs DRC in KLayout and Magic,
-LVS in netgen against the block's schematic, extraction, and the block's row
-on the extracted netlist.
+the script knows. Each drawn block has its own configuration of kind
+analog, which runs DRC in KLayout and Magic, LVS in netgen against the
+block's schematic, extraction, and the block's row on the extracted netlist.
 
 1 Drawing style
 ===============
@@ -315,3 +313,138 @@ ss_cold, as on the schematic (design note 19).
 The layout is shown below (`make layout-picture`).
 
 .. image:: img/layout_ota.png
+
+6 Input stage
+=============
+
+The input stage holds the 87 devices of its schematic in nine rows: four
+rows of res_high_po arrays at the bottom and five rows of MOSFETs above
+them. The 43 met2 buses run left of the rows, and the two bypass MIMs
+(34 x 34 um) lie over R_ls+ and R_ls-. The layout is one flat cell
+telvane_input.
+
+6.1 Placement
+-------------
+
+Every resistor is cut into segments of w = 1 um and about 41 um of body,
+with the segment count rounded from the schematic's length, so the head
+resistance that extraction adds to each segment is the same fraction of every
+resistor. The shift slope, the clamp and the VDD taps are ratios of these
+resistors, so they keep their schematic values. Strings that must match are
+interleaved by the interleave primitive, with a dummy segment on vss at each
+end of every array. The rows are listed below from the bottom.
+
+===  =====================================  ==================================
+Row  Devices                                Matching
+===  =====================================  ==================================
+1    R_ls+ and R_ls- (XRLP1, XRLP2, XRLN1,  two strings of 30 segments laid
+     XRLN2), 615 um halves with tp and tn   A B A B under both MIMs;
+     after the 15th segment; RSP, RDG,      degeneration of sinks and master
+     RRM, RSN                               interleaved, 9 segments each
+2    RR1, RG, RR2; RSW                      the two replicas with R_gen
+                                            between them, 30 segments each
+3    RDA, RDB1, RDB2                        one array each, 29, 25 and 40
+                                            segments
+4    RDC, RDD; RRP, RDR, RRN                37 and 50 segments; return
+                                            degeneration interleaved
+5    sinks MSP, MDG, MRM, MSN (two 12/8     each device on its own island
+     fingers each); NMOS tail MNT1 to       between tap columns, dummy at
+     MNT4, diode MDT1 to MDT4 and MXD as    each end; tail fingers in pairs
+     10/1 finger pairs                      A B A B A B A B C B A B A B A B A
+6    return sources MRP, MDR, MRN (two      master between its copies, dummy
+     24/8 fingers each), MEN (eight 10/1    at each end
+     fingers); followers MF1, MF2, MFG
+7    shunts and copies MS1, MC1A, MC1B,     dummy at each end of the shunts
+     MS2, MC2, MSG, MCGA, MCGB (8/4); bias
+     units MB1, MB2, MBG, MSWS, MFT1,
+     MFT2, MAT; fade and assist pairs
+     MFA, MFB, MAA, MAB; MNFD and MNFS
+8    first halves of the NMOS pair (6/7)    cross-quads with row 9
+     and of the PMOS pair with the switch
+     MX1, MX2 (13/2 fingers on sp);
+     generator mirrors MPO1, MPR, MPO2,
+     MPFC, MPFD, MPFS, MPAD, MPAS (4/4)
+     and MSWR
+9    second halves of both pairs; PMOS      tail units in finger pairs with
+     tail MPT1 to MPT8 and MPD (2/8)        MPD in the middle
+===  =====================================  ==================================
+
+Each pair is a cross-quad over rows 8 and 9. Both halves open their row,
+so the two halves of every pair device lie at the same x. The PMOS island
+holds, from left to right, two switch fingers, two fingers of one pair
+device, two of the other and two switch fingers, all on sp, and row 9
+swaps the two pair devices. The followers' n-wells are on their own
+sources, so each stands in its own well with its own ntap, 2.0 um from its
+neighbours.
+
+The pair rows lie at the top, and the ports of the folding nodes (dpa, dpb,
+dna, dnb) are at the head of their buses, so these buses stay short. In
+every channel each folding-node track lies between two quiet tracks (a
+supply or a bias net), away from the other folding nodes and the inputs. With
+the pair rows in the middle and every port at the foot, each folding node
+carried 53 to 73 fF of wiring, and the loop lost 4.9 degrees of margin at
+ss_cold (design note 33).
+
+The PMOS gates gp and gn sit behind R_ls (400 kOhm) and are the
+highest-impedance nodes of the block. The gp bus runs nearest the rows with
+the vss bus beside it, and the gn bus runs outermost with the vdd bus beside
+it. In every row's channel gp and gn take the lowest tracks, with the
+supply between them and an empty track above. Each MIM has its top plate
+(met4) on the input side of its resistor (inp, inn) and its bottom plate
+(met3) on the gate (gp, gn). The four plates reach their buses on met1
+straps that cross the resistor bodies of row 1, where the array has no met1.
+The second MIM sits 3 um lower than the first, so the straps of the two
+MIMs lie 2.4 um apart.
+
+6.2 Ports
+---------
+
+Every port is labelled on met2 in the top cell, at one end of its bus, as
+listed below.
+
+==============  =====  ==============================================
+Port            Layer  Place
+==============  =====  ==============================================
+vdd             met2   foot of the second bus from the left
+vss             met2   foot of the second bus from the rows
+inp, inn        met2   foot of the bus
+dpa, dpb        met2   head of the bus, top edge
+dna, dnb        met2   head of the bus, top edge
+pb, nb, dacref  met2   head of the bus, top edge
+==============  =====  ==============================================
+
+6.3 Results
+-----------
+
+The figures below come from `signoff run signoff/telvane_input.toml`
+(area, checks, wiring capacitance and the phase margin at every corner on
+the extracted netlist) and from `signoff sim signoff/telvane_input.toml loop
+--corner CORNER --samples 0 --schematic` for the schematic. The row has no
+mismatch samples, so both are nominal. The other blocks are schematics in
+both runs. The margin with the probe lifted (2 pF) is printed by the same
+bench and judged in the whole macro's configuration, not here.
+
+================================  =========  =========  =========  ===========
+Figure                            tt         ss_cold    ff_hot     Netlist
+================================  =========  =========  =========  ===========
+Area, 205.3 x 332.8 um            68324 um2                        layout
+DRC errors, KLayout and Magic     0                                layout
+LVS, devices and ports            87, 11                           layout
+Wiring capacitance                3275 fF                          extracted
+Phase margin, 20 pF (deg)         75.4       73.4       74.9       extracted
+Phase margin, 20 pF (deg)         76.9       75.2       76.4       schematic
+Worst common mode, 20 pF (V)      0.80       0.75       0.95       extracted
+Phase margin, 2 pF (deg)          64.0       60.2       63.0       extracted
+Phase margin, 2 pF (deg)          65.4       62.6       64.0       schematic
+================================  =========  =========  =========  ===========
+
+Of the wiring capacitance, 527 fF lie between vdd and vss, and 101 fF
+(gp to inp) and 105 fF (gn to inn) lie in parallel with the bypass MIMs.
+Less than 2 fF lie between each gate and the other input. The row (at
+least 60 degrees) is met at every corner on the extracted netlist, which
+loses 1.5 to 1.8 degrees against the schematic, mostly on the folding nodes
+(design note 33).
+
+The layout is shown below (`make layout-picture`).
+
+.. image:: img/layout_input.png
