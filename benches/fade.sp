@@ -6,7 +6,7 @@ telvane fade
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
-.include $ROOT/cells/telvane.spice
+.include $ROOT/benches/telvane_core_probed.inc
 
 * ----------------------------------------------------------------------------
 * Options
@@ -51,7 +51,7 @@ rtrim0 t0_s   trim0  {rlogic}
 * DUT
 * ----------------------------------------------------------------------------
 xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
-+      low low low trim5 trim4 trim3 trim2 trim1 trim0 telvane
++      low low low trim5 trim4 trim3 trim2 trim1 trim0 telvane_core_probed
 cpad   pad    0      20p
 
 * ----------------------------------------------------------------------------

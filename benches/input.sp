@@ -6,7 +6,7 @@ telvane input
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
-.include $ROOT/cells/telvane.spice
+.include $ROOT/benches/telvane_core_probed.inc
 
 * ----------------------------------------------------------------------------
 * Options
@@ -43,7 +43,7 @@ rnode  src    node0  {rsource}
 * DUT
 * ----------------------------------------------------------------------------
 xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
-+      low low low high low low low low low telvane
++      low low low high low low low low low telvane_core_probed
 cpad   pad    0      20p
 
 * ----------------------------------------------------------------------------

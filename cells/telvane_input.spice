@@ -1,7 +1,14 @@
 * ----------------------------------------------------------------------------
 * telvane_input.spice : complementary pairs with dynamic level shift
 * ----------------------------------------------------------------------------
+* The devices sit in telvane_input_core, so the input and fade testbenches
+* can reach them by name on the schematic while the other testbenches use the
+* extracted telvane_input.
 .subckt telvane_input vdd vss inp inn pb nb dpa dpb dna dnb dacref
+Xcore vdd vss inp inn pb nb dpa dpb dna dnb dacref telvane_input_core
+.ends telvane_input
+
+.subckt telvane_input_core vdd vss inp inn pb nb dpa dpb dna dnb dacref
 
 * ----------------------------------------------------------------------------
 * NMOS pair
@@ -200,4 +207,4 @@ XRRN  vdd   srn   vss       sky130_fd_pr__res_high_po w=1 l=369
 XMPD  dacref pb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMXD  dacref dt   vss   vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 * one pb unit less half a dt unit, so the DAC current is I_T/8 - I_x/8
-.ends telvane_input
+.ends telvane_input_core

@@ -383,7 +383,7 @@ every channel each folding-node track lies between two quiet tracks (a
 supply or a bias net), away from the other folding nodes and the inputs. With
 the pair rows in the middle and every port at the foot, each folding node
 carried 53 to 73 fF of wiring, and the loop lost 4.9 degrees of margin at
-ss_cold (design note 33).
+ss_cold (design note 35).
 
 The PMOS gates gp and gn sit behind R_ls (400 kOhm) and are the
 highest-impedance nodes of the block. The gp bus runs nearest the rows with
@@ -443,7 +443,7 @@ Of the wiring capacitance, 527 fF lie between vdd and vss, and 101 fF
 Less than 2 fF lie between each gate and the other input. The row (at
 least 60 degrees) is met at every corner on the extracted netlist, which
 loses 1.5 to 1.8 degrees against the schematic, mostly on the folding nodes
-(design note 33).
+(design note 35).
 
 The layout is shown below (`make layout-picture`).
 
