@@ -140,7 +140,9 @@ ss_cold, so at 0.3 V on that corner the level-shift network of the first-cut
 input stage passes about half of the differential input to the PMOS pair,
 and the trim step grows by the inverse. The fix belongs to the input stage
 and is not made here. The locked row takes its samples at tt only, where the
-worst step is 0.378 mV, so the whole run of the configuration passes.
+worst step is 0.378 mV, so the whole run of the configuration passes. With
+the repaired input stage the worst of 10 samples at ss_cold is 0.313 mV on
+the extracted DAC (dac bench in the DAC's own configuration).
 
 13 Tracks of a single riser
 ===========================

@@ -165,10 +165,11 @@ trim5 .. trim0  met1   the bit's trim track in the switch row
 
 The figures below come from `signoff run signoff/telvane_trimdac.toml`
 (area, checks and the trim step at tt) and from `signoff sim
-signoff/telvane_trimdac.toml dac --corner CORNER` for the other corners, with
-and without `--schematic`. The trim step is the worst of 10 mismatch samples
-unless marked nominal. The locked row takes its samples at tt only, so the
-ss_cold and ff_hot figures are not judged by the whole run.
+signoff/telvane_trimdac.toml dac --corner CORNER` for the other corners. The
+trim step is the worst of 10 mismatch samples unless marked nominal. The
+locked row takes its samples at tt only, so the ss_cold and ff_hot figures
+are not judged by the whole run. The first rows were run with the first-cut
+input stage, the last with the repaired one.
 
 ==============================  =========  =========  =========  ===========
 Figure                          tt         ss_cold    ff_hot     Netlist
@@ -177,17 +178,25 @@ Area, 170.4 x 109.3 um          18626 um2                        layout
 DRC errors, KLayout and Magic   0                                layout
 LVS, devices and ports          193, 11                          layout
 Wiring capacitance              1246 fF                          extracted
+First-cut input stage:
 Trim step, nominal (mV)         0.282      0.489      0.297      extracted
 Trim step, 10 samples (mV)      0.378      0.789      0.382      extracted
 Trim step, 10 samples (mV)      0.333      0.659      0.336      schematic
 LSB, nominal (mV)               0.280      0.457      0.295      extracted
+Repaired input stage:
+Trim step, 10 samples (mV)                 0.313      0.383      extracted
+Trim step, 10 samples (mV)      0.324      0.326      0.354      schematic
 ==============================  =========  =========  =========  ===========
 
-The nominal figures of the extracted and the schematic netlists agree to five
-digits at every corner. The samples differ because the mismatch draws fall on
-other devices once the extracted netlist has renumbered them. The trim step
-misses the specification's 0.5 mV at ss_cold on both netlists, with the cause
-given in the design notes (section 12).
+The nominal figures of the extracted and the schematic netlists agreed to
+five digits at every corner. The samples differ because the mismatch draws
+fall on other devices once the extracted netlist has renumbered them. With
+the first-cut input stage the trim step missed the specification's 0.5 mV at
+ss_cold on both netlists (design notes, section 12). The repaired input stage
+passes the whole differential input to the PMOS pair, and the step is met at
+every corner. The schematic figures of the repaired design come from the
+spec run of signoff/telvane.toml (tt) and from `signoff sim
+signoff/telvane.toml dac --corner CORNER`.
 
 The layout is shown below (`make layout-picture`).
 
