@@ -30,11 +30,13 @@ XMPBC dna   dpb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as
 * ----------------------------------------------------------------------------
 XMNA  yn    dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNAC dna   vcn   yn    vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMNB  dnb   dnb   vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XMNBC dpa   dnb   vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XMNB  dnb   dnb   vss   vss sky130_fd_pr__nfet_01v8_lvt w=24 l=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNBC dpa   dnb   vss   vss sky130_fd_pr__nfet_01v8_lvt w=24 l=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * MNA and MNAC as MPA and MPAC, with MNA and its copies at IC below 0.3;
 * lvt keeps dna and dnb low enough for the PMOS pair at Vin = 0.1 V.
-* dnb is copied 1:1 into the PMOS summing diode
+* dnb is copied 1:1 into the PMOS summing diode. MNB is 24/6, twice the
+* W/L of 16/8, because with the NMOS slow and the PMOS fast at 70 C its
+* drop left the PMOS-pair device on inn 0.04 V at Vin = 0.1 V.
 
 * ----------------------------------------------------------------------------
 * Bleed of the summing diodes

@@ -590,11 +590,11 @@ def ota_rows():
                dummy(PLVT, 10, 2), OTA_TAP,
                device(PLVT, 12, 1, ["out", "xp", "out", "xp"], ["bpg"] * 3), OTA_TAP]
 
-    # MNB and MNBC, MNAC; MPB and MPBC. The 16/8 island keeps a tap column
+    # MNB and MNBC, MNAC; MPB and MPBC. The 24/6 island keeps a tap column
     # on each side, since with its dummies beside it LU.2 would fail.
-    nload = [OTA_TAP, dummy(NLVT, 16, 8), OTA_TAP,
-             device(NLVT, 16, 8, ["dnb", "vss", "dpa"], ["dnb", "dnb"]),
-             OTA_TAP, dummy(NLVT, 16, 8), OTA_TAP,
+    nload = [OTA_TAP, dummy(NLVT, 24, 6), OTA_TAP,
+             device(NLVT, 24, 6, ["dnb", "vss", "dpa"], ["dnb", "dnb"]),
+             OTA_TAP, dummy(NLVT, 24, 6), OTA_TAP,
              device(NLVT, 40, 1, ["dna", "yn"], ["vcn"]), OTA_TAP]
     pload = [OTA_TAP, dummy(PLVT, 40, 2),
              device(PLVT, 40, 2, ["dpb", "vdd", "dna"], ["dpb", "dpb"]),
