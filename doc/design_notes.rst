@@ -415,3 +415,60 @@ by 0.017 mV against the .dc sweep at tt. The gain bench runs both Tian
 injections in one AC analysis, in quadrature at 1 mHz, so it needs one
 operating point for each common mode instead of two. The results matched the
 old benches within 0.02 mV and 0.1 dB at tt, ss_cold and ff_hot.
+
+34 PMOS pair out of headroom with the NMOS slow and hot
+=======================================================
+
+At process fs, 1.32 V and 70 C (NMOS slow, PMOS fast) the output error at
+code 32 was -25.3 mV at Vin = 0.1 V and -4.9 mV at 0.15 V (input bench,
+nominal, schematic). The PMOS pair's tail and gm were normal, and the output
+stack carried 94 % of B times its summing diode, which would account for
+about 2 mV only. The loss was in the PMOS pair itself. Its common source sat at
+0.533 V, but the 16/8 diode MNB needed 0.489 V at dnb, so the device of the
+pair on inn had 0.044 V across it, with a gds of 32 uS against a gm of
+24 uS. MNB and its copy MNBC are now 24/6, twice the W/L at a little more
+area. dnb fell to 0.451 V, and the error at 0.1 V is +1.7 mV in the same
+run. The untrimmed offset at mid-range rose by about 1 mV (largest error
+7.0 mV at 0.79 V against 6.0 mV), which the trim takes up. The OTA layout
+keeps its outline, because the 24 um islands fit the row of the 40 um
+NMOS-pair loads.
+
+35 NMOS boost loop out of gain with the PMOS fast
+=================================================
+
+At process fs, 1.14 V and 0 C the NMOS boost loop had 9 to 11 dB of gain
+across the range and -3.5 dB at Vin = 0.1 V, where the cascodes have 15 mV
+across them, so it had no unity crossing there (boost bench, nominal,
+schematic). At ff, 1.14 V and 70 C it had about 15 dB and -2.8 dB. At tt it
+has 24 dB and 10 dB. The room of the boost amplifier's output is the
+difference of two thresholds. The cascode gate must sit a cascode Vgs above
+xn, while the output can rise only to the pair's Vsg above yn less its
+Vdsat. At fs and 0 C, 0.3 V, bnt was 0.727 V and bno 0.545 V, so the input
+device MBB2 had 0.18 V against a Vdsat of 0.21 V, and its gds (0.46 uS)
+was a quarter of its gm. At 1.14 V the well on vdd adds less Vsg.
+
+The attempts below were made in the schematic at fs, 1.14 V and 0 C.
+
+=============================================  ============  =============
+Change                                         Gain, 0.3 V   Gain, 0.1 V
+=============================================  ============  =============
+none                                           9.3 dB        -3.5 dB
+MBB1 and MBB2 at 1/8                           10.7 dB       -1.9 dB
+MBB1 and MBB2 at 0.5/4                         14.1 dB       -0.4 dB
+MBB1 and MBB2 at 4/4                           7.9 dB        -5.8 dB
+MBB1 and MBB2 as pfet_01v8                     31.3 dB       18.2 dB
+cascodes MNC1 to MNC3 at 24/1                  12.3 dB       -3.9 dB
+cascodes MNC1 to MNC3 at 12/0.5                8.4 dB        -3.0 dB
+=============================================  ============  =============
+
+The pfet_01v8 pair (well on vdd) has a Vsg near 1.0 V, so bnt rose to 1.10 V and left the
+tail 0.04 V at 1.14 V. The narrow and long inputs gain only the part of
+their overdrive that Vdsat does not take. A current-mirror amplifier, with
+the pair working into 2/1 NMOS diodes and bno built from an NMOS mirror of
+the yn side and an NMOS and PMOS mirror of the xn side, gave the NMOS loop
+68.8 degrees at fs, 1.14 V and 0 C, 68.9 degrees at tt and 65.9 degrees at
+ss_cold (boost bench, schematic), and its layout passed DRC and LVS at
+10452 um2. It was not kept. Its two mirrors' drains differ by up to 0.5 V,
+which put xn from 3.7 mV below yn at ss_cold to 21 mV above it at ff_hot.
+At ff_hot and 0.1 V the cascodes then had 1.2 mV across them, and the loop
+gain fell to -15 dB. This row is still open at the two crossings.

@@ -246,10 +246,10 @@ Row  Devices                                Matching
 
 The two bleeds are of opposite polarity, so they cannot be interdigitated
 with each other. Their units lie in rows 1 and 2 at the same x positions,
-each among the other units of its own bias line. The 16/8 NMOS mirror of
-row 5 has a tap column on each side and its dummies outside them, because
-with the dummies beside it the middle of the island would lie 17.5 um from
-the nearest tap. MPAC stands in its own n-well on ya, 2.0 um from the vdd
+each among the other units of its own bias line. The 24/6 NMOS mirror of
+row 5 has a tap column on each side and its dummies outside them. The first
+16/8 mirror needed that, because with the dummies beside it the middle of
+the island would lie 17.5 um from the nearest tap (LU.2). MPAC stands in its own n-well on ya, 2.0 um from the vdd
 well of MPB and MPBC.
 
 The tracks of each row put out between vss and vdd, bng below vss, and bpg

@@ -590,8 +590,8 @@ def ota_rows():
                dummy(PLVT, 10, 2), OTA_TAP,
                device(PLVT, 12, 1, ["out", "xp", "out", "xp"], ["bpg"] * 3), OTA_TAP]
 
-    # MNB and MNBC, MNAC; MPB and MPBC. The 24/6 island keeps a tap column
-    # on each side, since with its dummies beside it LU.2 would fail.
+    # MNB and MNBC, MNAC; MPB and MPBC. The 24/6 island keeps the tap
+    # column on each side that the 16/8 island needed for LU.2.
     nload = [OTA_TAP, dummy(NLVT, 24, 6), OTA_TAP,
              device(NLVT, 24, 6, ["dnb", "vss", "dpa"], ["dnb", "dnb"]),
              OTA_TAP, dummy(NLVT, 24, 6), OTA_TAP,
