@@ -83,13 +83,21 @@ XMBT1 bpt   nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58
 * Boost amplifier of the NMOS cascodes
 * ----------------------------------------------------------------------------
 * PMOS pair at the bottom rail compares the output devices' drain xn with yn.
-* Its well on vdd raises Vsg, which is the room bno has above the cascode gate.
+* Its well on vdd raises Vsg, but with the NMOS slow and the PMOS fast the
+* cascode gate needs more than the pair's Vsg less its Vdsat above xn. The
+* pair therefore works into 2/1 diodes near 0.5 V. Two copies of the yn
+* side's diode sink from bno against one bias unit (MBU2), so bno has no
+* input device on it and can rise to VDD less one Vdsat.
 XMBB1 bnd   yn    bnt   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBB2 bno   xn    bnt   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBK1 bnd   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBK2 bno   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBB2 bnf   xn    bnt   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBK1 bnd   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBK2 bno   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBK3 bno   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBK4 bnf   bnf   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBU1 bnt   pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one bias unit, 0.5 uA
+XMBU2 bno   pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MBK4 gives the xn side the same Vsd as the yn side; L = 1 um keeps the
+* pole at bnd, which the whole loop passes, far above the loop's crossing
 
 * ----------------------------------------------------------------------------
 * Output branch, B = 3

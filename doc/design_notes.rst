@@ -439,15 +439,17 @@ NMOS-pair loads.
 At process fs, 1.14 V and 0 C the NMOS boost loop had 9 to 11 dB of gain
 across the range and -3.5 dB at Vin = 0.1 V, where the cascodes have 15 mV
 across them, so it had no unity crossing there (boost bench, nominal,
-schematic). At ff, 1.14 V and 70 C it had about 15 dB and -2.8 dB. At tt it
-has 24 dB and 10 dB. The room of the boost amplifier's output is the
-difference of two thresholds. The cascode gate must sit a cascode Vgs above
-xn, while the output can rise only to the pair's Vsg above yn less its
-Vdsat. At fs and 0 C, 0.3 V, bnt was 0.727 V and bno 0.545 V, so the input
-device MBB2 had 0.18 V against a Vdsat of 0.21 V, and its gds (0.46 uS)
-was a quarter of its gm. At 1.14 V the well on vdd adds less Vsg.
+schematic). At ff, 1.14 V and 70 C it had about 15 dB and -2.8 dB, and at
+fs, 1.32 V and 70 C -5.7 dB at 0.1 V. At tt it had 24 dB and 10 dB. The
+room of the boost amplifier's output was the difference of two thresholds.
+The cascode gate must sit a cascode Vgs above xn, while the output, on the
+drain of the input device MBB2, could rise only to the pair's Vsg above yn
+less its Vdsat. At fs and 0 C, 0.3 V, bnt was 0.727 V and bno 0.545 V, so
+MBB2 had 0.18 V against a Vdsat of 0.21 V, and its gds (0.46 uS) was a
+quarter of its gm. At 1.14 V the well on vdd adds less Vsg.
 
-The attempts below were made in the schematic at fs, 1.14 V and 0 C.
+The attempts below kept the amplifier and were made in the schematic at fs,
+1.14 V and 0 C.
 
 =============================================  ============  =============
 Change                                         Gain, 0.3 V   Gain, 0.1 V
@@ -461,14 +463,33 @@ cascodes MNC1 to MNC3 at 24/1                  12.3 dB       -3.9 dB
 cascodes MNC1 to MNC3 at 12/0.5                8.4 dB        -3.0 dB
 =============================================  ============  =============
 
-The pfet_01v8 pair (well on vdd) has a Vsg near 1.0 V, so bnt rose to 1.10 V and left the
-tail 0.04 V at 1.14 V. The narrow and long inputs gain only the part of
-their overdrive that Vdsat does not take. A current-mirror amplifier, with
-the pair working into 2/1 NMOS diodes and bno built from an NMOS mirror of
-the yn side and an NMOS and PMOS mirror of the xn side, gave the NMOS loop
-68.8 degrees at fs, 1.14 V and 0 C, 68.9 degrees at tt and 65.9 degrees at
-ss_cold (boost bench, schematic), and its layout passed DRC and LVS at
-10452 um2. It was not kept. Its two mirrors' drains differ by up to 0.5 V,
-which put xn from 3.7 mV below yn at ss_cold to 21 mV above it at ff_hot.
-At ff_hot and 0.1 V the cascodes then had 1.2 mV across them, and the loop
-gain fell to -15 dB. This row is still open at the two crossings.
+The pfet_01v8 pair (well on vdd) has a Vsg near 1.0 V, so bnt rose to
+1.10 V and left the tail 0.04 V at 1.14 V. The narrow and long inputs gain
+only the part of their overdrive that Vdsat does not take.
+
+The pair now works into two 2/1 NMOS diodes near 0.5 V, and no input device
+sits on bno. Two copies of the yn side's diode sink from bno against one
+bias unit (MBU2), so bno can rise to VDD less one Vdsat. A first version
+built bno from an NMOS mirror of the yn side and an NMOS and PMOS mirror of
+the xn side. Its mirrors' drains differ by up to 0.5 V, which put xn from
+3.7 mV below yn at ss_cold to 21 mV above it at ff_hot, and at ff_hot and
+0.1 V the cascodes then had 1.2 mV across them and the loop gain fell to
+-15 dB. With the bias unit, xn sits between 7.3 mV below yn (fs, 1.32 V,
+70 C) and 2.1 mV above it (ss_cold) at 0.1 V, and at most 9.2 mV above it
+at 0.3 V (ss_cold), where the cascodes have 0.18 V (operating points,
+schematic). The table below gives the
+NMOS loop from the boost bench (nominal, schematic) after the change.
+
+==================  ============  ===============  ============  ===========
+Corner              Margin        Gain at 0.1 V    Unity gain    Stack
+==================  ============  ===============  ============  ===========
+tt                  74.4 deg      10.3 dB          3.39 MHz      99.5 %
+ss_cold             72.6 deg      3.8 dB           3.29 MHz      97.9 %
+ff_hot              76.4 deg      10.5 dB          2.97 MHz      99.1 %
+fs, 1.14 V, 0 C     75.5 deg      10.7 dB          3.08 MHz      99.4 %
+ff, 1.14 V, 70 C    76.2 deg      8.5 dB           2.82 MHz      99.2 %
+fs, 1.32 V, 70 C    78.5 deg      8.3 dB           2.48 MHz      98.8 %
+==================  ============  ===============  ============  ===========
+
+The amplifier draws 0.5 uA more. The OTA layout grew from 10358 um2 to
+10452 um2.

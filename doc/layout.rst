@@ -231,10 +231,11 @@ Row  Devices                                Matching
      MBN3, boost tail MBT1, hold            column between every two units
      reference MSX2 and MSX1
 2    PMOS bias units 2/8: bleed MBP1 to     as row 1, each unit above its
-     MBP3, boost tail MBU1, hold            NMOS counterpart
-     reference MSY2 and MSY1
+     MBP3, boost tail MBU1, hold            NMOS counterpart; MBU2 last
+     reference MSY2 and MSY1, boost
+     source MBU2
 3    boost amplifiers: MBA1 and MBA2,       each input pair and each load
-     MBK1 and MBK2, MNX; MBB1 and MBB2,     pair on one island with a common
+     MBK1 to MBK4, MNX; MBB1 and MBB2,      pair on one island with a common
      MBL1 and MBL2, MPX                     source, dummy at each end
 4    output branch: MNO1, MNA, MNO2,        summing diode second among its
      MNO3 and MNC1 to MNC3; MPO1, MPA,      three output devices, dummy at
@@ -297,9 +298,9 @@ both runs.
 ==============================  =========  =========  =========  ===========
 Figure                          tt         ss_cold    ff_hot     Netlist
 ==============================  =========  =========  =========  ===========
-Area, 102.4 x 101.2 um          10358 um2                        layout
+Area, 102.4 x 102.1 um          10452 um2                        layout
 DRC errors, KLayout and Magic   0                                layout
-LVS, devices and ports          44, 9                            layout
+LVS, devices and ports          47, 9                            layout
 Wiring capacitance              1327 fF                          extracted
 Settling, 400 mV steps (us)     6.02       8.07       5.63       extracted
 Settling, 400 mV steps (us)     5.97       8.07       5.36       schematic

@@ -551,24 +551,27 @@ def ota_rows():
             items += [device(kind, w, l, nets, [gate]), OTA_TAP]
         return items + [dummy(kind, w, l), OTA_TAP]
 
-    # MBN1 to MBN3, MBT1, MSX2, MSX1 and the same order on pb above
+    # MBN1 to MBN3, MBT1, MSX2, MSX1 and the same order on pb above, with
+    # MBU2 last
     nbias = units(NSVT, 2, 8, [(["dna", "vss"], "nb"), (["dna", "vss"], "nb"),
                                (["dna", "vss"], "nb"), (["bpt", "vss"], "nb"),
                                (["sx", "vss"], "nb"), (["vcp", "sx"], "nb")])
     pbias = units(PLVT, 2, 8, [(["dpa", "vdd"], "pb"), (["dpa", "vdd"], "pb"),
                                (["dpa", "vdd"], "pb"), (["bnt", "vdd"], "pb"),
-                               (["sy", "vdd"], "pb"), (["vcn", "sy"], "pb")])
+                               (["sy", "vdd"], "pb"), (["vcn", "sy"], "pb"),
+                               (["bng", "vdd"], "pb")])
 
-    # MBA1 and MBA2, MBK1 and MBK2, MNX; MBB1 and MBB2, MBL1 and MBL2, MPX.
-    # Each input pair and each load pair share their source.
+    # MBA1 and MBA2, MBK1 to MBK4, MNX; MBB1 and MBB2, MBL1 and MBL2, MPX.
+    # Each input pair and each pair of mirror devices share their source.
     nboost = [OTA_TAP, dummy(NSVT, 1, 4),
               device(NSVT, 1, 4, ["bpd", "bpt", "bpg"], ["ya", "xp"]),
-              dummy(NSVT, 1, 4), OTA_TAP, dummy(NLVT, 1, 2),
-              device(NLVT, 1, 2, ["bnd", "vss", "bng"], ["bnd", "bnd"]),
-              dummy(NLVT, 1, 2), OTA_TAP,
+              dummy(NSVT, 1, 4), OTA_TAP, dummy(NLVT, 2, 1),
+              device(NLVT, 2, 1, ["bnd", "vss", "bng"], ["bnd", "bnd"]),
+              device(NLVT, 2, 1, ["bng", "vss", "bnf"], ["bnd", "bnf"]),
+              dummy(NLVT, 2, 1), OTA_TAP,
               device(NLVT, 2, 1, ["vcn", "vss"], ["vcn"]), OTA_TAP]
     pboost = [OTA_TAP, dummy(PLVT, 1, 4),
-              device(PLVT, 1, 4, ["bnd", "bnt", "bng"], ["yn", "xn"]),
+              device(PLVT, 1, 4, ["bnd", "bnt", "bnf"], ["yn", "xn"]),
               dummy(PLVT, 1, 4), OTA_TAP, dummy(PLVT, 1, 2),
               device(PLVT, 1, 2, ["bpd", "vdd", "bpg"], ["bpd", "bpd"]),
               dummy(PLVT, 1, 2), OTA_TAP,
