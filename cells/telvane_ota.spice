@@ -96,8 +96,8 @@ XMBK3 bno   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=
 XMBK4 bnf   bnf   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBU1 bnt   pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBU2 bno   pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MBK4 gives the xn side the same Vsd as the yn side; L = 1 um keeps the
-* pole at bnd, which the whole loop passes, far above the loop's crossing
+* MBK4 gives the xn side the same Vsd as the yn side. The whole loop passes
+* the pole at bnd, so its three gates are kept short (L = 1 um).
 
 * ----------------------------------------------------------------------------
 * Output branch, B = 3

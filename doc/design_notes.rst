@@ -429,7 +429,9 @@ pair on inn had 0.044 V across it, with a gds of 32 uS against a gm of
 24 uS. MNB and its copy MNBC are now 24/6, twice the W/L at a little more
 area. dnb fell to 0.451 V, and the error at 0.1 V is +1.7 mV in the same
 run. The untrimmed offset at mid-range rose by about 1 mV (largest error
-7.0 mV at 0.79 V against 6.0 mV), which the trim takes up. The OTA layout
+7.0 mV at 0.79 V against 6.0 mV), which the trim takes up. The offset over
+temperature at ff_hot moved from 1.00 to 1.21 mV with the 27 C code (trim
+bench, nominal, schematic). The OTA layout
 keeps its outline, because the 24 um islands fit the row of the 40 um
 NMOS-pair loads.
 
@@ -491,5 +493,6 @@ ff, 1.14 V, 70 C    76.2 deg      8.5 dB           2.82 MHz      99.2 %
 fs, 1.32 V, 70 C    78.5 deg      8.3 dB           2.48 MHz      98.8 %
 ==================  ============  ===============  ============  ===========
 
-The amplifier draws 0.5 uA more. The OTA layout grew from 10358 um2 to
-10452 um2.
+The amplifier draws 0.5 uA more, and the supply current at ff_hot rose
+from 30.51 uA to 31.01 uA (supply bench, nominal), above the 30 uA bound
+before and after. The OTA layout grew from 10358 um2 to 10452 um2.

@@ -302,16 +302,18 @@ Area, 102.4 x 102.1 um          10452 um2                        layout
 DRC errors, KLayout and Magic   0                                layout
 LVS, devices and ports          47, 9                            layout
 Wiring capacitance              1327 fF                          extracted
-Settling, 400 mV steps (us)     6.02       8.07       5.63       extracted
-Settling, 400 mV steps (us)     5.97       8.07       5.36       schematic
+Settling, 400 mV steps (us)     6.84       6.94       6.90       extracted
+Settling, 400 mV steps (us)     6.80       6.92       6.85       schematic
 ==============================  =========  =========  =========  ===========
 
-Of the wiring capacitance, 675 fF lie between out and vss at C_out itself.
+The wiring capacitance was extracted before the boost amplifier of design
+note 35 and has not been measured again. Of it, 675 fF lie between out and
+vss at C_out itself.
 With C_out beside the rows instead of over them the layout took 18506 um2,
 1276 fF and 5.70 us at ff_hot, with the other figures unchanged. The
 settling row (at most 10 us) is met at every corner on the extracted
-netlist, and the worst step is the falling step from 0.7 V to 0.3 V at
-ss_cold, as on the schematic (design note 19).
+netlist. The worst step at each corner is the rising step from 0.7 V to
+VDD - 0.1 V.
 
 The layout is shown below (`make layout-picture`).
 
