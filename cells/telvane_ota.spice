@@ -30,11 +30,13 @@ XMPBC dna   dpb   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as
 * ----------------------------------------------------------------------------
 XMNA  yn    dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNAC dna   vcn   yn    vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMNB  dnb   dnb   vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XMNBC dpa   dnb   vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XMNB  dnb   dnb   vss   vss sky130_fd_pr__nfet_01v8_lvt w=24 l=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNBC dpa   dnb   vss   vss sky130_fd_pr__nfet_01v8_lvt w=24 l=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * MNA and MNAC as MPA and MPAC, with MNA and its copies at IC below 0.3;
 * lvt keeps dna and dnb low enough for the PMOS pair at Vin = 0.1 V.
-* dnb is copied 1:1 into the PMOS summing diode
+* dnb is copied 1:1 into the PMOS summing diode. MNB is 24/6, twice the
+* W/L of 16/8, because with the NMOS slow and the PMOS fast at 70 C its
+* drop left the PMOS-pair device on inn 0.04 V at Vin = 0.1 V.
 
 * ----------------------------------------------------------------------------
 * Bleed of the summing diodes
@@ -81,13 +83,21 @@ XMBT1 bpt   nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58
 * Boost amplifier of the NMOS cascodes
 * ----------------------------------------------------------------------------
 * PMOS pair at the bottom rail compares the output devices' drain xn with yn.
-* Its well on vdd raises Vsg, which is the room bno has above the cascode gate.
+* Its well on vdd raises Vsg, but with the NMOS slow and the PMOS fast the
+* cascode gate needs more than the pair's Vsg less its Vdsat above xn. The
+* pair therefore works into 2/1 diodes near 0.5 V. Two copies of the yn
+* side's diode sink from bno against one bias unit (MBU2), so bno has no
+* input device on it and can rise to VDD less one Vdsat.
 XMBB1 bnd   yn    bnt   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBB2 bno   xn    bnt   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBK1 bnd   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBK2 bno   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBB2 bnf   xn    bnt   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBK1 bnd   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBK2 bno   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBK3 bno   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBK4 bnf   bnf   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBU1 bnt   pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one bias unit, 0.5 uA
+XMBU2 bno   pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MBK4 gives the xn side the same Vsd as the yn side. The whole loop passes
+* the pole at bnd, so its three gates are kept short (L = 1 um).
 
 * ----------------------------------------------------------------------------
 * Output branch, B = 3

@@ -238,10 +238,11 @@ Row  Devices                                Matching
      MBN3, boost tail MBT1, hold            column between every two units
      reference MSX2 and MSX1
 2    PMOS bias units 2/8: bleed MBP1 to     as row 1, each unit above its
-     MBP3, boost tail MBU1, hold            NMOS counterpart
-     reference MSY2 and MSY1
+     MBP3, boost tail MBU1, hold            NMOS counterpart; MBU2 last
+     reference MSY2 and MSY1, boost
+     source MBU2
 3    boost amplifiers: MBA1 and MBA2,       each input pair and each load
-     MBK1 and MBK2, MNX; MBB1 and MBB2,     pair on one island with a common
+     MBK1 to MBK4, MNX; MBB1 and MBB2,      pair on one island with a common
      MBL1 and MBL2, MPX                     source, dummy at each end
 4    output branch: MNO1, MNA, MNO2,        summing diode second among its
      MNO3 and MNC1 to MNC3; MPO1, MPA,      three output devices, dummy at
@@ -253,10 +254,10 @@ Row  Devices                                Matching
 
 The two bleeds are of opposite polarity, so they cannot be interdigitated
 with each other. Their units lie in rows 1 and 2 at the same x positions,
-each among the other units of its own bias line. The 16/8 NMOS mirror of
-row 5 has a tap column on each side and its dummies outside them, because
-with the dummies beside it the middle of the island would lie 17.5 um from
-the nearest tap. MPAC stands in its own n-well on ya, 2.0 um from the vdd
+each among the other units of its own bias line. The 24/6 NMOS mirror of
+row 5 has a tap column on each side and its dummies outside them. The first
+16/8 mirror needed that, because with the dummies beside it the middle of
+the island would lie 17.5 um from the nearest tap (LU.2). MPAC stands in its own n-well on ya, 2.0 um from the vdd
 well of MPB and MPBC.
 
 The tracks of each row put out between vss and vdd, bng below vss, and bpg
@@ -304,20 +305,22 @@ both runs.
 ==============================  =========  =========  =========  ===========
 Figure                          tt         ss_cold    ff_hot     Netlist
 ==============================  =========  =========  =========  ===========
-Area, 102.4 x 101.2 um          10358 um2                        layout
+Area, 102.4 x 102.1 um          10452 um2                        layout
 DRC errors, KLayout and Magic   0                                layout
-LVS, devices and ports          44, 9                            layout
+LVS, devices and ports          47, 9                            layout
 Wiring capacitance              1327 fF                          extracted
-Settling, 400 mV steps (us)     6.02       8.07       5.63       extracted
-Settling, 400 mV steps (us)     5.97       8.07       5.36       schematic
+Settling, 400 mV steps (us)     6.84       6.94       6.90       extracted
+Settling, 400 mV steps (us)     6.80       6.92       6.85       schematic
 ==============================  =========  =========  =========  ===========
 
-Of the wiring capacitance, 675 fF lie between out and vss at C_out itself.
+The wiring capacitance was extracted before the boost amplifier of design
+note 37 and has not been measured again. Of it, 675 fF lie between out and
+vss at C_out itself.
 With C_out beside the rows instead of over them the layout took 18506 um2,
 1276 fF and 5.70 us at ff_hot, with the other figures unchanged. The
 settling row (at most 10 us) is met at every corner on the extracted
-netlist, and the worst step is the falling step from 0.7 V to 0.3 V at
-ss_cold, as on the schematic (design note 19).
+netlist. The worst step at each corner is the rising step from 0.7 V to
+VDD - 0.1 V.
 
 The layout is shown below (`make layout-picture`).
 

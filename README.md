@@ -15,22 +15,27 @@ grows with input common mode. This is the dynamic common-mode level shift of
 amplifier* (section 1). The shift current comes from a generator whose slope
 and clamp are set by resistor ratios and by the PMOS tail share, and the same
 current is sourced back into both inputs, so the selected node carries almost
-no DC load. A current switch hands the single tail from the PMOS pair to the
-NMOS pair near 0.8 V at tt. A 6-bit binary current DAC, whose reference is a
-copy of the PMOS tail share, trims the offset at 0.3 V. The production trim
-is Python code in `telvane/`.
+no DC load. The shift, its sinks and the return sources fade with the input
+common mode near the top of the range, and a current switch that follows the
+PMOS pair's headroom hands the single tail to the NMOS pair (near 0.91 V at
+tt). Each output device is cascoded, and each cascode is held by a small
+boost amplifier, after *Design of a gain-boosted high-speed operational
+transconductance amplifier* (section 2). A 6-bit binary current DAC, whose
+reference is a copy of the PMOS tail share, trims the offset at 0.3 V. The
+production trim is Python code in `telvane/`.
 
 ## 1 Block diagram
 
 ```
  node0..7 ──(10 kΩ)──┐
-                     │ telvane_mux, 8 lvt transmission gates
+                     │ telvane_mux, 8 lvt transmission gates, switched wells
  en, sel2..0 ─ telvane_decode ─┴──────────── bus ──► inp
                                                      │
-   telvane_input: NMOS pair, PMOS pair behind R_ls ±, shift generator,
-                  sinks and return sources, current switch
+   telvane_input: NMOS pair, PMOS pair behind R_ls ±, shift generator
+                  with fade, sinks and return sources, current switch
                                                      │ dpa dpb dna dnb
- trim5..0 ─ telvane_trimdac ──► telvane_ota (summing diodes, bleeds, B = 3)
+ trim5..0 ─ telvane_trimdac ──► telvane_ota (held summing diodes, bleeds,
+                                   boosted cascodes, B = 3)
                                    │ out ──► inn (feedback)
                                    ├─ 15 pF MIM
                                    └─ telvane_pad (clamps, 500 Ω) ──► pad (20 pF probe)
@@ -48,11 +53,14 @@ ngspice deck in `benches/`. The table below lists where each view lives.
 | Trim DAC netlist (generated) | `cells/telvane_trimdac.spice` from `tools/gen_trimdac.py` |
 | Benches | `benches/*.sp`, trim bench `benches/trim_bench.py` |
 | Production trim and ngspice binding | `telvane/trim.py`, `telvane/ngspice.py` |
-| Tests | `tests/test_trim.py`, decks in `tests/cases/` |
+| Tests | `tests/test_*.py`, decks in `tests/cases/`, planted faults in `tests/faults/` |
+| Estimated wire loads of undrawn blocks | `cells/wires/telvane_*.spice`, one include a block |
 | Sign-off configuration | `signoff/telvane.toml` with the locked `signoff/telvane.limits.toml` |
 | Open items | `signoff/pending` |
 | Device tables | `tools/gmid_tables.py` (`make tables`), note in `doc/gmid_tables.rst` |
-| Notes | `doc/design_notes.rst`, `doc/design_review.rst`, `doc/mux.rst` |
+| Notes | `doc/design_notes.rst`, `doc/design_review.rst`, `doc/mux.rst`, `doc/corners.rst` |
+| Corner crossings | `tools/crossings.toml` (`make crossings`), results in `doc/corners.rst` |
+| Time of each bench in a run | `tools/bench_times.py` |
 | Core layout script (gdstk) | `tools/draw_core.py` (`make layout`, GDS in `build/gds/`), note in `doc/layout.rst` |
 | Trim DAC layout checks and trim step | `signoff/telvane_trimdac.toml` with the locked `signoff/telvane_trimdac.limits.toml` |
 | OTA layout checks and settling | `signoff/telvane_ota.toml` with the locked `signoff/telvane_ota.limits.toml` |
