@@ -512,6 +512,46 @@ def draw_trimdac(library):
 
 
 # ----------------------------------------------------------------------------
+# Device segments
+# ----------------------------------------------------------------------------
+# Islands of one polarity, 0.27 um apart, with tap columns where the list
+# names them. Both the OTA and the input stage are built of such segments.
+DEVICE_GAP = 0.27
+TAP        = "tap"
+
+
+def segment(cell, x, y, body, items):
+    """Islands and tap columns of one polarity, side by side from x."""
+    height = max(item[1] for item in items if item != TAP)
+    pmos = any(item[0].startswith("p") for item in items if item != TAP)
+    implant = "psdm" if pmos else "nsdm"
+    terminals = []
+    left = x
+    run = []
+    for index, item in enumerate(items + [TAP]):
+        # islands 0.27 um apart share one implant box (nsdm.1, psdm.1)
+        if item == TAP and run:
+            top = max(w for _, w in run)
+            box(cell, implant, run[0][0] - IMPLANT, y - IMPLANT, x + IMPLANT, y + top + IMPLANT)
+            run = []
+        if index == len(items):
+            break
+        if index:
+            x += DEVICE_GAP
+        if item == TAP:
+            devices, x = tap(cell, x, y, "ntap" if pmos else "ptap", height, body)
+        else:
+            kind, w, l, nets, gates = item
+            run.append((x, w))
+            devices, x = mos(cell, x, y, kind, w, l, nets, gates)
+        terminals += devices
+    if pmos:
+        margin = max(NWELL_DIFF, (NWELL_WIDTH - height) / 2)
+        box(cell, "nwell", left - NWELL_DIFF, y - margin, x + NWELL_DIFF, y + height + margin)
+    return terminals, x, height
+
+
+# ----------------------------------------------------------------------------
 # telvane_ota
 # ----------------------------------------------------------------------------
 # Rows of devices from the bottom: NMOS bias units, PMOS bias units, boost
@@ -519,7 +559,6 @@ def draw_trimdac(library):
 # PMOS-pair loads. Each row is a list of segments of one polarity, with a tap
 # column between islands where the latch-up rules need one. The buses run
 # left of the rows, C_out lies over them and the boost MIM above them.
-OTA_ISLAND_GAP  = 0.27
 OTA_SEGMENT_GAP = 2.00    # keeps two wells of different segments 1.64 um apart
 OTA_ROW_GAP     = 1.00
 OTA_TRACK_GAP   = 0.35    # gate landing to the first track
@@ -528,7 +567,7 @@ OTA_COUT        = 87.0
 OTA_CBOOST      = 8.0
 OTA_CAP_SPACE   = 3.50    # boost MIM to C_out, clears capm.11 in Magic
 OTA_PORTS       = ["vdd", "vss", "dpa", "dpb", "dna", "dnb", "out", "pb", "nb"]
-OTA_TAP = "tap"
+OTA_TAP = TAP
 
 
 def ota_rows():
@@ -612,37 +651,6 @@ def ota_rows():
             [("vss", nload), ("vdd", pload), ("ya", pcascode)]]
 
 
-def ota_segment(cell, x, y, body, items):
-    """Islands and tap columns of one polarity, side by side from x."""
-    height = max(item[1] for item in items if item != OTA_TAP)
-    pmos = any(item[0].startswith("p") for item in items if item != OTA_TAP)
-    implant = "psdm" if pmos else "nsdm"
-    terminals = []
-    left = x
-    run = []
-    for index, item in enumerate(items + [OTA_TAP]):
-        # islands 0.27 um apart share one implant box (nsdm.1, psdm.1)
-        if item == OTA_TAP and run:
-            top = max(w for _, w in run)
-            box(cell, implant, run[0][0] - IMPLANT, y - IMPLANT, x + IMPLANT, y + top + IMPLANT)
-            run = []
-        if index == len(items):
-            break
-        if index:
-            x += OTA_ISLAND_GAP
-        if item == OTA_TAP:
-            devices, x = tap(cell, x, y, "ntap" if pmos else "ptap", height, body)
-        else:
-            kind, w, l, nets, gates = item
-            run.append((x, w))
-            devices, x = mos(cell, x, y, kind, w, l, nets, gates)
-        terminals += devices
-    if pmos:
-        margin = max(NWELL_DIFF, (NWELL_WIDTH - height) / 2)
-        box(cell, "nwell", left - NWELL_DIFF, y - margin, x + NWELL_DIFF, y + height + margin)
-    return terminals, x, height
-
-
 def draw_ota(library):
     cell = library.new_cell("telvane_ota")
     rows = ota_rows()
@@ -677,7 +685,7 @@ def draw_ota(library):
         terminals = []
         heights = []
         for body, items in segments:
-            devices, x, height = ota_segment(cell, x, y, body, items)
+            devices, x, height = segment(cell, x, y, body, items)
             terminals += devices
             heights.append(height)
             x += OTA_SEGMENT_GAP
@@ -746,7 +754,6 @@ def draw_ota(library):
 # Four rows of res_high_po arrays at the bottom, R_ls+ and R_ls- interleaved
 # under their bypass MIMs, then five rows of devices. The buses run left of
 # the rows, with gp nearest the rows beside vss and gn outermost beside vdd.
-IN_ISLAND_GAP  = 0.27
 IN_SEGMENT_GAP = 2.00
 IN_ARRAY_GAP   = 1.30    # rpm.2 of 0.84 um between arrays
 IN_ROW_GAP     = 1.00
@@ -760,7 +767,7 @@ IN_BYPASS_DROP = 3.00    # second MIM lower, so the four plate straps part
 IN_PORTS       = ["vdd", "vss", "inp", "inn", "pb", "nb", "dpa", "dpb", "dna", "dnb", "dacref"]
 IN_FOOT_PORTS  = ["vdd", "vss", "inp", "inn"]
 IN_FOLDING     = ["dna", "dpa", "dnb", "dpb"]
-IN_TAP = "tap"
+IN_TAP = TAP
 
 
 def input_resistors():
@@ -910,36 +917,6 @@ def draw_input(library):
     resistor_rows = input_resistors()
     device_rows = input_rows()
 
-    def segment(x, y, body, items):
-        """Islands and tap columns of one polarity, side by side from x."""
-        height = max(item[1] for item in items if item != IN_TAP)
-        pmos = any(item[0].startswith("p") for item in items if item != IN_TAP)
-        implant = "psdm" if pmos else "nsdm"
-        terminals = []
-        left = x
-        run = []
-        for index, item in enumerate(items + [IN_TAP]):
-            # islands 0.27 um apart share one implant box (nsdm.1, psdm.1)
-            if item == IN_TAP and run:
-                top = max(w for _, w in run)
-                box(cell, implant, run[0][0] - IMPLANT, y - IMPLANT, x + IMPLANT, y + top + IMPLANT)
-                run = []
-            if index == len(items):
-                break
-            if index:
-                x += IN_ISLAND_GAP
-            if item == IN_TAP:
-                devices, x = tap(cell, x, y, "ntap" if pmos else "ptap", height, body)
-            else:
-                kind, w, l, nets, gates = item
-                run.append((x, w))
-                devices, x = mos(cell, x, y, kind, w, l, nets, gates)
-            terminals += devices
-        if pmos:
-            margin = max(NWELL_DIFF, (NWELL_WIDTH - height) / 2)
-            box(cell, "nwell", left - NWELL_DIFF, y - margin, x + NWELL_DIFF, y + height + margin)
-        return terminals, x, height
-
     # nets of every channel; a net in more than one channel, or a port, has
     # a bus, and the string links of an array keep to their own channel
     resistor_channels = []
@@ -1045,7 +1022,7 @@ def draw_input(library):
         terminals = []
         heights = []
         for body_net, items in segments:
-            devices, x, height = segment(x, y, body_net, items)
+            devices, x, height = segment(cell, x, y, body_net, items)
             terminals += devices
             heights.append(height)
             x += IN_SEGMENT_GAP

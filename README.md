@@ -122,11 +122,15 @@ The status of each view is given below.
 
 | View | Status |
 |---|---|
-| Schematic of every block | first cut, works at tt |
-| Schematic simulation | every transistor row has a bench; ss_cold is not closed |
+| Schematic of every block | repaired input stage and boosted output branch; every specification row met at tt, ss_cold and ff_hot |
+| Estimated wire loads | bias, decoder, mux and pad (`cells/wires/`); the drawn blocks have none |
+| Corners and mismatch | every locked row at tt, ss_cold and ff_hot with its samples; rows whose samples signoff takes at tt only were run at the other corners by hand (`doc/corners.rst`) |
+| Crossings | run once with `make crossings`, results and misses in `doc/corners.rst` |
+| Layout, DRC, LVS, extraction | trim DAC, OTA and input stage drawn by `tools/draw_core.py`, DRC clean in KLayout and Magic, LVS match, each block's row met at every corner on its extracted netlist (`doc/layout.rst`) |
+| Extracted simulation in `signoff/telvane.toml` | the three drawn blocks are simulated extracted in every bench, except that the boost bench opens the boost loops inside the OTA's schematic core and the input and fade benches read and alter the input stage's devices by name on its schematic core, which extraction renumbers |
+| Planted faults | one mux channel's PMOS body left on vdd (caught by the mux resistance row); one contact left out of the DAC layout (caught by LVS) |
 | Model | not built |
 | Control logic and flow | not built |
-| Layout, DRC, LVS, extraction | trim DAC drawn, DRC clean, LVS match, trim step met at tt and ff_hot on the extracted netlist and missed at ss_cold (design notes, section 12); OTA drawn, DRC clean, LVS match, settling met at every corner on the extracted netlist (doc/layout.rst, section 5); input stage drawn, DRC clean, LVS match, phase margin met at every corner on the extracted netlist (doc/layout.rst, section 6) |
 | Datasheet | not written |
 
 ## 6 Running
