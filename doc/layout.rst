@@ -333,7 +333,9 @@ The input stage holds the 87 devices of its schematic in nine rows: four
 rows of res_high_po arrays at the bottom and five rows of MOSFETs above
 them. The 43 met2 buses run left of the rows, and the two bypass MIMs
 (34 x 34 um) lie over R_ls+ and R_ls-. The layout is one flat cell
-telvane_input.
+telvane_input. In the schematic the devices sit in telvane_input_core under
+a thin telvane_input wrapper, as the OTA's do, so that the input and fade
+benches can reach them by name. signoff flattens the schematic before LVS.
 
 6.1 Placement
 -------------

@@ -40,7 +40,7 @@ def main(target):
     axes.set_xlabel("Vin (V)")
     axes.set_ylabel("Vpad - Vin (mV)")
     axes.set_title("Output error at code 32, schematic, sweep bench")
-    axes.set_ylim(-60, 60)
+    axes.set_ylim(-15, 15)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

@@ -110,9 +110,9 @@ specification's, except the rows marked project.
 | Trim fade with +4 mV on the PMOS pair, project (fade.fade_change_max_mv) | at most 0.5 mV | 0.06 | 0.40 | 0.00 | met |
 
 The output error at code 32 from the sweep bench is plotted below for the
-three corners (schematic, `tools/plot_error.py`). The ss_cold curve shows the
-dead zone of the pairs between 0.6 V and 0.95 V that the corner work must
-close.
+three corners (schematic, `tools/plot_error.py`). The steps near 0.9 V (tt)
+and 1.05 V (ff_hot) are the handover from the PMOS pair to the NMOS pair,
+whose untrimmed offsets differ.
 
 ![Output error at code 32](doc/img/error_mid_code.png)
 
@@ -135,8 +135,9 @@ The status of each view is given below.
 
 ## 6 Running
 
-The project needs the machine's `signoff` command, ngspice 45, GNU make and
-Python 3 with the packages in `requirements.txt`. `signoff` is the project's
+The project needs the machine's `signoff` command with the Magic, netgen and
+KLayout that it runs, ngspice 45, GNU make and Python 3 with the packages in
+`requirements.txt`. `signoff` is the project's
 sign-off: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
 
@@ -144,6 +145,8 @@ means that everything that failed is listed in `signoff/pending`.
 |---|---|
 | `make demo` | simulates the whole macro at typical and prints each node against the pad |
 | `make test` | runs pytest and `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the input stage, OTA and trim DAC into `build/gds/` (plain `make` too) |
+| `make crossings` | runs each block's shortest bench once at the corner crossings (outside CI) |
 | `make tables` | regenerates the gm/ID tables and plots under `build/tables/` |
 | `bash .ci/run` | installs the Python packages, runs `make test` and prints `signoff/pending` |
 
