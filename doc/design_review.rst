@@ -106,9 +106,11 @@ The plan was revised after the first cut was measured (gain-boosted output
 cascodes, a current switch that follows the PMOS pair's headroom, a shift
 faded by the input common mode) and reviewed again by reading it against the
 specification. The findings and the runs that cover them are listed below.
-Figures are from the schematic, from the spec run of `signoff run
-signoff/telvane.toml --only spec` on the merged design unless a row names
-another run.
+Figures are from the schematic, from a spec run of `signoff run
+signoff/telvane.toml --only spec` made once the repaired input stage and the
+boosted OTA were merged, before the OTA repair of design notes 36 and 37 and
+before the drawn blocks were simulated extracted, unless a row names another
+run. The README gives the figures of the last full run.
 
 =====  ==============================================  ========  ===============================================  ===============================================
 No.    Failing case                                    Severity  Fix                                              Test or run, result

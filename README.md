@@ -82,32 +82,62 @@ The ports of the top cell are listed below in netlist order.
 
 ## 4 Results
 
-The table below gives the figures of the last full run of `signoff run
-signoff/telvane.toml` on this commit, whose report is
-`build/signoff/telvane/report.json`. Every figure is from the schematic, with
-estimated junction areas and no extracted layout. Limits are the
-specification's, except the rows marked project.
+The tables below give the figures of one full run of `.ci/run` on a fresh
+clone of commit 2cb5a8a, whose reports are `build/signoff/NAME/report.json`.
+In signoff/telvane.toml the trim DAC, the OTA and the input stage are
+simulated from their extracted layouts and the other blocks from their
+schematics with estimated wire loads (signoff prints such a mix as "on the
+schematic"). The boost bench and the input and fade benches use the
+schematic cores of the OTA and the input stage (section 5). Sample rows give
+the worst sample at each corner. Limits are the specification's, except the
+rows marked project.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Output error, worst of 20 samples (trim.error_max_mv) | at most 12 mV | 5.2 | 56.7 | 9.1 | missed at ss_cold |
-| Open-loop gain, 0.2 V to VDD - 0.2 V (gain.gain_min_db) | at least 50 dB | 41.2 | 31.1 | 35.6 | missed |
-| Phase margin into 20 pF (loop.pm_min_deg) | at least 60 deg | 63.3 | 0 | 70.3 | missed at ss_cold |
-| Settling of a 400 mV step (settle.settle_max_us) | at most 10 us | 5.9 | 9.7 | 4.9 | met |
-| Offset after trim, worst of 20 samples (trim.offset_trimmed_mv) | at most 0.4 mV | 0.13 | 0.28 | 0.13 | met |
-| Supply current (supply.idd_max_ua) | at most 30 uA | 15.2 | | | met |
-| Deselected-node leakage (leak.ileak_max_na) | at most 1 nA | 0.017 | 0.005 | 0.71 | met |
-| Trim step, worst of 10 samples (dac.step_max_mv) | at most 0.5 mV | 0.33 | | | met |
-| Whole macro at typical (func.error_max_mv) | at most 12 mV | 2.2 | | | met |
-| Whole macro at every corner (func.error_max_mv) | at most 12 mV | 2.2 | 40.9 | 6.3 | missed at ss_cold |
+| Output error, worst of 20 samples (trim.error_max_mv) | at most 12 mV | 5.41 | 3.22 | 10.98 | met |
+| Open-loop gain, 0.2 V to VDD - 0.2 V (gain.gain_min_db) | at least 50 dB | 57.0 | 58.9 | 53.3 | met |
+| Phase margin into 20 pF (loop.pm_min_deg) | at least 60 deg | 71.5 | 70.5 | 70.9 | met |
+| Settling of a 400 mV step (settle.settle_max_us) | at most 10 us | 6.80 | 6.92 | 6.85 | met |
+| Offset after trim, worst of 20 samples (trim.offset_trimmed_mv) | at most 0.4 mV | 0.127 | 0.138 | 0.132 | met |
+| Supply current (supply.idd_max_ua) | at most 30 uA | 25.3 | | | met |
+| Deselected-node leakage (leak.ileak_max_na) | at most 1 nA | 0.017 | 0.005 | 0.712 | met |
+| Trim step, worst of 10 samples at tt (dac.step_max_mv) | at most 0.5 mV | 0.362 | | | met |
+| Whole macro at typical (func.error_max_mv) | at most 12 mV | 1.80 | | | met |
+| Whole macro at every corner (func.error_max_mv) | at most 12 mV | 1.80 | 0.80 | 4.33 | met |
 | Model agreement (model.agreement_max_mv) | at most 1 mV | | | | model not built |
 | Logic bench, reset, flow slack and violations | 0 | | | | logic not built |
-| Untrimmed offset sigma, stretch (trim.offset_untrimmed_mv) | reported | 2.23 | 2.65 | 1.82 | reported |
-| Offset at 0 C and 70 C, stretch (trim.offset_temp_max_mv) | at most 1 mV | 1.25 | 1.23 | 0.91 | missed |
-| Input noise at 10 kHz, stretch (noise.en_10k_nv) | at most 300 nV/rtHz | 237 | 261 | 146 | met |
-| Phase margin, probe lifted, project (loop.pm_lifted_min_deg) | at least 45 deg | 46.1 | 0 | 53.4 | missed at ss_cold |
-| Mux on-resistance peak, project (mux_ron.ron_max_kohm) | at most 80 kOhm | 38.8 | 202.7 | 16.2 | missed at ss_cold |
-| Trim fade with +4 mV on the PMOS pair, project (fade.fade_change_max_mv) | at most 0.5 mV | 0.06 | 0.40 | 0.00 | met |
+| Untrimmed offset sigma, stretch (trim.offset_untrimmed_mv) | reported | 2.25 | 2.25 | 2.28 | reported |
+| Offset at 0 C and 70 C, stretch (trim.offset_temp_max_mv) | at most 1 mV | 0.94 | 0.84 | 1.67 | missed at ff_hot |
+| Input noise at 10 kHz, stretch (noise.en_10k_nv) | at most 300 nV/rtHz | 228 | 235 | 150 | met |
+| Phase margin, probe lifted, project (loop.pm_lifted_min_deg) | at least 45 deg | 58.5 | 56.8 | 56.7 | met |
+| Mux on-resistance peak, project (mux_ron.ron_max_kohm) | at most 80 kOhm | 26.9 | 76.4 | 14.5 | met |
+| Trim fade with +4 mV on the PMOS pair, project (fade.fade_change_max_mv) | at most 0.5 mV | 0.091 | 0.003 | 0.047 | met |
+| Supply current with en low, project (powerdown.idd_off_na) | at most 20 nA | 1.06 | | | met |
+| Current drawn from the selected node, worst of 20 samples, project (inp_current.iin_max_na) | at most 20 nA | 19.3 | 18.4 | 22.0 | missed at ff_hot |
+| Pair overlap, project (input.overlap_min_mv) | at least 100 mV | 112 | 117 | 136 | met |
+| Up and down sweeps, project (input.hysteresis_max_mv) | at most 1 mV | 0.014 | 0.022 | 0.008 | met |
+| PMOS tail Vsd at 90 % handed over, project (input.tail_vsd_handover_v) | at least 0.10 V | 0.281 | 0.219 | 0.328 | met |
+| Boost loop margins P / N, project (boost) | at least 60 deg | 83.3 / 74.5 | 80.6 / 72.6 | 84.3 / 76.5 | met |
+| Boost loop unity gain P / N, project (boost) | at least 1.25 MHz | 2.03 / 3.39 | 2.12 / 3.28 | 1.82 / 2.97 | met |
+| Output stack current at 0.1 V from a rail, project (boost.stack_min_pct) | at least 95 % | 99.5 | 97.9 | 99.1 | met |
+| Output branch gain, project (boost.branch_gain_min_db) | at least 56 dB | 79.2 | 80.8 | 69.7 | met |
+| Start-up from 0 V, project (startup.startup_error_mv) | at most 1 mV | 0.005 | 0.012 | 0.002 | met |
+
+The drawn blocks' own configurations gave the figures below, each on the
+block's extracted netlist with the other blocks as schematics.
+
+| Block and figure | Limit | tt | ss_cold | ff_hot | Area, wiring |
+|---|---|---|---|---|---|
+| Input stage, phase margin into 20 pF (loop.pm_min_deg) | at least 60 deg | 75.5 | 73.4 | 75.0 | 68324 um2, 3275 fF |
+| OTA, settling (settle.settle_max_us) | at most 10 us | 6.84 | 6.94 | 6.90 | 10452 um2, 1339 fF |
+| Trim DAC, trim step, worst of 10 samples at tt (dac.step_max_mv) | at most 0.5 mV | 0.335 | | | 18626 um2, 1246 fF |
+
+Every drawn block has zero DRC errors in KLayout and Magic and an LVS match.
+Both planted faults were caught in that run. Rows that signoff runs at tt
+only were also run by hand at the other corners: the trim step is 0.326 mV
+(ss_cold) and 0.354 mV (ff_hot) on the schematic and 0.313 mV and 0.383 mV
+on the extracted DAC, worst of 10 samples (`doc/corners.rst` and
+`doc/layout.rst`).
 
 The output error at code 32 from the sweep bench is plotted below for the
 three corners (schematic, `tools/plot_error.py`). The steps near 0.9 V (tt)
@@ -150,4 +180,38 @@ means that everything that failed is listed in `signoff/pending`.
 | `make tables` | regenerates the gm/ID tables and plots under `build/tables/` |
 | `bash .ci/run` | installs the Python packages, runs `make test` and prints `signoff/pending` |
 
-One full run of `.ci/run` took 394 s of wall time on 8 cores (SIGNOFF OPEN, exit 0).
+One full run of `.ci/run` on a fresh clone with an empty HOME took 1197 s of
+wall time on this project's 8-core development machine (SIGNOFF OPEN for
+signoff/telvane.toml, SIGNOFF PASS for the three drawn blocks, exit 0). The
+seconds that each bench took in that run are listed below
+(`tools/bench_times.py`, the time from each run folder's first file to its
+last, one ngspice thread a run with 8 runs at once on 8 cores).
+
+| Bench | Runs | Seconds | Configuration |
+|---|---|---|---|
+| boost | 3 | 1648 | telvane |
+| trim | 60 | 956 | telvane |
+| gain | 3 | 823 | telvane |
+| loop | 3 | 680 | telvane |
+| inp_current | 60 | 409 | telvane |
+| dac | 10 | 318 | telvane |
+| settle | 3 | 46 | telvane |
+| func | 3 | 44 | telvane |
+| input | 3 | 44 | telvane |
+| startup | 3 | 32 | telvane |
+| fade | 3 | 25 | telvane |
+| powerdown, supply, noise, mux_ron, leak | 11 | 32 | telvane |
+| loop | 3 | 373 | telvane_input |
+| settle | 3 | 32 | telvane_ota |
+| dac | 10 | 401 | telvane_trimdac |
+
+The trim bench's output-error sweep and the gain bench were rewritten to
+halve their CPU time (design note 33). On the first-cut schematic at tt,
+nominal, a trim job took 26.8 s of CPU under `signoff sim` before and 6.6 s
+after, and the gain bench 29.0 s before and 16.5 s after (`/usr/bin/time`,
+this machine, each figure including about 4 s of signoff's own set-up). The
+ramp was later slowed from 0.05 to 0.005 V/ms with a ten times longer step,
+and a trim job on the repaired schematic then took 13.0 s with three other
+simulations running. The extracted OTA and input stage make every operating point
+slower, which is why the gain, loop and boost benches take longer in the
+full run than on the schematic.
