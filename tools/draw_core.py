@@ -551,6 +551,19 @@ def segment(cell, x, y, body, items):
     return terminals, x, height
 
 
+def segment_row(cell, y, segments, gap):
+    """Segments side by side from x = 0, gap apart: terminals and row height."""
+    x = 0.0
+    terminals = []
+    heights = []
+    for body, items in segments:
+        devices, x, height = segment(cell, x, y, body, items)
+        terminals += devices
+        heights.append(height)
+        x += gap
+    return terminals, max(heights)
+
+
 # ----------------------------------------------------------------------------
 # telvane_ota
 # ----------------------------------------------------------------------------
@@ -681,20 +694,13 @@ def draw_ota(library):
     placed = []
     y = 0.0
     for segments, nets in zip(rows, row_nets):
-        x = 0.0
-        terminals = []
-        heights = []
-        for body, items in segments:
-            devices, x, height = segment(cell, x, y, body, items)
-            terminals += devices
-            heights.append(height)
-            x += OTA_SEGMENT_GAP
+        terminals, height = segment_row(cell, y, segments, OTA_SEGMENT_GAP)
         first = [net for net in ("bng", "vss", "out", "vdd", "bpg") if net in nets]
         rest = [net for net in nets if net not in first]
         order = {net: index for index, net in enumerate(first)}
         gap = 1 if "bpg" in first else 0
         order.update({net: len(first) + gap + index for index, net in enumerate(rest)})
-        base = y + max(heights) + PAD_GAP + PAD + OTA_TRACK_GAP
+        base = y + height + PAD_GAP + PAD + OTA_TRACK_GAP
         placed.append((terminals, base, order))
         y = track_y(base, max(order.values())) + TRACK / 2 + OTA_ROW_GAP
 
@@ -1018,17 +1024,10 @@ def draw_input(library):
 
     # device rows, a channel above each
     for segments, nets in zip(device_rows, device_nets):
-        x = 0.0
-        terminals = []
-        heights = []
-        for body_net, items in segments:
-            devices, x, height = segment(cell, x, y, body_net, items)
-            terminals += devices
-            heights.append(height)
-            x += IN_SEGMENT_GAP
+        terminals, height = segment_row(cell, y, segments, IN_SEGMENT_GAP)
         supply = "vdd" if any(body_net == "vdd" for body_net, _ in segments) else "vss"
         order = track_order(nets, {}, supply)
-        base = y + max(heights) + PAD_GAP + PAD + IN_TRACK_GAP
+        base = y + height + PAD_GAP + PAD + IN_TRACK_GAP
         wire(terminals, base, order)
         y = track_y(base, max(order.values())) + TRACK / 2 + IN_ROW_GAP
 
