@@ -8,8 +8,8 @@ low). The crossings below take the shortest bench of each block once, outside
 CI, at the corners that the specification's ranges allow between those. In
 the kit's parameter sets fs makes the NMOS slow and the PMOS fast and sf the
 reverse, so the skewed crossings are named by the device that is fast. All
-figures come from the schematic, with the trim DAC and the OTA as schematics
-too, because `signoff sim` simulates schematics.
+figures come from the schematic, with the drawn blocks as schematics too,
+because `signoff sim` simulates schematics.
 
 1 Crossings
 ===========
