@@ -84,6 +84,8 @@ The ports of the top cell are listed below in netlist order.
 
 The tables below give the figures of one full run of `.ci/run` on a fresh
 clone of commit 2cb5a8a, whose reports are `build/signoff/NAME/report.json`.
+A second run on commit 786ca08, which changed only documents and one helper
+of the layout script (same GDS), gave the same figures in 1130 s.
 In signoff/telvane.toml the trim DAC, the OTA and the input stage are
 simulated from their extracted layouts and the other blocks from their
 schematics with estimated wire loads (signoff prints such a mix as "on the
