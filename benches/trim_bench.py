@@ -118,6 +118,11 @@ def driven(pin, resistor, value):
             element(f"R{pin}", f"{pin}_drive", pin, resistor)]
 
 
+def ramp_span(vdd):
+    """Voltage the ramp climbs from SWEEP_EDGE, half a step past the last point."""
+    return vdd - 2 * SWEEP_EDGE + SWEEP_STEP / 2
+
+
 def write_deck(folder, reltol, vdd):
     force = [element("Vdd", "vdd", "0", TRIM_VDD),
              element("Ibias", "vdd", "ibias", "1u")]
@@ -127,7 +132,7 @@ def write_deck(folder, reltol, vdd):
     for bit in reversed(range(BITS)):
         force += driven(f"trim{bit}", "1k", TRIM_VDD if MID_CODE >> bit & 1 else 0)
     # The ramp source reads zero at t = 0, so every operating point sees Vin alone.
-    span = vdd - 2 * SWEEP_EDGE + SWEEP_STEP / 2
+    span = ramp_span(vdd)
     ramp = f"pwl(0 0 {RAMP_HOLD!r} 0 {RAMP_HOLD + span / RAMP_RATE!r} {span!r})"
     force += [element("Vin", "vin_dc", "0", TRIM_INPUT),
               element("Vramp", "vin", "vin_dc", ramp),
@@ -188,11 +193,11 @@ def run(spice, vdd, temp):
     stop = vdd - SWEEP_EDGE
     count = round((stop - SWEEP_EDGE) / SWEEP_STEP) + 1
     grid = SWEEP_EDGE + SWEEP_STEP * np.arange(count)
-    span = stop - SWEEP_EDGE + SWEEP_STEP / 2
-    ramp = spice.tran(RAMP_TMAX, RAMP_HOLD + span / RAMP_RATE, RAMP_TMAX, ["vin", "pad"])
-    inputs = np.interp(RAMP_HOLD + (grid - SWEEP_EDGE) / RAMP_RATE, ramp["time"], ramp["vin"])
-    pads = np.interp(RAMP_HOLD + (grid - SWEEP_EDGE) / RAMP_RATE, ramp["time"], ramp["pad"])
-    if ramp["time"][-1] < RAMP_HOLD + (stop - SWEEP_EDGE) / RAMP_RATE or abs(inputs[-1] - stop) > 1e-6:
+    times = RAMP_HOLD + (grid - SWEEP_EDGE) / RAMP_RATE
+    ramp = spice.tran(RAMP_TMAX, RAMP_HOLD + ramp_span(vdd) / RAMP_RATE, RAMP_TMAX, ["vin", "pad"])
+    inputs = np.interp(times, ramp["time"], ramp["vin"])
+    pads = np.interp(times, ramp["time"], ramp["pad"])
+    if ramp["time"][-1] < times[-1] or abs(inputs[-1] - stop) > 1e-6:
         raise NgspiceError(f"ramp ends at {ramp['time'][-1]:.6g} s and {inputs[-1]:.6f} V, "
                            f"short of {stop:.6f} V")
     figure("error_max_mv", 1e3 * worst_error(inputs, pads))
