@@ -412,8 +412,12 @@ corners. The cost was multiplied by signoff's HSPICE compatibility mode
 every point of a .dc sweep as a fresh operating point instead of starting
 from the point before. The trim bench's output-error sweep of about 100
 points took 17 s of its 20 s at tt. The output-error sweeps of the trim and
-sweep benches are now slow transient ramps (0.05 V/ms), which move the error
-by 0.017 mV against the .dc sweep at tt. The gain bench runs both Tian
+sweep benches, and the sweeps of the input and inp_current benches, are now
+slow transient ramps. A first rate of 0.05 V/ms was too fast, because the
+fade and the return sources settle slowly: a ramp up and a ramp down of the
+input bench differed by 0.35 mV near VDD - 0.15 V at tt. At 5 mV/ms they
+differ by at most 0.034 mV at every corner and crossing, and the worst error
+of the ramp matches the .dc sweep within 0.01 mV at tt. The gain bench runs both Tian
 injections in one AC analysis, in quadrature at 1 mHz, so it needs one
 operating point for each common mode instead of two. The results matched the
 old benches within 0.02 mV and 0.1 dB at tt, ss_cold and ff_hot.
