@@ -14,10 +14,30 @@ include tools/crossings.mk
 # ----------------------------------------------------------------------------
 # Generated netlists
 # ----------------------------------------------------------------------------
-netlists: cells/telvane_trimdac.spice
+netlists: cells/telvane_trimdac.spice build/ctrl/telvane_ctrl.spice
 
 cells/telvane_trimdac.spice: tools/gen_trimdac.py
 	$(PYTHON) tools/gen_trimdac.py
+
+# ----------------------------------------------------------------------------
+# Control logic as kit standard cells
+# ----------------------------------------------------------------------------
+SC_HD     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CTRL_LIB  := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+DONT_USE  := -dont_use *lpflow* -dont_use *probe*
+
+build/ctrl/telvane_ctrl.v: rtl/telvane_ctrl.sv
+	mkdir -p build/ctrl
+	yosys -q -l build/ctrl/synth.log -p "read_slang $<; \
+	    synth -top telvane_ctrl -flatten; \
+	    dfflibmap -liberty $(CTRL_LIB) $(DONT_USE); \
+	    abc -liberty $(CTRL_LIB) $(DONT_USE); \
+	    hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	    opt_clean -purge; \
+	    write_verilog -noattr -noexpr $@"
+
+build/ctrl/telvane_ctrl.spice: build/ctrl/telvane_ctrl.v tools/ctrl_spice.py
+	$(PYTHON) tools/ctrl_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
 
 # ----------------------------------------------------------------------------
 # Layout of the drawn core

@@ -12,7 +12,7 @@ telvane dac
 .include $ROOT/cells/telvane_input.spice
 .include $ROOT/cells/telvane_ota.spice
 .include $ROOT/cells/telvane_pad.spice
-.include $ROOT/cells/telvane.spice
+.include $ROOT/cells/telvane_analog.spice
 
 * ----------------------------------------------------------------------------
 * Options
@@ -56,8 +56,8 @@ rtrim0 t0_s   trim0  {rlogic}
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
-+      low low low trim5 trim4 trim3 trim2 trim1 trim0 telvane
+xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en en
++      low low low trim5 trim4 trim3 trim2 trim1 trim0 telvane_analog
 cpad   pad    0      20p
 
 * ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ telvane settle
 .include $ROOT/cells/telvane_input.spice
 .include $ROOT/cells/telvane_trimdac.spice
 .include $ROOT/cells/telvane_pad.spice
-.include $ROOT/cells/telvane.spice
+.include $ROOT/cells/telvane_analog.spice
 
 * ----------------------------------------------------------------------------
 * Options
@@ -48,8 +48,8 @@ rnode  src    node0  {rsource}
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
-+      low low low high low low low low low telvane
+xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en en
++      low low low high low low low low low telvane_analog
 cpad   pad    0      20p
 
 * ----------------------------------------------------------------------------

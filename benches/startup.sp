@@ -6,7 +6,7 @@ telvane startup
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
-.include $ROOT/cells/telvane.spice
+.include $ROOT/cells/telvane_analog.spice
 
 * ----------------------------------------------------------------------------
 * Options
@@ -43,8 +43,8 @@ rrest  quiet  0      {rsource}
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
-+      low low low high low low low low low telvane
+xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en en
++      low low low high low low low low low telvane_analog
 cpad   pad    0      20p
 
 * ----------------------------------------------------------------------------

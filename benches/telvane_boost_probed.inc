@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * telvane_boost_probed.inc : top wiring with the boost loops opened
 * ----------------------------------------------------------------------------
-* Same blocks and nets as cells/telvane.spice, except that the OTA is its core
+* Same blocks and nets as cells/telvane_analog.spice, except that the OTA is its core
 * with each boost amplifier's output (bpo, bno) and its cascode gates (bpg,
 * bng) brought out, so a bench can put a loop-gain probe between them. The
 * OTA output (probe_x) and the inverting input (probe_y) are brought out too,

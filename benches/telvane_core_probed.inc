@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * telvane_core_probed.inc : top wiring with the input stage's devices in reach
 * ----------------------------------------------------------------------------
-* Same blocks and nets as cells/telvane.spice, except that the input stage is
+* Same blocks and nets as cells/telvane_analog.spice, except that the input stage is
 * telvane_input_core, the schematic, whose devices a testbench can alter or
 * read by name (@m.xdut.xinput.xmp1...). Extraction renumbers the devices of
 * the drawn telvane_input.

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * telvane_probed.inc : top wiring with the feedback path opened
 * ----------------------------------------------------------------------------
-* Same blocks and nets as cells/telvane.spice, except that the OTA output
+* Same blocks and nets as cells/telvane_analog.spice, except that the OTA output
 * (probe_x) and the inverting input (probe_y) are brought out, so a bench can
 * put its loop-gain probe between them.
 .subckt telvane_probed vdd vss node0 node1 node2 node3 node4 node5 node6 node7 pad

@@ -46,8 +46,8 @@ DECK = """\
 Cpad     pad            0        20p
 
 * ---- device under test
-Xdut vdd 0 node0 node1 node2 node3 node4 node5 node6 node7 pad ibias en sel2 sel1 sel0
-+ trim5 trim4 trim3 trim2 trim1 trim0 telvane
+Xdut vdd 0 node0 node1 node2 node3 node4 node5 node6 node7 pad ibias en en sel2 sel1 sel0
++ trim5 trim4 trim3 trim2 trim1 trim0 telvane_analog
 .end
 """
 
