@@ -125,5 +125,7 @@ echo "step_max_mv = $&step_max"
 echo "lsb_mv = $&lsb"
 echo "offset_code0_mv = $&high_end"
 echo "offset_code63_mv = $&low_end"
+let offset_mv = offsets*1000
+wrdata dac_codes.txt offset_mv
 .endc
 .end

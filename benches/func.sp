@@ -13,8 +13,9 @@ telvane func
 * ----------------------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------------------
-* The kit cells' latches flip on integration error at the default reltol.
-.options reltol=1e-4
+* The kit cells' latches flip on integration error at a clock edge unless
+* the step control is this tight (design note 38).
+.options reltol=1e-4 trtol=1
 
 * ----------------------------------------------------------------------------
 * Parameters

@@ -106,6 +106,12 @@ foreach load $loads
       echo "no unity crossing at $vin V"
     end
     let pm = 180 + phase_at
+    * loop gain and phase at 0.6 V into 20 pF, for the datasheet plot
+    if $index = 10
+      if $load eq 20p
+        wrdata loop_gain.txt tdb tphase
+      end
+    end
     if pm lt $pmworst
       set pmworst = "$&pm"
       set vworst = "$vin"

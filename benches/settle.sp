@@ -82,5 +82,6 @@ foreach start 1u 21u 41u 61u 81u
   end
 end
 echo "settle_max_us = $worst"
+wrdata settle.txt v(pad)
 .endc
 .end

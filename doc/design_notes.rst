@@ -543,3 +543,33 @@ fs, 1.32 V, 70 C    78.5 deg      8.3 dB           2.48 MHz      98.8 %
 The amplifier draws 0.5 uA more, and the supply current at ff_hot rose
 from 30.51 uA to 31.01 uA (supply bench, nominal), above the 30 uA bound
 before and after. The OTA layout grew from 10358 um2 to 10452 um2.
+
+38 Control-logic latches flipped by integration error
+=====================================================
+
+The first transient of the synthesised control logic as kit standard cells
+(63 cells, 1 MHz clock with 5 ns edges, 1.14 V, tt) gave a different
+sequence for each maximum time step. With a 20 ns step buf_en rose one cycle
+after reset with en still low, and with 2 ns and 5 ns steps mux_en rose early
+or the gap lasted one cycle. The supply current alternated in sign from one
+time point to the next, which is trapezoidal ringing. The kit's cell netlists
+carry no drain and source areas, so many latch nodes hold only gate
+capacitance, and at the default reltol of 1e-3 the step control let a latch
+resolve on integration error at a clock edge. Gear integration and a tighter
+trtol did not remove it.
+
+With reltol = 1e-4, which the func bench already used, the same logic gave
+the intended sequence at tt for every step tried (buf_en at 4.5 us, mux_en
+four cycles later, a two-cycle gap with mux_sel in its middle). At ff_hot
+(1.32 V, 70 C) it did not: the first whole-macro run failed because buf_en
+and mux_en rose on falling clock edges, and a later select went through with
+a one-cycle gap. A falling edge opens the master latch while the slave
+closes, and a step that spans both lets the new input race through. With
+trtol = 1 as well (or reltol = 1e-5) the logic alone gave the intended
+sequence at ff_hot, and gear integration at reltol = 1e-4 did not. The func
+bench runs at reltol = 1e-4 and trtol = 1, and it measures the time at which
+mux_en closes each channel within half a cycle of the intended edge, so a
+wrong sequence fails the run instead of giving an error figure. signoff
+replaces the kit-cell copies in build/ctrl/telvane_ctrl.spice by the kit's
+own netlists, so junction areas added to those copies would not reach a
+signoff run.
