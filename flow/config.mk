@@ -33,6 +33,10 @@ export DIE_AREA       = 0 0 60 60
 export CORE_AREA      = 5.52 5.44 54.28 54.40
 export PLACE_DENSITY  = 0.55
 
+# The resizer's own pick for port buffers is a delay cell, which gave the
+# outputs 1.9 ns edges on their wires to the analog blocks.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
 # ----------------------------------------------------------------------------
 # Routing
 # ----------------------------------------------------------------------------
