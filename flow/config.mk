@@ -32,6 +32,7 @@ export SETUP_SLACK_MARGIN = 0.1
 export DIE_AREA       = 0 0 60 60
 export CORE_AREA      = 5.52 5.44 54.28 54.40
 export PLACE_DENSITY  = 0.55
+export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/io.tcl
 
 # The resizer's own pick for port buffers is a delay cell, which gave the
 # outputs 1.9 ns edges on their wires to the analog blocks.
