@@ -554,8 +554,8 @@ on wires that run to the decoder and the trim DAC. The ports are now buffered
 with buf_2 through the flow's port-buffer arguments, which gives 1.1 ns and a
 0.96 ns edge at the same corner. The input delay cells had also covered part
 of the hold budget, so hold repair added one more buffer and the worst hold
-slack at the fast corner fell from 0.37 ns to 0.21 ns (flow bench, routed and
-extracted).
+slack at the fast corner fell from 0.37 ns to 0.21 ns (flow script, routed and
+extracted, before the pin edges were set).
 
 39 Timing script crash on violation counts
 ==========================================
