@@ -544,8 +544,28 @@ The amplifier draws 0.5 uA more, and the supply current at ff_hot rose
 from 30.51 uA to 31.01 uA (supply bench, nominal), above the 30 uA bound
 before and after. The OTA layout grew from 10358 um2 to 10452 um2.
 
-<<<<<<< ours
-38 Control-logic latches flipped by integration error
+38 Control logic ports on delay cells
+=====================================
+
+The flow's port buffering chose clkdlybuf4s50_1, a delay cell, for all 22
+ports of the control logic. At the slow corner (ss, 1.28 V, -40 C) each
+output buffer then took 5.3 ns and drove its 30 fF load with a 1.9 ns edge,
+on wires that run to the decoder and the trim DAC. The ports are now buffered
+with buf_2 through the flow's port-buffer arguments, which gives 1.1 ns and a
+0.96 ns edge at the same corner. The input delay cells had also covered part
+of the hold budget, so hold repair added one more buffer and the worst hold
+slack at the fast corner fell from 0.37 ns to 0.21 ns (flow script, routed and
+extracted, before the pin edges were set).
+
+39 Timing script crash on violation counts
+==========================================
+
+OpenSTA stopped with a segmentation fault when the timing script asked for
+its slew and capacitance violation counts straight after reading the
+parasitics. The counts need an updated timing graph, so the script now reads
+them after the path reports, which update it.
+
+40 Control-logic latches flipped by integration error
 =====================================================
 
 The first transient of the synthesised control logic as kit standard cells
@@ -574,25 +594,3 @@ wrong sequence fails the run instead of giving an error figure. signoff
 replaces the kit-cell copies in build/ctrl/telvane_ctrl.spice by the kit's
 own netlists, so junction areas added to those copies would not reach a
 signoff run.
-=======
-38 Control logic ports on delay cells
-=====================================
-
-The flow's port buffering chose clkdlybuf4s50_1, a delay cell, for all 22
-ports of the control logic. At the slow corner (ss, 1.28 V, -40 C) each
-output buffer then took 5.3 ns and drove its 30 fF load with a 1.9 ns edge,
-on wires that run to the decoder and the trim DAC. The ports are now buffered
-with buf_2 through the flow's port-buffer arguments, which gives 1.1 ns and a
-0.96 ns edge at the same corner. The input delay cells had also covered part
-of the hold budget, so hold repair added one more buffer and the worst hold
-slack at the fast corner fell from 0.37 ns to 0.21 ns (flow script, routed and
-extracted, before the pin edges were set).
-
-39 Timing script crash on violation counts
-==========================================
-
-OpenSTA stopped with a segmentation fault when the timing script asked for
-its slew and capacitance violation counts straight after reading the
-parasitics. The counts need an updated timing graph, so the script now reads
-them after the path reports, which update it.
->>>>>>> theirs
