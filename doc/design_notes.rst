@@ -543,3 +543,13 @@ fs, 1.32 V, 70 C    78.5 deg      8.3 dB           2.48 MHz      98.8 %
 The amplifier draws 0.5 uA more, and the supply current at ff_hot rose
 from 30.51 uA to 31.01 uA (supply bench, nominal), above the 30 uA bound
 before and after. The OTA layout grew from 10358 um2 to 10452 um2.
+
+38 Icarus aborts on a seed held in an automatic task
+====================================================
+
+The first logic testbench kept the seed of its random runs in a local
+variable of an automatic task. vvp (Icarus Verilog 13) aborted in free() on
+the first call of $random, before printing anything, inside the write by
+which $random returns the new seed to that variable. The seed is
+now a static variable of the module, and each random run sets it before its
+first draw.
