@@ -211,7 +211,9 @@ The planted fault tests/faults/ctrl_gap_one_cycle.patch loads mux_sel and
 raises mux_en on the first edge of the gap. On a copy with the patch applied
 and the netlist remade, the bench printed failures = 20956 (10,478 on each of
 the RTL and the netlist), starting with a gap of one cycle and mux_sel moving
-on the edge at which mux_en rose.
+on the edge at which mux_en rose. The fault run of `signoff run
+signoff/telvane.toml --only faults` gave the same figure for logic_bench on
+its own patched copy.
 
 The checks were also tried on modified copies of the RTL, outside CI, with
 the results below (RTL only).
