@@ -594,3 +594,13 @@ wrong sequence fails the run instead of giving an error figure. signoff
 replaces the kit-cell copies in build/ctrl/telvane_ctrl.spice by the kit's
 own netlists, so junction areas added to those copies would not reach a
 signoff run.
+
+41 Icarus aborts on a seed held in an automatic task
+====================================================
+
+The first logic testbench kept the seed of its random runs in a local
+variable of an automatic task. vvp (Icarus Verilog 13) aborted in free() on
+the first call of $random, before printing anything, inside the write by
+which $random returns the new seed to that variable. The seed is
+now a static variable of the module, and each random run sets it before its
+first draw.
