@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout layout-picture demo test pytest signoff lock clean
+.PHONY: all netlists layout layout-picture datasheet-plots demo test pytest signoff lock clean
 
 all: netlists layout
 
@@ -48,6 +48,10 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: tools/draw_core.py
 	$(PYTHON) tools/draw_core.py $*
+
+datasheet-plots: netlists layout
+	mkdir -p build/plots
+	$(PYTHON) tools/plot_datasheet.py doc/img | tee build/plots/plots.log
 
 layout-picture: layout
 	$(PYTHON) tools/plot_layout.py build/gds/telvane_trimdac.gds doc/img/layout_trimdac.png

@@ -24,9 +24,11 @@ RUNS    = Path("build/plots")
 
 def run(bench, corner):
     folder = RUNS / f"{bench}_{corner}"
-    subprocess.run(["signoff", "sim", "signoff/telvane.toml", bench, "--corner", corner,
-                    "--samples", "0", "--out", str(folder)],
-                   check=True, stdout=subprocess.DEVNULL)
+    result = subprocess.run(["signoff", "sim", "signoff/telvane.toml", bench, "--corner", corner,
+                             "--samples", "0", "--out", str(folder)],
+                            check=True, capture_output=True, text=True)
+    # signoff's last line names what was simulated, schematic or extracted
+    print(f"{bench} {corner}: {result.stdout.strip().splitlines()[-1]}")
     return folder / "spec" / bench / corner
 
 
