@@ -90,7 +90,7 @@ cpad   pad    0      20p
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
-.save v(vdd) v(pad) v(xdut.mux_en) v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7)
+.save v(vdd) i(vdd) v(pad) v(xdut.mux_en) v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -122,5 +122,8 @@ foreach channel 0 7 1 6 2 5 3 4
   set slot = "$&next"
 end
 echo "error_max_mv = $worst"
+meas tran idd_avg avg i(vdd) from=20u to=116u
+let idd_ua = -idd_avg*1e6
+echo "supply current with the logic clocked, average from 20 to 116 us, $&idd_ua uA"
 .endc
 .end
