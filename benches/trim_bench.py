@@ -27,6 +27,9 @@ RAMP_HOLD    = 100e-6
 RAMP_TMAX    = 100e-6
 RELTOL       = 1e-5
 OTHER_NODES  = (1.00, 0.15, 0.45, 0.60, 0.75, 0.90, 0.20)
+# Wiring of the blocks; signoff's netlist holds the blocks themselves, the
+# drawn ones extracted.
+ANALOG       = Path(__file__).resolve().parents[1] / "cells" / "telvane_analog.spice"
 
 DECK = """\
 * telvane trim bench, corner {corner}
@@ -34,6 +37,7 @@ DECK = """\
 * ---- include
 .include {header}
 .include {netlist}
+.include {analog}
 
 * ---- options
 * Trim readings resolve tenths of a millivolt at 0.3 V, where the default reltol gives 0.3 mV.
@@ -144,6 +148,7 @@ def write_deck(folder, reltol, vdd):
     deck.write_text(DECK.format(corner=os.environ["SIGNOFF_CORNER"],
                                 header=os.environ["SIGNOFF_HEADER"],
                                 netlist=os.environ["SIGNOFF_NETLIST"],
+                                analog=ANALOG,
                                 reltol=reltol, force="\n".join(force)))
     return deck
 

@@ -604,3 +604,20 @@ the first call of $random, before printing anything, inside the write by
 which $random returns the new seed to that variable. The seed is
 now a static variable of the module, and each random run sets it before its
 first draw.
+
+42 Drawn blocks hidden behind a listed top cell
+===============================================
+
+The trim bench is a command bench, and its cell was the top cell, listed in
+signoff/telvane.toml with its schematic so that signoff would supply it. A
+listed parent hides the layouts of its children, so every deck that
+instantiated the top (trim, dac, settle, supply, noise, sweep, func,
+inp_current, powerdown and startup) ran the input stage, the OTA and the trim
+DAC as schematics, and only the benches built on the probed copies of the top
+(gain, loop, boost, input, fade) ran them extracted. signoff says so in the
+last line of each `signoff sim` ("Schematic of telvane_analog, ..."). The
+trim bench now lists the seven leaf blocks as its cells and includes the
+wiring of cells/telvane_analog.spice itself, and the top is no longer listed.
+At tt, nominal, the settle bench then gave 7.44 us against 6.80 us before,
+and the trim bench an output error of 2.43 mV (`signoff sim`, extracted input
+stage, OTA and DAC).
