@@ -126,6 +126,8 @@ echo "lsb_mv = $&lsb"
 echo "offset_code0_mv = $&high_end"
 echo "offset_code63_mv = $&low_end"
 let offset_mv = offsets*1000
+let codes = vector(64)
+setscale codes
 wrdata dac_codes.txt offset_mv
 .endc
 .end

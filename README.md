@@ -49,7 +49,11 @@ ngspice deck in `benches/`. The table below lists where each view lives.
 
 | View | Location |
 |---|---|
-| Block schematics (hand-written SPICE) | `cells/telvane_*.spice`, top `cells/telvane.spice` |
+| Block schematics (hand-written SPICE) | `cells/telvane_*.spice`, analog part `cells/telvane_analog.spice`, top `cells/telvane.spice` |
+| Control logic (SystemVerilog) | `rtl/telvane_ctrl.sv`, note in `doc/logic.rst` |
+| Control logic as kit cells for ngspice (generated) | `build/ctrl/telvane_ctrl.spice` from Yosys and `tools/ctrl_spice.py` (`make netlists`) |
+| Control logic testbench and reset test (Icarus) | `benches/telvane_ctrl_tb.sv`, `benches/telvane_ctrl_reset_tb.sv`, run by `benches/logic_bench.py` |
+| OpenROAD flow of the control logic | `flow/run.sh` with `flow/config.mk` and `flow/constraint.sdc`, note in `doc/flow.rst` |
 | Trim DAC netlist (generated) | `cells/telvane_trimdac.spice` from `tools/gen_trimdac.py` |
 | Benches | `benches/*.sp`, trim bench `benches/trim_bench.py` |
 | Production trim and ngspice binding | `telvane/trim.py`, `telvane/ngspice.py` |
@@ -79,6 +83,14 @@ The ports of the top cell are listed below in netlist order.
 | en | digital in | core | buffer and mux enable, active high |
 | sel2 .. sel0 | digital in | core | channel select, sel2 most significant |
 | trim5 .. trim0 | digital in | core | trim code, 32 is mid-code; a higher code lowers Vpad |
+| clk | digital in | core | 1 MHz control clock |
+| rst_n | digital in | core | asynchronous reset, active low; opens every channel, powers the buffer down and sets the trim code to 32 |
+
+en, sel and trim are registered on the rising edge of clk by the control
+logic `telvane_ctrl`. After en rises the buffer is enabled first and the
+selected channel closes four cycles later, and a new select opens the channel
+for two cycles and changes the decoder's select only in the middle of that
+gap (`doc/logic.rst`).
 
 ## 4 Results
 
