@@ -76,7 +76,7 @@ def settling(target):
         axes.plot(data[:, 0]*1e6, data[:, 1], label=corner)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("Vpad (V)")
-    axes.set_title("400 mV steps through a channel, 20 pF at the pad", fontsize=9)
+    axes.set_title("Steps through a mux channel, 20 pF at the pad", fontsize=9)
     axes.legend(fontsize=8)
     save(fig, axes, target)
 
