@@ -10,6 +10,7 @@ all: netlists layout
 
 include tools/tables.mk
 include tools/crossings.mk
+include tools/model.mk
 
 # ----------------------------------------------------------------------------
 # Generated netlists
