@@ -274,11 +274,11 @@ def mux_bench(log, folder, vdd, levels):
 
 
 def dac_bench(log, folder, vdd, reference, dna, dnb):
-    """Differential DAC current of code 0, each bit alone and code 63."""
+    """Differential DAC current of code 0 and each bit alone."""
     spice = Ngspice(log=log)
     spice.load(dac_deck(folder, vdd, reference, dna, dnb))
     currents = {}
-    for code in [0] + [1 << bit for bit in range(model.BITS)] + [63]:
+    for code in [0] + [1 << bit for bit in range(model.BITS)]:
         for bit in range(model.BITS):
             spice.alter(f"vtrim{bit}", vdd if code >> bit & 1 else 0.0)
         point = spice.op(["i(vdna)", "i(vdnb)"])

@@ -12,6 +12,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 BITS            = 6
+REFERENCE_UNITS = 104          # units in the DAC's reference diode
 MID_CODE        = 32
 V_TRIM          = 0.3          # V, trim input
 EDGE            = 0.1          # V, range ends from each rail
@@ -345,7 +346,8 @@ def fit(core, ron, dac, noise, vdd, temp, corner):
 
     core   input stage and OTA with the loop open, tables against Vin
     ron    channel resistance against the same Vin
-    dac    DAC current sunk from dna less dnb (A) for code 0, each bit alone and 63
+    dac    DAC current sunk from dna less dnb (A) for code 0, each bit alone and 63,
+           with the reference at i_ref(V_TRIM), which sets the unit through 104 units
     noise  input-referred density by group at each level
     """
     vin = np.asarray(core["vin"], dtype=float)
@@ -362,10 +364,10 @@ def fit(core, ron, dac, noise, vdd, temp, corner):
     trim_index = int(np.argmin(np.abs(vin - V_TRIM)))
     b_p = float(g_in[trim_index] / core["gm_p"][trim_index])
 
-    # DAC: each set bit moves its units from dna to dnb
-    if any(code not in dac for code in [0, 63] + [1 << bit for bit in range(BITS)]):
+    # DAC: each set bit moves its units from dna to dnb, counted in reference units
+    if any(code not in dac for code in [0] + [1 << bit for bit in range(BITS)]):
         raise ModelError("DAC currents lack a code")
-    i_unit = (dac[0] - dac[63]) / (2 * ((1 << BITS) - 1))
+    i_unit = float(core["i_ref"][trim_index]) / REFERENCE_UNITS
     units = tuple((dac[0] - dac[1 << bit]) / (2 * i_unit) for bit in range(BITS))
 
     groups = {"vin": [level["vin"] for level in noise]}

@@ -32,7 +32,7 @@ def synthetic(**change):
                   g_in=np.full(VIN.size, 90e-6), g_out=np.full(VIN.size, 90e-6),
                   shift_p=np.zeros(VIN.size), shift_n=np.zeros(VIN.size),
                   i_in=np.zeros(VIN.size), r_on=np.full(VIN.size, 20e3),
-                  i_ref=np.full(VIN.size, 0.5e-6),
+                  i_ref=np.full(VIN.size, 104 * 5e-9),
                   vos_p=2e-3, vos_n=-3e-3, cm_p=0.0, cm_n=0.0,
                   loss_low=0.0, loss_high=0.0, loss_width=0.02,
                   b_p=3.0, i_unit=5e-9, units=UNITS, noise=NOISE)
@@ -131,7 +131,7 @@ def test_codes_move_the_offset_by_whole_lsbs():
 
 
 def test_correction_fades_with_the_reference():
-    p = synthetic(i_ref=at(0.8, np.full(VIN.size, 0.5e-6), 0.125e-6))
+    p = synthetic(i_ref=at(0.8, np.full(VIN.size, 104 * 5e-9), 26 * 5e-9))
     assert model.lsb(p, 0.8) == pytest.approx(model.lsb(p) / 4)
     shift = model.output_error(p, 0.8, 40) - model.output_error(p, 0.8, 32)
     assert shift == pytest.approx(-8 * model.lsb(p) / 4)
@@ -218,7 +218,7 @@ def bench_results(truth, units=UNITS):
             "g_out": g_in, "i_out": vos * g_in, "shift_p": truth.shift_p,
             "shift_n": truth.shift_n, "i_in": truth.i_in, "i_ref": truth.i_ref}
     unit = truth.i_unit
-    dac = {0: unit * (1 + sum(units)), 63: unit * (1 - sum(units))}
+    dac = {0: unit * (1 + sum(units))}
     for bit in range(model.BITS):
         dac[1 << bit] = dac[0] - 2 * unit * units[bit]
     noise = [{"vin": level, **{group: NOISE[group][index] for group in model.NOISE_GROUPS}}
@@ -248,9 +248,8 @@ def test_fit_keeps_the_pairs_apart():
 def test_fit_reads_units_of_each_bit():
     for units in ((1.0, 2.0, 4.0, 8.0, 16.0, 33.0), (1.0, 2.0, 4.0, 8.0, 17.0, 32.0)):
         fitted = model.fit(*bench_results(synthetic(), units), vdd=VDD, temp=27, corner="tt")
-        total = sum(units)
-        assert fitted.i_unit == pytest.approx(5e-9 * total / 63)
-        assert np.allclose(fitted.units, np.array(units) * 63 / total)
+        assert fitted.i_unit == pytest.approx(5e-9)
+        assert np.allclose(fitted.units, units)
 
 
 def test_fit_fails_on_a_missing_dac_code():
