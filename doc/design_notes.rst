@@ -543,3 +543,40 @@ fs, 1.32 V, 70 C    78.5 deg      8.3 dB           2.48 MHz      98.8 %
 The amplifier draws 0.5 uA more, and the supply current at ff_hot rose
 from 30.51 uA to 31.01 uA (supply bench, nominal), above the 30 uA bound
 before and after. The OTA layout grew from 10358 um2 to 10452 um2.
+
+38 Loop factor from a large step on the held output
+===================================================
+
+The model bench first took the OTA's conductance seen from the output
+(G_out, with inn and out moved together and inp held) from a 10 mV step on
+the held output, against G from a 1 mV step on inp. The factor G/G_out then
+came out between 1.003 and 1.034 at ss_cold, and with it the predicted error
+at 0.3 V moved from 0.702 to 0.723 mV against 0.700 mV from the sweep bench.
+With a 1 mV step on the output as well, the largest difference over the
+whole range between the open-loop prediction and the sweep bench fell from
+0.140 to 0.025 mV at ff_hot (no factor against the factor). Both steps are
+now 1 mV. The cause of the 10 mV result was not isolated beyond the step
+size.
+
+39 End losses fitted as a slope
+===============================
+
+The first fit of the open-loop offset let the decay of the two end-loss terms
+run up to 200 mV. At tt the fit then used the top-end term as a broad slope
+and put the NMOS-pair offset at -0.41 mV with a slope of 9.3 mV/V and a loss
+of -2.4 mV at VDD - 0.1 V, where the offset stays near -1.9 mV above the
+handover. The decay is now bounded to 10 to 60 mV, a few thermal voltages
+to the width of the last 100 mV. The NMOS-pair offset became -1.82 mV, and
+the largest difference between model and sweep bench over the range fell from
+0.31 to 0.16 mV at tt and from 0.26 to 0.14 mV at ss_cold.
+
+40 DAC units counted against the full range
+===========================================
+
+The model first took the unit current as the difference of codes 0 and 63
+over 126 units. With one bit drawn with 33 units instead of 32, the extra
+unit was then spread over every bit: bit 5 read 32.47 units and every other
+bit read 1.6 % low (model bench, tt). The unit is now the DAC reference
+current over the 104 units of the reference diode, which the DAC bench
+feeds with the current that the input stage delivers at 0.3 V. Bit 5 then
+reads 32.92 units with the extra unit and 31.92 without it.
