@@ -16,20 +16,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from telvane import model
 from telvane.ngspice import Ngspice, NgspiceError
 
-RELTOL      = 1e-6
-EDGE        = 0.1
-STEP        = 0.01
-RAMP_RATE   = 5.0          # V/s, 5 mV/ms
-RAMP_HOLD   = 100e-6
-RAMP_TMAX   = 100e-6
-DELTA_IN    = 1e-3         # differential step on inp
-DELTA_OUT   = 1e-3         # step on the held output
-MUX_CURRENT = 20e-9
-TRIM_INPUT  = 0.3
-TRIM_CODES  = (0, 63)
+RELTOL       = 1e-6
+EDGE         = 0.1
+STEP         = 0.01
+RAMP_RATE    = 5.0          # V/s, 5 mV/ms
+RAMP_HOLD    = 100e-6
+RAMP_TMAX    = 100e-6
+DELTA_IN     = 1e-3         # differential step on inp
+DELTA_OUT    = 1e-3         # step on the held output
+MUX_CURRENT  = 20e-9
+TRIM_INPUT   = 0.3
+TRIM_CODES   = (0, 63)
 NOISE_LEVELS = (0.3, 0.6)
-OTHER_NODES = (1.00, 0.15, 0.45, 0.60, 0.75, 0.90, 0.20)
-PARAMETERS  = "model_params.json"
+OTHER_NODES  = (1.00, 0.15, 0.45, 0.60, 0.75, 0.90, 0.20)
+PARAMETERS   = "model_params.json"
 
 INPUT = "xinput"
 DEVICE = {"p1": f"@m.{INPUT}.xmp1.msky130_fd_pr__pfet_01v8_lvt",
@@ -168,13 +168,20 @@ def dac_deck(folder, vdd, reference, dna, dnb):
 
 
 def noise_deck(folder, vdd):
-    """The buffer with its input stage by name, for .noise contributions."""
+    """The buffer with its input stage by name, for .noise contributions, node 0 selected."""
     lines = [header("buffer, noise", options="reltol=1e-5")]
     lines += ["* ---- force"] + supplies(vdd) + trim_pins(vdd)
-    lines += [element("Vin", "vin", "0", f"dc {NOISE_LEVELS[0]} ac 1"),
-              element("Rnode", "vin", "bus", "10k"),
+    lines += [element("Vsel", "sel_drive", "0", 0), element("Rsel", "sel_drive", "sel", "1k"),
+              element("Vin", "vin", "0", f"dc {NOISE_LEVELS[0]} ac 1"),
+              element("Rnode", "vin", "node0", "10k"),
               element("Cpad", "pad", "0", "20p")]
+    for index in range(1, 8):
+        lines.append(element(f"Rrest{index}", f"node{index}", "0", "10k"))
     lines += ["", "* ---- device under test",
+              "Xdecode  vdd 0 en sel sel sel on0 on1 on2 on3 on4 on5 on6 on7",
+              "+ onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_decode",
+              "Xmux     vdd 0 bus node0 node1 node2 node3 node4 node5 node6 node7",
+              "+ on0 on1 on2 on3 on4 on5 on6 on7 onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_mux",
               "Xbias    vdd 0 ibias en nb pb telvane_bias",
               "Xinput   vdd 0 bus out pb nb dpa dpb dna dnb dacref telvane_input_core",
               "Xota     vdd 0 dpa dpb dna dnb out pb nb telvane_ota",
