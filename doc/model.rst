@@ -73,7 +73,7 @@ The pair offsets and their slopes are fitted by least squares only where one
 pair holds at least 95 % of the input gm, so the handover is left to the
 measured gm shares. The end-loss decay lambda is bounded to 10 to 60 mV
 (design note 39). The fitted parameters at nominal are listed below (model
-bench at commit 890a640, `make model-params`).
+bench at commit 09824a6, `make model-params`, schematic).
 
 =====================  ========  ========  ========
 Parameter              tt        ss_cold   ff_hot
@@ -114,9 +114,10 @@ trim_agreement_max_mv, the same at 0.3 V for codes 0 and 63. The model takes
 nothing from these operating points.
 
 The figures below come from `signoff sim signoff/telvane.toml model --corner
-CORNER` at commit 890a640 (schematic, because `signoff sim` simulates
-schematics), and from the same script run on the netlists that `signoff
-extract` wrote for the drawn input stage, OTA and DAC (extracted). In the
+CORNER` at commit 09824a6 (schematic, because `signoff sim` simulates
+this configuration's schematics), and from the same script run on the netlists that `signoff
+extract` wrote for the drawn input stage, OTA and DAC at commit 890a640
+(extracted). In the
 extracted run the input stage and OTA bench still uses the input stage's
 schematic core, whose devices it reads by name. In `signoff run` the drawn
 blocks are simulated extracted.
@@ -128,7 +129,7 @@ agreement_max_mv, schematic  0.125        0.115        0.294        1
 agreement_max_mv, extracted  0.141        0.104        0.347        1
 trim_agreement_max_mv,       0.020        0.123        0.046
 schematic
-CPU per corner (schematic)   17 s         17 s         17 s
+CPU s a corner, schematic    19           17           17
 ===========================  ===========  ===========  ===========  ========
 
 The five points of the schematic runs are listed below, transistors against
@@ -205,16 +206,17 @@ output mirrors, bleeds and return sources.
 =======
 
 The input-referred density at 10 kHz by group, from the model bench at
-commit 890a640 (schematic), is listed below at 0.3 V and 0.6 V.
+commit 09824a6 (schematic), is listed below at 0.3 V and 0.6 V. The totals
+match the noise bench (228, 235 and 150 nV/rtHz).
 
 ==============  ===============  ===============  ===============
 Group, nV/rtHz  tt               ss_cold          ff_hot
 ==============  ===============  ===============  ===============
-pairs           30.7 / 31.3      29.6 / 30.1      33.1 / 34.3
-R_ls            114.9 / 110.7    115.6 / 106.1    115.5 / 114.9
-sinks           0.3 / 177.1      142.9 / 184.2    2.5 / 10.9
-rest            80.9 / 82.5      80.7 / 78.3      87.8 / 89.8
-total           226.7            228.5            150.2
+pairs           30.7 / 31.3      29.6 / 30.0      33.1 / 34.3
+R_ls            114.9 / 110.6    115.6 / 105.9    115.5 / 114.9
+sinks           0.3 / 178.2      143.0 / 190.5    2.5 / 10.9
+rest            81.0 / 83.2      80.8 / 82.9      87.9 / 89.9
+total           227.8            235.1            150.3
 ==============  ===============  ===============  ===============
 
 The sinks make noise only where the shift runs (above 0.4 V at tt, from
@@ -226,8 +228,8 @@ The sinks make noise only where the shift runs (above 0.4 V at tt, from
 tests/faults/dac_bit5_extra_unit.patch gives bit 5 of the DAC a 33rd unit,
 in tools/gen_trimdac.py, in the netlist that it writes and in
 tools/draw_core.py, where the corner dummy of the unit ring becomes a bit-5
-unit. It is listed in signoff/telvane_trimdac.toml against the row
-trim_step, with `make netlists layout` as its build, because that
+unit. It is listed in signoff/telvane_trimdac.toml against that configuration's
+row dac_trim_step, with `make netlists layout` as its build, because that
 configuration simulates the DAC extracted with the other blocks as
 schematics. On a patched clone the drawn DAC passed DRC and LVS, and the
 figures below were measured at tt.
@@ -235,7 +237,7 @@ figures below were measured at tt.
 =========================================  ===========  ===========
 Figure                                     Clean        Fault
 =========================================  ===========  ===========
-dac.step_max_mv, worst of 10 samples,      0.335        0.578
+dac.step_max_mv, worst of 10 samples,      0.3347       0.5784
 telvane_trimdac.toml (extracted DAC)
 model dac_bit5_units (schematic)           31.920       32.916
 model vos_p_mv (schematic)                 1.478        1.337
