@@ -119,8 +119,10 @@ this configuration's schematics), and from the same script run on the netlists t
 extract` wrote for the drawn input stage, OTA and DAC at commit 890a640
 (extracted). In the
 extracted run the input stage and OTA bench still uses the input stage's
-schematic core, whose devices it reads by name. In `signoff run` the drawn
-blocks are simulated extracted.
+schematic core, whose devices it reads by name. `signoff run
+signoff/telvane.toml --only spec --items=model_agreement` at commit 09824a6
+judged the row met at all three corners with the same schematic figures. In
+a whole `signoff run` the drawn blocks are simulated extracted.
 
 ===========================  ===========  ===========  ===========  ========
 Figure                       tt           ss_cold      ff_hot       Limit
@@ -244,8 +246,12 @@ model vos_p_mv (schematic)                 1.478        1.337
 model agreement_max_mv (schematic)         0.125        0.123
 =========================================  ===========  ===========
 
-The model follows the fault, because its DAC parameters come from the
-faulted DAC, and still agrees with the transistors.
+The fault run of that configuration (`signoff run
+signoff/telvane_trimdac.toml --only faults` on a clean clone of commit
+bf94827) caught it: dac_trim_step read 0.57838 mV at tt sample 6, with 9 of
+the 10 samples over 0.5 mV, while the clean copy passed. The model follows
+the fault, because its DAC parameters come from the faulted DAC, and still
+agrees with the transistors.
 
 8 Running
 =========
