@@ -69,7 +69,7 @@ foreach level 0.3 0.6
   let f_at = frequency[10]
   echo "noise frequency $&f_at Hz"
   echo "input noise at $level V is $&en_at nV/rtHz"
-  wrdata noise_$level.txt density
+  wrdata noise_$level density
   if en_at > $worst
     set worst = "$&en_at"
   end

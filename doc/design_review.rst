@@ -67,8 +67,14 @@ No.    Finding                                         Outcome
 M1     Tail mirror to the NMOS pair not budgeted       supply bench: 15.2 uA highest at tt, against 30 uA.
 M2     Trim jobs are ten operating points each         One ngspice process a trim job; 60 jobs took part
                                                        of a 7 minute signoff run on 8 cores.
-M3     Decoder may close two channels at a mux_en      Not built yet: the control logic is pending.
-       edge
+M3     Decoder may close two channels at a mux_en      telvane_ctrl drops mux_en for two cycles and
+       edge                                            loads mux_sel on the middle edge. The logic bench
+                                                       checks it on every select change of 31,490 cycles
+                                                       (RTL and netlist, 0 failures), the planted
+                                                       one-cycle gap gave 20956 failures, and the func
+                                                       bench closes each channel at the intended edge at
+                                                       every corner. Reset still moves mux_sel together
+                                                       with mux_en (doc/logic.rst, section 3.3).
 M4     Leakage at the fast-PMOS skew, 70 C             Run once outside CI from the leak deck: 2.07 nA, a
                                                        listed miss (mux and decoder note, section 3).
 M5     fs and sf name the opposite skews               Skews are chosen by their parameters in every

@@ -96,7 +96,7 @@ def trim_codes(target):
 def noise(target):
     fig, axes = figure()
     for level in ("0.3", "0.6"):
-        data = columns(run("noise", "tt") / f"noise_{level}.txt", 2)
+        data = columns(run("noise", "tt") / f"noise_{level}", 2)
         axes.loglog(data[:, 0], data[:, 1], label=f"{level} V")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")

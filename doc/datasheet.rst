@@ -1,0 +1,185 @@
+==============================================
+Telvane analog test port, SKY130
+==============================================
+
+1 Description
+=============
+
+Telvane connects one of eight internal nodes of an optical-link transceiver
+(bias, photodiode monitor or regulator sense) to a probe pad. A transmission
+gate of an eight-way mux joins the selected node to a rail-to-rail
+unity-gain buffer, which drives the pad through 500 Ohm. The macro runs from
+the 1.2 V core rail on less than 30 uA and holds its offset to 0.4 mV after
+production trim.
+
+The buffer is a symmetric OTA with complementary input pairs and a mirror
+gain of B = 3. A plain complementary pair leaves a dead zone at mid-rail at
+1.14 V, slow and cold, so each PMOS-pair gate is fed through a 400 kOhm
+res_high_po resistor whose shift current grows with the input common mode,
+after *Design of an ultra-low supply voltage rail-to-rail CMOS operational
+amplifier* (section 1). The generator returns the same current into both
+inputs, so the selected node carries almost no load. Near the top of the
+range the shift fades with the input common mode, and a current switch that
+follows the PMOS pair's headroom hands the single tail to the NMOS pair. Each
+output device is cascoded, and each cascode is held by a boost amplifier,
+after *Design of a gain-boosted high-speed operational transconductance
+amplifier* (section 2). A 6-bit current DAC, whose reference copies the PMOS
+tail share, trims the offset at 0.3 V. Control logic registers enable,
+select and trim on a 1 MHz clock and sequences the channels so that two are
+never closed together.
+
+.. code-block:: text
+
+    node0..7 --(10 kOhm)--+
+                          | telvane_mux: 8 lvt transmission gates, switched wells
+    en, sel, trim, clk, rst_n
+        |                 |
+    telvane_ctrl --mux_en, mux_sel--> telvane_decode ---------- bus --> inp
+        |  |                                                           |
+        |  +--buf_en--> telvane_bias (ibias 1 uA)                      |
+        |        telvane_input: NMOS pair, PMOS pair behind R_ls,     |
+        |        shift generator with fade, sinks, return sources,    |
+        |        current switch                                       |
+        +--trim_code--> telvane_trimdac --> telvane_ota (B = 3, boosted cascodes)
+                                              | out --> inn (feedback)
+                                              +-- 15 pF MIM
+                                              +-- telvane_pad (clamps, 500 Ohm) --> pad
+
+2 Pins
+======
+
+The pins of the top cell telvane are listed below in netlist order.
+
+==============  =========  ====================================================
+Pin             Type       Description
+==============  =========  ====================================================
+vdd, vss        supply     1.2 V core rail and ground
+node0 .. node7  analog in  internal nodes, source impedance up to 10 kOhm
+pad             analog out probe pad
+ibias           analog in  1 uA sourced into the macro
+en              digital    enable, active high, registered on clk
+sel2 .. sel0    digital    channel select, sel2 most significant, registered
+trim5 .. trim0  digital    trim code, 32 is mid-code, registered
+clk             digital    1 MHz control clock
+rst_n           digital    asynchronous reset, active low
+==============  =========  ====================================================
+
+3 Operating conditions
+======================
+
+Every figure of section 4 holds over the conditions below.
+
+======================  ===================  ==================================
+Condition               Range                Note
+======================  ===================  ==================================
+Supply vdd              1.14 V to 1.32 V     1.2 V nominal
+Temperature             0 C to 70 C
+Bias current            1 uA                 sourced into ibias
+Input range             0.1 V to VDD - 0.1 V output error bounded here
+Node source impedance   up to 10 kOhm
+Pad load                20 pF with the       about 2 pF with the probe lifted
+                        probe
+Clock                   1 MHz
+======================  ===================  ==================================
+
+The process corners are tt at 1.2 V and 27 C (tt), ss at 1.14 V and 0 C
+(ss_cold) and ff at 1.32 V and 70 C (ff_hot). The resistor and capacitor
+corners go with the process corner.
+
+4 Electrical characteristics
+============================
+
+.. include:: results.rst
+
+5 Control interface
+===================
+
+telvane_ctrl registers en, sel and trim on the rising edge of clk. After en
+rises the buffer is enabled first and the selected channel closes four
+cycles later. A new select opens the channel for two cycles, and the
+decoder's select changes only on the middle edge of that gap. The sequence
+in cycles is given below, counted from the edge that registers the input
+(doc/logic.rst has the full tables).
+
+======================  ===================================================
+Event                   Response
+======================  ===================================================
+en rises                buf_en on the next edge, the channel closes four
+                        edges later
+sel changes             channel opens on the next edge, mux_sel changes one
+                        edge later, the channel closes one edge after that
+en falls                buf_en and mux_en fall together on the next edge
+rst_n low               every channel opens, the buffer powers down and the
+                        trim code is 32, without the clock
+======================  ===================================================
+
+The logic is synthesised to sky130_fd_sc_hd and routed by the kit's OpenROAD
+flow on a 60 x 60 um block (doc/flow.rst). Its timing is signed at the
+slowest and fastest Liberty of the library (ss, 1.28 V, -40 C and ff, 1.56 V,
+-40 C) with a 5 % derate. The library has no Liberty below 1.28 V, so the
+whole-macro bench runs the same netlist as kit cells in ngspice at 1.14 V,
+1.2 V and 1.32 V.
+
+6 Trim
+======
+
+The offset is trimmed once in production, at 1.2 V and 27 C. The tester
+drives 0.3 V through a mux channel and runs a 6-step binary search from the
+top bit (telvane/trim.py). A higher code lowers Vpad. Each step keeps its bit
+while Vpad - Vin + LSB/2 is positive, so the residual is centred on zero and
+lies within LSB/2 plus the DAC's nonlinearity. A reading that is not finite,
+lies outside the rails or is more than 15 mV from the input is rejected.
+After the sixth step one verifying reading must lie within 0.4 mV of the
+input, or the part fails.
+
+The table below gives the offset shift of some codes against code 32 at
+0.3 V, from the dac bench at tt with nominal devices (run named in
+section 7).
+
+.. include:: trim_codes.rst
+
+7 Typical curves
+================
+
+The curves below are nominal (no mismatch). The output error, loop gain,
+settling, trim and noise curves come from `signoff sim` runs of the sweep,
+loop, settle, dac and noise benches (`make datasheet-plots` and
+tools/plot_error.py), with the input stage, OTA and trim DAC extracted and
+the bias, decoder, mux and pad as schematics with estimated wire loads. The
+model curves come from the Python model (doc/model.rst).
+
+.. image:: img/error_mid_code.png
+
+.. image:: img/loop_gain.png
+
+.. image:: img/settling.png
+
+.. image:: img/trim_codes.png
+
+.. image:: img/noise.png
+
+.. image:: img/model_error.png
+
+8 Layout
+========
+
+The input stage, OTA and trim DAC are drawn by tools/draw_core.py, and the
+control logic is placed and routed by the stock flow. The bias, decoder, mux
+and pad are not drawn yet and are simulated with estimated wire loads. The
+areas below come from the run of section 4.
+
+.. include:: areas.rst
+
+.. image:: img/layout_input.png
+
+.. image:: img/layout_ota.png
+
+.. image:: img/layout_trimdac.png
+
+9 Open items
+============
+
+The items below are listed in signoff/pending and printed by every CI run.
+A row that the specification binds stays open there with its best figure.
+
+.. include:: open_items.rst

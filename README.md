@@ -94,69 +94,30 @@ gap (`doc/logic.rst`).
 
 ## 4 Results
 
-The tables below give the figures of one full run of `.ci/run` on a fresh
-clone of commit 2cb5a8a, whose reports are `build/signoff/NAME/report.json`.
-A second run on commit 786ca08, which changed only documents and one helper
-of the layout script (same GDS), gave the same figures in 1130 s.
-In signoff/telvane.toml the trim DAC, the OTA and the input stage are
-simulated from their extracted layouts and the other blocks from their
-schematics with estimated wire loads (signoff prints such a mix as "on the
-schematic"). The boost bench and the input and fade benches use the
-schematic cores of the OTA and the input stage (section 5). Sample rows give
-the worst sample at each corner. Limits are the specification's, except the
-rows marked project.
+The datasheet, `doc/datasheet.rst`, gives every figure with its limit, the
+corners, the netlist and the run that made it. The table below is typed out
+from the same run by `tools/datasheet_tables.py`. In signoff/telvane.toml
+the input stage, OTA and trim DAC are simulated from their extracted layouts
+(netlist "layout") and the bias, decoder, mux and pad from their schematics
+with estimated wire loads, except that the boost bench opens the boost loops
+inside the OTA's schematic core and the input and fade benches, and the
+model's input-stage bench, read the input stage's devices by name on its
+schematic core. The func bench runs the control logic as kit standard cells.
+Limits are the specification's, except the rows that are the project's own
+(listed in signoff/telvane.toml).
 
-| Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Output error, worst of 20 samples (trim.error_max_mv) | at most 12 mV | 5.41 | 3.22 | 10.98 | met |
-| Open-loop gain, 0.2 V to VDD - 0.2 V (gain.gain_min_db) | at least 50 dB | 57.0 | 58.9 | 53.3 | met |
-| Phase margin into 20 pF (loop.pm_min_deg) | at least 60 deg | 71.5 | 70.5 | 70.9 | met |
-| Settling of a 400 mV step (settle.settle_max_us) | at most 10 us | 6.80 | 6.92 | 6.85 | met |
-| Offset after trim, worst of 20 samples (trim.offset_trimmed_mv) | at most 0.4 mV | 0.127 | 0.138 | 0.132 | met |
-| Supply current (supply.idd_max_ua) | at most 30 uA | 25.3 | | | met |
-| Deselected-node leakage (leak.ileak_max_na) | at most 1 nA | 0.017 | 0.005 | 0.712 | met |
-| Trim step, worst of 10 samples at tt (dac.step_max_mv) | at most 0.5 mV | 0.362 | | | met |
-| Whole macro at typical (func.error_max_mv) | at most 12 mV | 1.80 | | | met |
-| Whole macro at every corner (func.error_max_mv) | at most 12 mV | 1.80 | 0.80 | 4.33 | met |
-| Model agreement (model.agreement_max_mv) | at most 1 mV | | | | model not built |
-| Logic bench, reset, flow slack and violations | 0 | | | | logic not built |
-| Untrimmed offset sigma, stretch (trim.offset_untrimmed_mv) | reported | 2.25 | 2.25 | 2.28 | reported |
-| Offset at 0 C and 70 C, stretch (trim.offset_temp_max_mv) | at most 1 mV | 0.94 | 0.84 | 1.67 | missed at ff_hot |
-| Input noise at 10 kHz, stretch (noise.en_10k_nv) | at most 300 nV/rtHz | 228 | 235 | 150 | met |
-| Phase margin, probe lifted, project (loop.pm_lifted_min_deg) | at least 45 deg | 58.5 | 56.8 | 56.7 | met |
-| Mux on-resistance peak, project (mux_ron.ron_max_kohm) | at most 80 kOhm | 26.9 | 76.4 | 14.5 | met |
-| Trim fade with +4 mV on the PMOS pair, project (fade.fade_change_max_mv) | at most 0.5 mV | 0.091 | 0.003 | 0.047 | met |
-| Supply current with en low, project (powerdown.idd_off_na) | at most 20 nA | 1.06 | | | met |
-| Current drawn from the selected node, worst of 20 samples, project (inp_current.iin_max_na) | at most 20 nA | 19.3 | 18.4 | 22.0 | missed at ff_hot |
-| Pair overlap, project (input.overlap_min_mv) | at least 100 mV | 112 | 117 | 136 | met |
-| Up and down sweeps, project (input.hysteresis_max_mv) | at most 1 mV | 0.014 | 0.022 | 0.008 | met |
-| PMOS tail Vsd at 90 % handed over, project (input.tail_vsd_handover_v) | at least 0.10 V | 0.281 | 0.219 | 0.328 | met |
-| Boost loop margins P / N, project (boost) | at least 60 deg | 83.3 / 74.5 | 80.6 / 72.6 | 84.3 / 76.5 | met |
-| Boost loop unity gain P / N, project (boost) | at least 1.25 MHz | 2.03 / 3.39 | 2.12 / 3.28 | 1.82 / 2.97 | met |
-| Output stack current at 0.1 V from a rail, project (boost.stack_min_pct) | at least 95 % | 99.5 | 97.9 | 99.1 | met |
-| Output branch gain, project (boost.branch_gain_min_db) | at least 56 dB | 79.2 | 80.8 | 69.7 | met |
-| Start-up from 0 V, project (startup.startup_error_mv) | at most 1 mV | 0.005 | 0.012 | 0.002 | met |
-
-The drawn blocks' own configurations gave the figures below, each on the
-block's extracted netlist with the other blocks as schematics.
-
-| Block and figure | Limit | tt | ss_cold | ff_hot | Area, wiring |
-|---|---|---|---|---|---|
-| Input stage, phase margin into 20 pF (loop.pm_min_deg) | at least 60 deg | 75.5 | 73.4 | 75.0 | 68324 um2, 3275 fF |
-| OTA, settling (settle.settle_max_us) | at most 10 us | 6.84 | 6.94 | 6.90 | 10452 um2, 1339 fF |
-| Trim DAC, trim step, worst of 10 samples at tt (dac.step_max_mv) | at most 0.5 mV | 0.335 | | | 18626 um2, 1246 fF |
+<!-- results: generated by tools/datasheet_tables.py -->
+<!-- end of generated results -->
 
 Every drawn block has zero DRC errors in KLayout and Magic and an LVS match.
-Both planted faults were caught in that run. Rows that signoff runs at tt
-only were also run by hand at the other corners: the trim step is 0.326 mV
-(ss_cold) and 0.354 mV (ff_hot) on the schematic and 0.313 mV and 0.383 mV
-on the extracted DAC, worst of 10 samples (`doc/corners.rst` and
-`doc/layout.rst`).
+The four planted faults (a mux channel's PMOS body left on vdd, a contact
+left out of the DAC layout, a one-cycle mux_en gap in the control logic and
+a 33rd unit on the DAC's top bit) are [[fault]] entries and were caught in
+that run.
 
 The output error at code 32 from the sweep bench is plotted below for the
-three corners (schematic, `tools/plot_error.py`). The steps near 0.9 V (tt)
-and 1.05 V (ff_hot) are the handover from the PMOS pair to the NMOS pair,
-whose untrimmed offsets differ.
+three corners (`tools/plot_error.py`). The steps near the handover are where
+the NMOS pair, whose offset is not trimmed, takes over.
 
 ![Output error at code 32](doc/img/error_mid_code.png)
 
@@ -166,22 +127,20 @@ The status of each view is given below.
 
 | View | Status |
 |---|---|
-| Schematic of every block | repaired input stage and boosted output branch; every specification row met at tt, ss_cold and ff_hot |
-| Estimated wire loads | bias, decoder, mux and pad (`cells/wires/`); the drawn blocks have none |
-| Corners and mismatch | every locked row at tt, ss_cold and ff_hot with its samples; rows whose samples signoff takes at tt only were run at the other corners by hand (`doc/corners.rst`) |
-| Crossings | run once with `make crossings`, results and misses in `doc/corners.rst` |
-| Layout, DRC, LVS, extraction | trim DAC, OTA and input stage drawn by `tools/draw_core.py`, DRC clean in KLayout and Magic, LVS match, each block's row met at every corner on its extracted netlist (`doc/layout.rst`) |
-| Extracted simulation in `signoff/telvane.toml` | the three drawn blocks are simulated extracted in every bench, except that the boost bench opens the boost loops inside the OTA's schematic core and the input and fade benches read and alter the input stage's devices by name on its schematic core, which extraction renumbers |
-| Planted faults | one mux channel's PMOS body left on vdd (caught by the mux resistance row); one contact left out of the DAC layout (caught by LVS) |
-| Model | not built |
-| Control logic and flow | not built |
-| Datasheet | not written |
+| Schematic of every block | every specification row met at tt, ss_cold and ff_hot, except the listed rows of signoff/pending |
+| Estimated wire loads | bias, decoder, mux, pad and the top's control wiring (`cells/wires/`); the control logic's nets in its generated netlist |
+| Layout, DRC, LVS, extraction | input stage, OTA and trim DAC drawn by `tools/draw_core.py`, extracted in every bench except those named in section 4; bias, decoder, mux and pad not drawn |
+| Control logic | RTL, Icarus testbench and reset test, routed by the stock OpenROAD flow, and run as kit cells in the func bench at every corner |
+| Model | `telvane/model.py` with its agreement bench, pytest tests and long records from `make model-codes` and `make model-mismatch` (`doc/model.rst`) |
+| Planted faults | four, each caught by its row or check |
+| Datasheet | `doc/datasheet.rst` with plots in `doc/img/` |
 
 ## 6 Running
 
 The project needs the machine's `signoff` command with the Magic, netgen and
-KLayout that it runs, ngspice 45, GNU make and Python 3 with the packages in
-`requirements.txt`. `signoff` is the project's
+KLayout that it runs, ngspice 45, Icarus Verilog, Yosys with read_slang,
+OpenROAD with OpenSTA and the kit's stock OpenROAD flow under `$FLOW_HOME`,
+GNU make and Python 3 with the packages in `requirements.txt`. `signoff` is the project's
 sign-off: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
 
@@ -192,6 +151,10 @@ means that everything that failed is listed in `signoff/pending`.
 | `make layout` | draws the input stage, OTA and trim DAC into `build/gds/` (plain `make` too) |
 | `make crossings` | runs each block's shortest bench once at the corner crossings (outside CI) |
 | `make tables` | regenerates the gm/ID tables and plots under `build/tables/` |
+| `make netlists` | generates the trim DAC netlist and the control logic as kit cells (`build/ctrl/`) |
+| `make model-codes`, `make model-mismatch` | long records from the Python model (`tools/model.mk`), printed for `doc/model.rst` |
+| `make datasheet-plots` | runs the loop, settle, dac and noise benches and plots their curves into `doc/img/` |
+| `python3 tools/datasheet_tables.py RUN` | types out the datasheet's and this README's result tables from a whole run |
 | `bash .ci/run` | installs the Python packages, runs `make test` and prints `signoff/pending` |
 
 One full run of `.ci/run` on a fresh clone with an empty HOME took 1197 s of
