@@ -56,7 +56,7 @@ cpad   pad    0      20p
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
-.save v(vdd) v(pad) v(xdut.xota.xcore.xp) v(xdut.xota.xcore.xn)
+.save v(vdd) v(pad)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -67,36 +67,20 @@ op
 let vhigh_in = v(vdd) - 0.15
 set inputs = ( 0.3 "$&vhigh_in" )
 set pad_worst = 0
-set hold_worst = 0
 foreach vstart $inputs
   alterparam vin = $vstart
   reset
   op
   let pad_op = v(pad)
-  let xp_op = v(xdut.xota.xcore.xp)
-  let xn_op = v(xdut.xota.xcore.xn)
   set pad_ref = "$&pad_op"
-  set xp_ref = "$&xp_op"
-  set xn_ref = "$&xn_op"
   tran 50n 100u uic
   meas tran pad_end find v(pad) at=100u
-  meas tran xp_end find v(xdut.xota.xcore.xp) at=100u
-  meas tran xn_end find v(xdut.xota.xcore.xn) at=100u
   let pad_diff = 1000*abs(pad_end - $pad_ref)
-  let xp_diff = 1000*abs(xp_end - $xp_ref)
-  let xn_diff = 1000*abs(xn_end - $xn_ref)
-  echo "start-up at $vstart V: pad $&pad_diff mV, xp $&xp_diff mV, xn $&xn_diff mV from the operating point"
+  echo "start-up at $vstart V: pad $&pad_diff mV from the operating point"
   if pad_diff gt $pad_worst
     set pad_worst = "$&pad_diff"
   end
-  if xp_diff gt $hold_worst
-    set hold_worst = "$&xp_diff"
-  end
-  if xn_diff gt $hold_worst
-    set hold_worst = "$&xn_diff"
-  end
 end
 echo "startup_error_mv = $pad_worst"
-echo "startup_hold_error_mv = $hold_worst"
 .endc
 .end

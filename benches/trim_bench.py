@@ -205,6 +205,8 @@ def run(spice, vdd, temp):
     if ramp["time"][-1] < times[-1] or abs(inputs[-1] - stop) > 1e-6:
         raise NgspiceError(f"ramp ends at {ramp['time'][-1]:.6g} s and {inputs[-1]:.6f} V, "
                            f"short of {stop:.6f} V")
+    np.savetxt(Path(os.environ["SIGNOFF_DIR"]) / "sweep.txt", np.column_stack([inputs, pads]),
+               fmt="%.6f", header="vin pad (V), output-error sweep at the corner")
     figure("error_max_mv", 1e3 * worst_error(inputs, pads))
 
 

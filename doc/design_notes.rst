@@ -658,3 +658,26 @@ bit read 1.6 % low (model bench, tt). The unit is now the DAC reference
 current over the 104 units of the reference diode, which the DAC bench
 feeds with the current that the input stage delivers at 0.3 V. Bit 5 then
 reads 32.92 units with the extra unit and 31.92 without it.
+
+46 Output error of one sample above the handover
+================================================
+
+With the drawn blocks extracted in the trim bench, sample 8 gave an output
+error of 125.7 mV at ff_hot (code 55) and 15.4 mV at tt (code 41), and every
+other sample stayed below 10 mV. At ff_hot the error is below 4.2 mV up to
+0.95 V and rises to 9.7 mV at 1.00 V, 66 mV at 1.05 V and 110 mV at 1.20 V
+(trim bench's sweep, repeated from its run folder). Over the same span dpa
+rises from 1.03 V to 1.25 V, so the PMOS summing diode carries almost no
+current, and dacref stays at 0.27 V against 0.38 V below the handover, so
+the PMOS tail still holds part of the tail. The NMOS pair then carries less
+than the 1.5 uA that is bled from each summing diode, one diode starves and
+the loop opens. dnb falls to 0 V as well, but the same code on the schematic
+blocks (another draw of mismatch) also takes dnb to 0 V with the error near
+-2 mV, so the starved diode at dpa, not the DAC's code, opens the loop.
+
+Sample 8 is the only draw of the 60 in which this happens, and it was not
+seen while the trim bench ran the blocks as schematics, because extraction
+changes the order of the devices and with it every draw. The row is listed
+in signoff/pending. A mend has to finish the handover against mismatch (the
+current switch in the input stage) or keep a standing current in the
+summing diodes above the bleeds, and both are changes to drawn blocks.

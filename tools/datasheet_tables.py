@@ -60,7 +60,7 @@ def read_values(build, config):
     values = defaultdict(lambda: defaultdict(list))
     with path.open() as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             try:
                 value = float(record["value"])
             except ValueError:
@@ -98,10 +98,11 @@ def limit_text(row):
 def statistic(row, samples):
     """The figure that the row judges at one corner, from its samples."""
     numbers = [value for value, _ in samples]
-    kind = row.get("statistic")
-    if kind == "sigma":
-        mean = sum(numbers) / len(numbers)
-        return math.sqrt(sum((x - mean) ** 2 for x in numbers) / (len(numbers) - 1))
+    if row.get("statistic"):
+        # signoff writes the statistic of a sample row as one value
+        if len(numbers) != 1:
+            raise RunError(f"{row['name']}: expected one {row['statistic']} value, found {len(numbers)}")
+        return numbers[0]
     if "min" in row and "max" not in row:
         return min(numbers)
     return max(numbers)
