@@ -50,37 +50,36 @@ never closed together.
 
 The pins of the top cell telvane are listed below in netlist order.
 
-==============  =========  ====================================================
-Pin             Type       Description
-==============  =========  ====================================================
-vdd, vss        supply     1.2 V core rail and ground
-node0 .. node7  analog in  internal nodes, source impedance up to 10 kOhm
-pad             analog out probe pad
-ibias           analog in  1 uA sourced into the macro
-en              digital    enable, active high, registered on clk
-sel2 .. sel0    digital    channel select, sel2 most significant, registered
-trim5 .. trim0  digital    trim code, 32 is mid-code, registered
-clk             digital    1 MHz control clock
-rst_n           digital    asynchronous reset, active low
-==============  =========  ====================================================
+==============  ==========  ===================================================
+Pin             Type        Description
+==============  ==========  ===================================================
+vdd, vss        supply      1.2 V core rail and ground
+node0 .. node7  analog in   internal nodes, source impedance up to 10 kOhm
+pad             analog out  probe pad
+ibias           analog in   1 uA sourced into the macro
+en              digital     enable, active high, registered on clk
+sel2 .. sel0    digital     channel select, sel2 most significant, registered
+trim5 .. trim0  digital     trim code, 32 is mid-code, registered
+clk             digital     1 MHz control clock
+rst_n           digital     asynchronous reset, active low
+==============  ==========  ===================================================
 
 3 Operating conditions
 ======================
 
-Every figure of section 4 holds over the conditions below.
+The figures of section 4 are taken over the conditions below.
 
-======================  ===================  ==================================
-Condition               Range                Note
-======================  ===================  ==================================
-Supply vdd              1.14 V to 1.32 V     1.2 V nominal
+======================  =====================  ================================
+Condition               Range                  Note
+======================  =====================  ================================
+Supply vdd              1.14 V to 1.32 V       1.2 V nominal
 Temperature             0 C to 70 C
-Bias current            1 uA                 sourced into ibias
-Input range             0.1 V to VDD - 0.1 V output error bounded here
+Bias current            1 uA                   sourced into ibias
+Input range             0.1 V to VDD - 0.1 V   output error bounded here
 Node source impedance   up to 10 kOhm
-Pad load                20 pF with the       about 2 pF with the probe lifted
-                        probe
+Pad load                20 pF with the probe   about 2 pF with the probe lifted
 Clock                   1 MHz
-======================  ===================  ==================================
+======================  =====================  ================================
 
 The process corners are tt at 1.2 V and 27 C (tt), ss at 1.14 V and 0 C
 (ss_cold) and ff at 1.32 V and 70 C (ff_hot). The resistor and capacitor
@@ -90,6 +89,18 @@ corners go with the process corner.
 ============================
 
 .. include:: results.rst
+
+The output error misses its limit on one of the 20 mismatch samples, at tt
+and at ff_hot. That sample opens the loop above about 1.0 V, where the NMOS
+pair carries less than the bleed of a summing diode (design note 46), and
+the row stays open in signoff/pending. The current drawn from the
+selected node misses the project's 20 nA target at ff_hot on 3 of 60
+samples.
+
+The supply row is the analog part alone. With the control logic clocked at
+1 MHz the func bench draws 21.2 uA (tt), 18.4 uA (ss_cold) and 26.2 uA
+(ff_hot) from vdd on average over its eight selections, ibias not counted
+(same run).
 
 5 Control interface
 ===================
@@ -146,7 +157,12 @@ settling, trim and noise curves come from `signoff sim` runs of the sweep,
 loop, settle, dac and noise benches (`make datasheet-plots` and
 tools/plot_error.py), with the input stage, OTA and trim DAC extracted and
 the bias, decoder, mux and pad as schematics with estimated wire loads. The
-model curves come from the Python model (doc/model.rst).
+last plot sets the Python model against the sweep bench (`make model-plots`,
+doc/model.rst), with the model's parameters from its block benches at each
+corner. The trim code table of section 6 and the plots were made between
+commits 0b05f57 and 0749494, which change no circuit and no bench that the
+plots use except the noise bench's file names, so their circuits are those of
+the run in section 4.
 
 .. image:: img/error_mid_code.png
 

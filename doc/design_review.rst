@@ -123,7 +123,7 @@ No.    Failing case                                    Severity  Fix            
 =====  ==============================================  ========  ===============================================  ===============================================
 R11    Shift held at its clamp until a late            serious   Shift, sinks and return sources faded by the     input bench, DC sweep up and down at every
        handover starves the return sources near                  input common mode against a 0.84 VDD tap; the    corner: return-source Vsd at least 0.139 V
-       VDD - 0.3 V, so the output is loaded and the              switch reference is pulled by the same fade     wherever the shift exceeds 10 mV (ss_cold).
+       VDD - 0.3 V, so the output is loaded and the              switch reference is pulled by the same fade      wherever the shift exceeds 10 mV (ss_cold).
        node supplies the shortfall                                                                                gain bench at VDD - 0.2 V: 56.6 dB (tt),
                                                                                                                   58.9 dB (ss_cold), 52.9 dB (ff_hot, at 1.08 V).
                                                                                                                   inp_current bench, 20 samples: see section 5.

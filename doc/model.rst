@@ -109,20 +109,18 @@ The model bench simulates telvane_analog at code 32, node 0 driven through
 10 kOhm and the other nodes at fixed levels, by one operating point at each
 of five inputs: 0.1 V, 0.3 V, the handover less 0.1 V, midway between the
 last two, and VDD - 0.1 V, the only one above the handover. It prints
-agreement_max_mv, the largest |model - transistors| of the five, and
+agreement_max_mv, the largest \|model - transistors\| of the five, and
 trim_agreement_max_mv, the same at 0.3 V for codes 0 and 63. The model takes
 nothing from these operating points.
 
-The figures below come from `signoff sim signoff/telvane.toml model --corner
-CORNER` at commit 09824a6 (schematic, because `signoff sim` simulates
-this configuration's schematics), and from the same script run on the netlists that `signoff
-extract` wrote for the drawn input stage, OTA and DAC at commit 890a640
-(extracted). In the
-extracted run the input stage and OTA bench still uses the input stage's
-schematic core, whose devices it reads by name. `signoff run
-signoff/telvane.toml --only spec --items=model_agreement` at commit 09824a6
-judged the row met at all three corners with the same schematic figures. In
-a whole `signoff run` the drawn blocks are simulated extracted.
+The schematic figures below come from `signoff sim signoff/telvane.toml model
+--corner CORNER` at commit 09824a6, when the bench's listed top cell hid the
+drawn blocks' layouts (design note 42). The extracted figures come from the
+same script run on the netlists that `signoff extract` wrote for the drawn
+input stage, OTA and DAC at commit 890a640, and the whole CI run named in
+the datasheet gave the same three figures. In both extracted runs the input
+stage and OTA bench still uses the input stage's schematic core, whose
+devices it reads by name.
 
 ===========================  ===========  ===========  ===========  ========
 Figure                       tt           ss_cold      ff_hot       Limit
@@ -198,11 +196,19 @@ ss_cold      4.39           0              1.71                0.140         0
 ff_hot       8.63           0              1.67                0.171         0
 ===========  =============  =============  ==================  ============  ========
 
-The trim bench's 20 transistor samples give an untrimmed sigma of 2.25 to
-2.28 mV and a worst output error of 10.98 mV at ff_hot. The sigmas above are
-therefore low by about a quarter, and the model's mismatch record is
-optimistic by the same margin. It leaves out the mismatch of the OTA's
-output mirrors, bleeds and return sources.
+With the drawn blocks simulated as schematics, the trim bench's 20
+transistor samples gave an untrimmed sigma of 2.25 to 2.28 mV and a worst
+output error of 10.98 mV at ff_hot, so the sigmas above were low by about a
+quarter. With the drawn blocks extracted (design note 42) the same bench
+gives 1.62 to 1.89 mV, so the record is not optimistic on the sigma itself.
+It is optimistic on the worst case, because it leaves out the mismatch of
+the OTA's output mirrors, bleeds and return sources and the current switch.
+One extracted sample (design note 46) opens the loop above the handover with
+an output error of 125.7 mV at ff_hot, a failure that the model has no term
+for. `make model-mismatch` repeated on the extracted parameters (model bench
+with the drawn blocks extracted, except the input stage's schematic core)
+gave the same figures to the last digit shown, because C-only extraction
+leaves the operating points unchanged.
 
 6 Noise
 =======

@@ -95,8 +95,9 @@ def trim_codes(target):
 
 def noise(target):
     fig, axes = figure()
+    folder = run("noise", "tt")
     for level in ("0.3", "0.6"):
-        data = columns(run("noise", "tt") / f"noise_{level}", 2)
+        data = columns(folder / f"noise_{level}", 2)
         axes.loglog(data[:, 0], data[:, 1], label=f"{level} V")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")

@@ -39,7 +39,7 @@ def main(target):
     axes.axhline(-12, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Vin (V)")
     axes.set_ylabel("Vpad - Vin (mV)")
-    axes.set_title("Output error at code 32, schematic, sweep bench")
+    axes.set_title("Output error at code 32, nominal, sweep bench")
     axes.set_ylim(-15, 15)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
