@@ -673,11 +673,16 @@ the PMOS tail still holds part of the tail. The NMOS pair then carries less
 than the 1.5 uA that is bled from each summing diode, one diode starves and
 the loop opens. dnb falls to 0 V as well, but the same code on the schematic
 blocks (another draw of mismatch) also takes dnb to 0 V with the error near
--2 mV, so the starved diode at dpa, not the DAC's code, opens the loop.
+-2 mV, so the starved diode at dpa, not the DAC's code, opens the loop. The
+same sample at code 32 gives 67 mV at 1.05 V and 110 mV at 1.20 V, so the
+trim code is not the cause either.
 
 Sample 8 is the only draw of the 60 in which this happens, and it was not
 seen while the trim bench ran the blocks as schematics, because extraction
 changes the order of the devices and with it every draw. The row is listed
 in signoff/pending. A mend has to finish the handover against mismatch (the
 current switch in the input stage) or keep a standing current in the
-summing diodes above the bleeds, and both are changes to drawn blocks.
+summing diodes above the bleeds, and both are changes to drawn blocks. A
+standing current costs gain: the output branch stands at B x 0.5 uA, so
+0.1 uA more in each diode takes about 1.6 dB from the 53.3 dB at ff_hot, and
+0.25 uA would take it below the specification's 50 dB.
