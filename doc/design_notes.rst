@@ -683,6 +683,8 @@ changes the order of the devices and with it every draw. The row is listed
 in signoff/pending. A mend has to finish the handover against mismatch (the
 current switch in the input stage) or keep a standing current in the
 summing diodes above the bleeds, and both are changes to drawn blocks. A
-standing current costs gain: the output branch stands at B x 0.5 uA, so
-0.1 uA more in each diode takes about 1.6 dB from the 53.3 dB at ff_hot, and
-0.25 uA would take it below the specification's 50 dB.
+standing current costs gain: the output branch stands at B x 0.5 uA, and
+with its output conductance taken in proportion to its current (a hand
+estimate, not simulated) 0.1 uA more in each diode takes about 1.6 dB from
+the 53.3 dB at ff_hot, and 0.25 uA would take it below the specification's
+50 dB.
