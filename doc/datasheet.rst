@@ -159,10 +159,10 @@ tools/plot_error.py), with the input stage, OTA and trim DAC extracted and
 the bias, decoder, mux and pad as schematics with estimated wire loads. The
 last plot sets the Python model against the sweep bench (`make model-plots`,
 doc/model.rst), with the model's parameters from its block benches at each
-corner. The trim code table of section 6 and the plots were made between
-commits 0b05f57 and 0749494, which change no circuit and no bench that the
-plots use except the noise bench's file names, so their circuits are those of
-the run in section 4.
+corner. The trim code table of section 6 and the plots were made from the
+working tree between commits 0b05f57 and dcc2d95. None of those commits
+changes a circuit, and the only change to a plotted bench is the noise
+bench's file names, so the circuits are those of the run in section 4.
 
 .. image:: img/error_mid_code.png
 
