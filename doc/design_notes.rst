@@ -687,4 +687,9 @@ standing current costs gain: the output branch stands at B x 0.5 uA, and
 with its output conductance taken in proportion to its current (a hand
 estimate, not simulated) 0.1 uA more in each diode takes about 1.6 dB from
 the 53.3 dB at ff_hot, and 0.25 uA would take it below the specification's
-50 dB.
+50 dB. One exploratory run added 0.125 uA sinks and sources (four bias
+units in series) on dpa and dna in a copy of the top wiring, with sample 8's
+run folder at ff_hot and code 32. The error grew everywhere (451 mV at
+0.65 V, 113 mV at 1.20 V). The added devices may also have moved the
+mismatch draws of the others, so the run tells nothing about the mend and is
+not counted as an attempt.
