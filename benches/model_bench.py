@@ -83,6 +83,18 @@ def element(name, plus, minus, value):
     return f"{name:<8} {plus:<14} {minus:<8} {value}"
 
 
+# decoder and mux with every select pin on sel, so sel low closes channel 0
+CHANNEL = ["Xdecode  vdd 0 en sel sel sel on0 on1 on2 on3 on4 on5 on6 on7",
+           "+ onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_decode",
+           "Xmux     vdd 0 bus node0 node1 node2 node3 node4 node5 node6 node7",
+           "+ on0 on1 on2 on3 on4 on5 on6 on7 onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_mux"]
+
+
+def resting_nodes():
+    """Nodes 1 to 7 held at ground through 10 kOhm, deselected."""
+    return [element(f"Rrest{index}", f"node{index}", "0", "10k") for index in range(1, 8)]
+
+
 def supplies(vdd):
     return [element("Vdd", "vdd", "0", vdd),
             element("Ibias", "vdd", "ibias", "1u"),
@@ -147,14 +159,8 @@ def mux_deck(folder, vdd):
               element("Ven", "en_drive", "0", vdd), element("Ren", "en_drive", "en", "1k"),
               element("Vsel", "sel_drive", "0", 0), element("Rsel", "sel_drive", "sel", "1k"),
               element("Vnode", "node0", "0", 0.6), element("Itest", "0", "bus", 0)]
-    for index in range(1, 8):
-        lines.append(element(f"Rrest{index}", f"node{index}", "0", "10k"))
-    lines += ["", "* ---- device under test",
-              "Xdecode vdd 0 en sel sel sel on0 on1 on2 on3 on4 on5 on6 on7",
-              "+ onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_decode",
-              "Xmux vdd 0 bus node0 node1 node2 node3 node4 node5 node6 node7",
-              "+ on0 on1 on2 on3 on4 on5 on6 on7 onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_mux",
-              ".end"]
+    lines += resting_nodes()
+    lines += ["", "* ---- device under test"] + CHANNEL + [".end"]
     return write(folder, "model_mux.sp", lines)
 
 
@@ -180,13 +186,8 @@ def noise_deck(folder, vdd):
               element("Vin", "vin", "0", f"dc {NOISE_LEVELS[0]} ac 1"),
               element("Rnode", "vin", "node0", "10k"),
               element("Cpad", "pad", "0", "20p")]
-    for index in range(1, 8):
-        lines.append(element(f"Rrest{index}", f"node{index}", "0", "10k"))
-    lines += ["", "* ---- device under test",
-              "Xdecode  vdd 0 en sel sel sel on0 on1 on2 on3 on4 on5 on6 on7",
-              "+ onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_decode",
-              "Xmux     vdd 0 bus node0 node1 node2 node3 node4 node5 node6 node7",
-              "+ on0 on1 on2 on3 on4 on5 on6 on7 onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_mux",
+    lines += resting_nodes()
+    lines += ["", "* ---- device under test"] + CHANNEL + [
               "Xbias    vdd 0 ibias en nb pb telvane_bias",
               "Xinput   vdd 0 bus out pb nb dpa dpb dna dnb dacref telvane_input_core",
               "Xota     vdd 0 dpa dpb dna dnb out pb nb telvane_ota",
