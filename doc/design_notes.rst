@@ -693,3 +693,16 @@ run folder at ff_hot and code 32. The error grew everywhere (451 mV at
 0.65 V, 113 mV at 1.20 V). The added devices may also have moved the
 mismatch draws of the others, so the run tells nothing about the mend and is
 not counted as an attempt.
+
+47 Two benches broken by the extracted blocks and a file name
+=============================================================
+
+The first whole run with the drawn blocks extracted everywhere (design note
+42) voided two benches. The startup bench read the boost amplifiers' inputs
+by their names inside the OTA core (xdut.xota.xcore.xp), which the extracted
+OTA does not have, so every run gave no value. It now compares the pad
+alone with its operating point, which is the row's figure (0.006 mV at
+ff_hot afterwards, `signoff sim`). The noise bench wrote its curves with
+`wrdata noise_$level.txt`, and ngspice took "level.txt" as the name of a
+variable, so the stretch row was not measured. The files are now written as
+noise_0.3 and noise_0.6, and the next run gave 230 nV/rtHz at tt.
