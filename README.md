@@ -207,7 +207,11 @@ HOME took 2435 s of wall time on this project's 8-core development machine
 (SIGNOFF OPEN for signoff/telvane.toml, SIGNOFF PASS for the three drawn
 blocks, exit 0), above the 30 minutes that CI aims at. A second run on a
 fresh clone of commit 0f73b3b, which changed only documents and the plotting
-and table scripts, exited 0 in 2196 s with the same figures in every row. The seconds that each
+and table scripts, exited 0 in 2196 s with the same figures in every row. A third run, in a
+fresh temporary folder with nothing beside the clone (so `signoff lock` had
+no locked copy to compare and said N/A), on commit df9d4e8 after a
+refactoring of the model bench's decks, exited 0 in 2278 s, again with the
+same figures and verdicts. The seconds that each
 bench took in that run are listed below (`tools/bench_times.py`, the time
 from each run folder's first file to its last, one ngspice thread a run with
 8 runs at once on 8 cores). The func bench, which runs the control logic as
