@@ -12,7 +12,7 @@ telvane fade
 * Options
 * ----------------------------------------------------------------------------
 * a step of 0.3 mV must resolve to a few uV at a 0.3 V node
-.options reltol=1e-5
+.options reltol=1e-5 klu
 
 * ----------------------------------------------------------------------------
 * Parameters

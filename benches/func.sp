@@ -15,7 +15,7 @@ telvane func
 * ----------------------------------------------------------------------------
 * The kit cells' latches flip on integration error at a clock edge unless
 * the step control is this tight (design note 40).
-.options reltol=1e-4 trtol=1
+.options reltol=1e-4 trtol=1 klu
 
 * ----------------------------------------------------------------------------
 * Parameters

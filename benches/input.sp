@@ -11,7 +11,7 @@ telvane input
 * ----------------------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------------------
-.options reltol=1e-5
+.options reltol=1e-5 klu
 
 * ----------------------------------------------------------------------------
 * Parameters

@@ -13,7 +13,7 @@ telvane leak
 * Options
 * ----------------------------------------------------------------------------
 * The cold corners leak a few picoamps per node, below the default abstol.
-.options abstol=1e-15
+.options abstol=1e-15 klu
 
 * ----------------------------------------------------------------------------
 * Parameters

@@ -17,7 +17,7 @@ telvane loop
 * ----------------------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------------------
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 * ----------------------------------------------------------------------------
 * Parameters

@@ -14,7 +14,7 @@ telvane mux_ron
 * ----------------------------------------------------------------------------
 * The test current gives only a few millivolts across the channel, so the
 * operating points are solved well below the default tolerance.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 klu
 
 * ----------------------------------------------------------------------------
 * Parameters

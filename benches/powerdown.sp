@@ -12,7 +12,7 @@ telvane powerdown
 * Options
 * ----------------------------------------------------------------------------
 * the disabled macro draws nanoamps, below the default abstol
-.options reltol=1e-4 abstol=1e-14
+.options reltol=1e-4 abstol=1e-14 klu
 
 * ----------------------------------------------------------------------------
 * Parameters

@@ -11,7 +11,7 @@ telvane startup
 * ----------------------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------------------
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 * ----------------------------------------------------------------------------
 * Parameters
