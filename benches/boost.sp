@@ -11,7 +11,7 @@ telvane boost
 * ----------------------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------------------
-.options reltol=1e-5
+.options reltol=1e-5 klu
 
 * ----------------------------------------------------------------------------
 * Parameters
@@ -84,10 +84,10 @@ op
 let points = floor((v(vdd) - 0.2)/0.05 + 0.001) + 1
 set npoints = "$&points"
 let vtop = v(vdd) - 0.1
-let vtop_start = v(vdd) - 0.3
+let vtop_range = v(vdd) - 0.2
 let vlin = v(vdd) - 0.199
 set vtop = "$&vtop"
-set vtop_start = "$&vtop_start"
+set vtop_range = "$&vtop_range"
 set vlin = "$&vlin"
 
 * output branch gain, OTA output against the inverting input, so the input
@@ -179,8 +179,9 @@ foreach side p n
   echo "boost_{$side}_dc_min_db = $gworst"
 end
 
-* output stack, last 200 mV at the bottom; Vds at 0.1 V and 0.2 V
-dc vnode 0.1 0.3 0.01
+* output stack at 0.1 V and 0.2 V from the bottom rail. Every point of a .dc
+* sweep is a cold operating point here, so only the two points read are run.
+dc vnode 0.1 0.2 0.1
 let iout = abs(@m.xdut.xota.xmno1.msky130_fd_pr__nfet_01v8_lvt[id])
 + + abs(@m.xdut.xota.xmno2.msky130_fd_pr__nfet_01v8_lvt[id])
 + + abs(@m.xdut.xota.xmno3.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -194,8 +195,8 @@ meas dc vds_main_bottom_range_mv find vmain at=0.2
 meas dc vds_casc_bottom_range_mv find vcasc at=0.2
 set stack_bottom = "$&stack_bottom_pct"
 
-* output stack, last 200 mV at the top; Vds at VDD - 0.1 V and VDD - 0.2 V
-dc vnode $vtop_start $vtop 0.01
+* output stack at 0.1 V and 0.2 V from the top rail
+dc vnode $vtop_range $vtop 0.1
 let iout = abs(@m.xdut.xota.xmpo1.msky130_fd_pr__pfet_01v8_lvt[id])
 + + abs(@m.xdut.xota.xmpo2.msky130_fd_pr__pfet_01v8_lvt[id])
 + + abs(@m.xdut.xota.xmpo3.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -205,9 +206,8 @@ let vcasc = 1000*(v(xdut.xota.xp) - v(probe_x))
 meas dc stack_top_pct find ratio at=$vtop
 meas dc vds_main_top_mv find vmain at=$vtop
 meas dc vds_casc_top_mv find vcasc at=$vtop
-let vtop_range = $vtop - 0.1
-meas dc vds_main_top_range_mv find vmain at=$&vtop_range
-meas dc vds_casc_top_range_mv find vcasc at=$&vtop_range
+meas dc vds_main_top_range_mv find vmain at=$vtop_range
+meas dc vds_casc_top_range_mv find vcasc at=$vtop_range
 
 set worst = $stack_bottom
 if stack_top_pct lt $worst
