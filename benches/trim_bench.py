@@ -26,6 +26,7 @@ RAMP_RATE    = 5.0         # V/s, 5 mV/ms
 RAMP_HOLD    = 100e-6
 RAMP_TMAX    = 100e-6
 RELTOL       = 1e-5
+SENSE        = "vsense#branch"
 OTHER_NODES  = (1.00, 0.15, 0.45, 0.60, 0.75, 0.90, 0.20)
 # Wiring of the blocks; signoff's netlist holds the blocks themselves, the
 # drawn ones extracted.
@@ -41,7 +42,7 @@ DECK = """\
 
 * ---- options
 * Trim readings resolve tenths of a millivolt at 0.3 V, where the default reltol gives 0.3 mV.
-.options reltol={reltol}
+.options reltol={reltol} klu
 
 * ---- force
 {force}
@@ -140,7 +141,8 @@ def write_deck(folder, reltol, vdd):
     ramp = f"pwl(0 0 {RAMP_HOLD!r} 0 {RAMP_HOLD + span / RAMP_RATE!r} {span!r})"
     force += [element("Vin", "vin_dc", "0", TRIM_INPUT),
               element("Vramp", "vin", "vin_dc", ramp),
-              element("Rnode0", "vin", "node0", "10k")]
+              element("Vsense", "vin", "vin_sense", 0),
+              element("Rnode0", "vin_sense", "node0", "10k")]
     for index, volts in enumerate(OTHER_NODES, start=1):
         force += driven(f"node{index}", "10k", volts)
 
@@ -151,6 +153,18 @@ def write_deck(folder, reltol, vdd):
                                 analog=ANALOG,
                                 reltol=reltol, force="\n".join(force)))
     return deck
+
+
+def input_current_max(time, current, stop):
+    """Largest |current| into the selected channel up to the last sweep point.
+
+    The sense source's current is positive into the buffer. Points past the
+    last sweep point, where the ramp runs half a step on, are left out.
+    """
+    kept = time <= stop * (1 + 1e-9)
+    if not kept.any() or not np.isfinite(current[kept]).all():
+        raise NgspiceError("no finite sense current over the ramp")
+    return float(np.max(np.abs(current[kept])))
 
 
 def run(spice, vdd, temp):
@@ -199,15 +213,19 @@ def run(spice, vdd, temp):
     count = round((stop - SWEEP_EDGE) / SWEEP_STEP) + 1
     grid = SWEEP_EDGE + SWEEP_STEP * np.arange(count)
     times = RAMP_HOLD + (grid - SWEEP_EDGE) / RAMP_RATE
-    ramp = spice.tran(RAMP_TMAX, RAMP_HOLD + ramp_span(vdd) / RAMP_RATE, RAMP_TMAX, ["vin", "pad"])
+    ramp = spice.tran(RAMP_TMAX, RAMP_HOLD + ramp_span(vdd) / RAMP_RATE, RAMP_TMAX,
+                      ["vin", "pad", SENSE])
     inputs = np.interp(times, ramp["time"], ramp["vin"])
     pads = np.interp(times, ramp["time"], ramp["pad"])
     if ramp["time"][-1] < times[-1] or abs(inputs[-1] - stop) > 1e-6:
         raise NgspiceError(f"ramp ends at {ramp['time'][-1]:.6g} s and {inputs[-1]:.6f} V, "
                            f"short of {stop:.6f} V")
-    np.savetxt(Path(os.environ["SIGNOFF_DIR"]) / "sweep.txt", np.column_stack([inputs, pads]),
+    np.savetxt("sweep.txt", np.column_stack([inputs, pads]),
                fmt="%.6f", header="vin pad (V), output-error sweep at the corner")
     figure("error_max_mv", 1e3 * worst_error(inputs, pads))
+
+    # current drawn from the selected node over the same ramp
+    figure("iin_max_na", 1e9 * input_current_max(ramp["time"], ramp[SENSE], times[-1]))
 
 
 def main():
@@ -215,7 +233,9 @@ def main():
     parser.add_argument("--reltol", type=float, default=RELTOL)
     args = parser.parse_args()
 
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    # ngspice writes its model-check reports (bsim4v5.out) into the working folder
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    os.chdir(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     deck = write_deck(folder, args.reltol, vdd)

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from telvane.ngspice import Ngspice, NgspiceError
 from telvane.trim import LIMIT, LSB, MID_CODE, TrimError, trim, worst_error
@@ -300,12 +301,52 @@ def test_worst_error_bad_input_fails(vin, vpad):
 
 
 # ----------------------------------------------------------------------------
+# Selected-node current figure
+# ----------------------------------------------------------------------------
+def test_input_current_known_answer():
+    import trim_bench
+
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    current = np.array([1e-9, -4e-9, 2e-9, 3e-9])
+    assert trim_bench.input_current_max(time, current, 3.0) == pytest.approx(4e-9, rel=1e-12)
+
+
+def test_input_current_both_orders():
+    import trim_bench
+
+    time = np.array([0.0, 1.0, 2.0])
+    assert trim_bench.input_current_max(time, np.array([5e-9, 1e-9, -2e-9]), 2.0) == 5e-9
+    assert trim_bench.input_current_max(time, np.array([-2e-9, 1e-9, 5e-9]), 2.0) == 5e-9
+
+
+def test_input_current_after_last_point_left_out():
+    import trim_bench
+
+    time = np.array([0.0, 1.0, 2.0, 2.5])
+    current = np.array([1e-9, 2e-9, 3e-9, 9e-9])
+    assert trim_bench.input_current_max(time, current, 2.0) == 3e-9
+
+
+@pytest.mark.parametrize("current, stop", [
+    ([1e-9, math.nan, 2e-9], 2.0),
+    ([1e-9, math.inf, 2e-9], 2.0),
+    ([1e-9, 2e-9, 3e-9], -1.0),
+])
+def test_input_current_bad_input_fails(current, stop):
+    import trim_bench
+
+    with pytest.raises(NgspiceError):
+        trim_bench.input_current_max(np.array([0.0, 1.0, 2.0]), np.array(current), stop)
+
+
+# ----------------------------------------------------------------------------
 # ngspice binding
 # ----------------------------------------------------------------------------
 def test_ngspice_divider():
     spice = Ngspice()
     spice.load(CASES / "divider.sp")
     assert spice.op(["mid"])["mid"] == pytest.approx(0.3, rel=1e-9)
+    assert spice.op(["vsupply#branch"])["vsupply#branch"] == pytest.approx(-0.3e-3, rel=1e-9)
 
     spice.alter("vsupply", 2.0)
     assert spice.op(["mid"])["mid"] == pytest.approx(0.5, rel=1e-9)
