@@ -400,7 +400,9 @@ def run(log, folder, vdd, temp):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    # ngspice writes its model-check reports (bsim4v5.out) into the working folder
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    os.chdir(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     with open(folder / "model.log", "w") as log:
