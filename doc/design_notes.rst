@@ -706,3 +706,104 @@ ff_hot afterwards, `signoff sim`). The noise bench wrote its curves with
 `wrdata noise_$level.txt`, and ngspice took "level.txt" as the name of a
 variable, so the stretch row was not measured. The files are now written as
 noise_0.3 and noise_0.6, and the next run gave 230 nV/rtHz at tt.
+
+48 Benches slowed by the default sparse solver
+==============================================
+
+CI took 11,747 s of user plus system time on b2b196e, above the 9,000 s that
+lets it finish within 120 minutes on a 2-core machine. Most of it went to cold
+operating points (design note 33) and to the func bench's transient. One cold
+operating point of the dac bench's deck at tt took 605 Newton iterations (100
+failed, the rest dynamic gmin stepping), and with ngspice's KLU solver each
+iteration took about half the time of the default sparse solver. Every deck
+now sets `.options klu`, and so do the trim bench's decks, except the noise
+deck, because KLU breaks .noise in this ngspice, and the model bench's decks,
+which were left as they were (48 s at tt).
+
+Each bench was run with `signoff sim signoff/telvane.toml BENCH --corner tt`
+on b2b196e and on the changed tree, on the 8-core development machine with
+other runs beside it, and timed with /usr/bin/time (user plus system
+seconds). Every figure printed was the same to the digits shown, except two
+that moved in the sixth digit (trim_fade 0.0912547 to 0.0912548 mV,
+powerdown_current 1.146972 to 1.146953 nA).
+
+=========  =======  ======  ===============================================
+Bench      Before   After   Figures at tt, both runs
+=========  =======  ======  ===============================================
+func       1034     642     function_typical 1.5247 mV, each channel alike
+dac        1215     633     trim_step 0.36473 mV (10 samples)
+gain       296      104     output branch and loop gain 57.0455 dB at 0.94 V
+loop       238      96      phase margin 71.5436 deg, probe lifted 58.4589
+settle     89       29      settling 7.43718 us
+startup    54       22      startup error 0.006 mV
+sweep      32       17      untrimmed error 2.3641 mV
+powerdown  43       24      powerdown current 1.147 nA
+supply     24       18      supply current 25.125 uA
+input      16       15      overlap 112.5 mV, hysteresis 0.014122 mV
+fade       11       10      trim_fade 0.0912548 mV
+mux_ron    4        4       26.931 kOhm
+leak       1        1       0.016924 nA
+=========  =======  ======  ===============================================
+
+The trim and boost benches changed in other ways as well (design notes 49
+and 50).
+
+49 Selected-node current read from the trim bench's sweep
+=========================================================
+
+The inp_current bench ramped the selected node from 0.1 V to VDD - 0.1 V on
+the same 20 samples at each corner as the trim bench's output-error ramp, at
+the same 5 mV/ms, and so repeated the whole sweep only to read one current.
+The trim bench's ramp now passes through a zero-volt sense source in series
+with the 10 kOhm source resistance, and the bench prints iin_max_na, the
+largest |current| up to the last sweep point, from the same ramp. The
+inp_current bench is gone, and the row selected_input_current reads the trim
+bench. Its text changes from "code 32" to "each sample with the code that its
+trim found", because the trim bench sweeps each sample at its own code.
+
+At tt on 20 samples (`signoff sim`, b2b196e against the changed tree) the
+figure moved by -0.055 to -0.054 nA on 18 samples and by +0.048 and +0.049 nA
+on samples 5 and 20, from 19.528 to 19.473 nA at the worst sample (19). The
+code is not the cause: sample 20 trimmed to code 32 and moved as much as the
+others. The cause is the other seven nodes. The inp_current bench held them
+at 0 V through 10 kOhm, and the trim bench holds them at 0.15 to 1.0 V, so
+the seven off channels draw a different leakage from the bus. Sample 19's
+ramp deck from the new run, run again under signoff's start-up file with the
+seven nodes at 0 V, gave 19.528 nA, the old figure, and as printed it gave
+19.473 nA; the tighter reltol of the old bench (1e-6 against 1e-5) made no
+difference there. The move is a tenth of the 0.47 nA margin at tt. Neither
+bench sets the other nodes at the rail opposite the selected node, where the
+off channels' leakage is largest; the deselected_leakage row bounds that
+leakage for each channel.
+
+CPU time at tt for 20 samples: trim 809 s and inp_current 498 s before, trim
+454 s after, with KLU (design note 48). The other trim figures did not move
+(output error 0.7626 to 15.375 mV, offset_trimmed at most 0.1522 mV,
+untrimmed sigma 1.617 mV, offset over temperature at most 0.7462 mV).
+
+The trim and model benches now run ngspice in their run folder, not in the
+project root (design note 51).
+
+50 Boost bench's output-stack sweeps
+====================================
+
+The output_stack_current row reads the stack current and the two devices'
+Vds at 0.1 V and 0.2 V from each rail, but the bench swept 21 points in 10
+mV steps over the last 200 mV at each end, 42 in all. Every point of a .dc
+sweep is a cold operating point under signoff's start-up file (design note
+33), so the 38 points not read cost as much as 38 operating points. Each
+sweep now runs the two points read. The Tian injection still runs at every
+common-mode point. At tt the bench took 630 s before and 227 s after this
+change and KLU (design note 48), and every figure printed was the same
+(stack current 99.5374 %, output branch gain 79.1917 dB, boost phase margins
+83.288 and 74.52 deg, unity-gain frequencies 2.0271 and 3.3936 MHz).
+
+51 A simulator file in the project root
+=======================================
+
+The repository held bsim4v5.out, a warning that a BSIM 4.5 model parameter
+(Eta0 of a decoder device, xdut.xdecode.xsn2) was negative. ngspice writes
+that file into its working folder, and the trim and model benches, which run
+ngspice from Python, ran it in the project root, so the file was committed
+with the next change. Both benches now change into their run folder before
+they start ngspice, the file is removed, and .gitignore keeps it out.
