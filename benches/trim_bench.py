@@ -27,7 +27,9 @@ RAMP_HOLD    = 100e-6
 RAMP_TMAX    = 100e-6
 RELTOL       = 1e-5
 SENSE        = "vsense#branch"
-OTHER_NODES  = (1.00, 0.15, 0.45, 0.60, 0.75, 0.90, 0.20)
+# Deselected nodes at 0 V, where their channels draw most from the bus while
+# the selected node is high.
+OTHER_NODES  = (0.0,) * 7
 # Wiring of the blocks; signoff's netlist holds the blocks themselves, the
 # drawn ones extracted.
 ANALOG       = Path(__file__).resolve().parents[1] / "cells" / "telvane_analog.spice"

@@ -756,30 +756,31 @@ the same 20 samples at each corner as the trim bench's output-error ramp, at
 the same 5 mV/ms, and so repeated the whole sweep only to read one current.
 The trim bench's ramp now passes through a zero-volt sense source in series
 with the 10 kOhm source resistance, and the bench prints iin_max_na, the
-largest |current| up to the last sweep point, from the same ramp. The
+largest \|current\| up to the last sweep point, from the same ramp. The
 inp_current bench is gone, and the row selected_input_current reads the trim
 bench. Its text changes from "code 32" to "each sample with the code that its
 trim found", because the trim bench sweeps each sample at its own code.
 
-At tt on 20 samples (`signoff sim`, b2b196e against the changed tree) the
-figure moved by -0.055 to -0.054 nA on 18 samples and by +0.048 and +0.049 nA
-on samples 5 and 20, from 19.528 to 19.473 nA at the worst sample (19). The
-code is not the cause: sample 20 trimmed to code 32 and moved as much as the
-others. The cause is the other seven nodes. The inp_current bench held them
-at 0 V through 10 kOhm, and the trim bench holds them at 0.15 to 1.0 V, so
-the seven off channels draw a different leakage from the bus. Sample 19's
-ramp deck from the new run, run again under signoff's start-up file with the
-seven nodes at 0 V, gave 19.528 nA, the old figure, and as printed it gave
-19.473 nA; the tighter reltol of the old bench (1e-6 against 1e-5) made no
-difference there. The move is a tenth of the 0.47 nA margin at tt. Neither
-bench sets the other nodes at the rail opposite the selected node, where the
-off channels' leakage is largest; the deselected_leakage row bounds that
-leakage for each channel.
+The first merged bench kept the trim bench's other seven nodes at 0.15 to
+1.0 V, where the inp_current bench had held them at 0 V through 10 kOhm. The
+whole run of .ci/run then gave 23.0 nA at ff_hot sample 19 against the
+24.1 nA of the old bench, and 19.473 against 19.528 nA at tt. Sample 19's
+ramp deck at tt, run again under signoff's start-up file with the seven
+nodes at 0 V, gave 19.528 nA, so the off channels, which draw more from the
+bus when the deselected nodes sit low, made the difference, not the code or
+the reltol (1e-5 here, 1e-6 in the old bench). The trim bench now holds the
+other nodes at 0 V, as the old bench did. At tt on 20 samples (`signoff
+sim`) the current then matched the old bench on every sample within 0.1 pA,
+at codes from 29 to 48, so the code does not move it either. The other trim
+figures moved by at most 5 uV (offset_trimmed at most 0.1522 to 0.1517 mV,
+offset over temperature at most 0.7462 to 0.7409 mV, untrimmed sigma 1.617
+mV both, output error 0.7626 to 15.375 mV before and 0.7614 to 15.374 mV
+after). At ff_hot the 20 samples gave 24.099 nA at sample 19 with 3 samples over
+20 nA, as the old bench did (24.1 nA), and the offset over temperature moved
+from 2.987 to 2.978 mV at sample 8.
 
-CPU time at tt for 20 samples: trim 809 s and inp_current 498 s before, trim
-454 s after, with KLU (design note 48). The other trim figures did not move
-(output error 0.7626 to 15.375 mV, offset_trimmed at most 0.1522 mV,
-untrimmed sigma 1.617 mV, offset over temperature at most 0.7462 mV).
+CPU time at tt for 20 samples, with KLU (design note 48): trim 809 s and
+inp_current 498 s before, trim 494 s after.
 
 The trim and model benches now run ngspice in their run folder, not in the
 project root (design note 51).
@@ -807,3 +808,20 @@ that file into its working folder, and the trim and model benches, which run
 ngspice from Python, ran it in the project root, so the file was committed
 with the next change. Both benches now change into their run folder before
 they start ngspice, the file is removed, and .gitignore keeps it out.
+
+52 Order of the runs
+====================
+
+The first whole run of .ci/run after design notes 48 to 51 (commit b9748f4,
+fresh clone, empty HOME, 8-core development machine) exited 0 with 7,101 s
+of user plus system time and 1,368 s of wall time. The first file of each
+run folder showed the order in which signoff started the runs: the 60 trim
+runs first, then gain, loop, settle, supply, leak, dac and func, which is the
+order in which the rows name their benches, the locked rows first. The order
+of the [[bench]] entries did not set it. The func runs, the longest (about
+650 s each), therefore started after 5.5 minutes, when the trim runs had
+freed the cores. On 2 cores, by the sum of the earlier runs' seconds, they
+would start about 1,500 s into a run of about 3,000 s. The only order the
+project sets is that of its own rows, which follow the locked rows, so the
+boost rows now lead them, because the boost bench's runs (about 210 s each)
+are the longest that those rows start.
