@@ -776,8 +776,11 @@ figures moved by at most 5 uV (offset_trimmed at most 0.1522 to 0.1517 mV,
 offset over temperature at most 0.7462 to 0.7409 mV, untrimmed sigma 1.617
 mV both, output error 0.7626 to 15.375 mV before and 0.7614 to 15.374 mV
 after). At ff_hot the 20 samples gave 24.099 nA at sample 19 with 3 samples over
-20 nA, as the old bench did (24.1 nA), and the offset over temperature moved
-from 2.987 to 2.978 mV at sample 8.
+20 nA, as the old bench did (24.1 nA). In the whole run of .ci/run on
+85c5d3e against that on b2b196e, offset_trimmed moved from 0.139 to 0.140 mV
+at ff_hot and the offset over temperature from 0.746, 1.10 and 2.99 mV to
+0.741, 1.09 and 2.98 mV at tt, ss_cold and ff_hot; every other row gave the
+same figure.
 
 CPU time at tt for 20 samples, with KLU (design note 48): trim 809 s and
 inp_current 498 s before, trim 494 s after.
@@ -802,11 +805,14 @@ change and KLU (design note 48), and every figure printed was the same
 51 A simulator file in the project root
 =======================================
 
-The repository held bsim4v5.out, a warning that a BSIM 4.5 model parameter
-(Eta0 of a decoder device, xdut.xdecode.xsn2) was negative. ngspice writes
-that file into its working folder, and the trim and model benches, which run
-ngspice from Python, ran it in the project root, so the file was committed
-with the next change. Both benches now change into their run folder before
+The repository held bsim4v5.out, committed with 0749494, in which ngspice's
+BSIM 4.5 model check warned that Eta0 of a decoder device
+(xdut.xdecode.xsn2) was negative. ngspice writes that file into its working
+folder. signoff runs each deck in its run folder, but the trim and model
+benches, which run ngspice from Python, started it in the project root, so a
+model warning in either landed there. Which run wrote the file was not
+found: the whole run of .ci/run on b9748f4 wrote no bsim4v5.out, in the root
+or in a run folder. Both benches now change into their run folder before
 they start ngspice, the file is removed, and .gitignore keeps it out.
 
 52 Order of the runs
@@ -825,3 +831,11 @@ would start about 1,500 s into a run of about 3,000 s. The only order the
 project sets is that of its own rows, which follow the locked rows, so the
 boost rows now lead them, because the boost bench's runs (about 210 s each)
 are the longest that those rows start.
+
+Against the allotments of the architecture's simulation-time budget, the
+whole run on 85c5d3e spent 1,983 s on func (1,300 allotted), 641 s on dac
+(600) and 757 s on the drawn-block configurations (700), and less than
+allotted on trim (1,454 s of 3,300), boost (625 s of 700) and the gain,
+loop, settle and startup benches (798 s of 1,100). The budget allows
+allotments to move between benches while the total holds, and the total was
+7,041 s of the 9,000 s.

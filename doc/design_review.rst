@@ -192,3 +192,26 @@ R6     inp_current bench, 20 samples at ss_cold and         18.4 nA at ss_cold a
                                                             as pending.
 R10    planted copies with slope 0.7 and a narrow PMOS      Not run.
 =====  ===================================================  ===============================================
+
+6 Review of the drawn core
+==========================
+
+The landed design with its input stage, OTA and trim DAC drawn was reviewed
+from a fresh clone's CI run, and the plan was revised (Telvane architecture,
+sections 4.3, 4.8 and 4.10). The rows below are those findings that have
+been worked on, each with the run that covers it.
+
+=====  ==============================================  ========  ===============================================  ===============================================
+No.    Failing case                                    Severity  Fix                                              Test or run, result
+=====  ==============================================  ========  ===============================================  ===============================================
+R15    One CI run used 11,747 s of user plus system    serious   CI budgeted at 9,000 CPU seconds. Benches        .ci/run on a fresh clone of 85c5d3e with an
+       time, at least 98 minutes on 2 cores before               solved with KLU, the selected-node current       empty HOME, /usr/bin/time on the 8-core
+       the parts that run alone, against the 120                 read from the trim bench's sweep, the boost      development machine: exit 0, 7,041 s of user
+       minutes after which a submission does not                 bench's output stack at the two points read      plus system time, 1,386 s wall; every row,
+       land                                                      (design notes 48 to 50)                          corner, sample count and fault kept.
+R20    Folding inp_current into trim alone leaves      serious   Allotments for each bench summing to 9,000 s;    Same run: func 1,983 s (allotment 1,300),
+       about 14,000 s, and the func runs (about 24               no run near its time limit. The boost rows       trim 1,454 s (3,300), boost 625 s (700), dac
+       minutes each on 8 cores) sit near signoff's               lead the project's rows, so the boost runs       641 s (600), gain, loop, settle and startup
+       30-minute limit for one run                               start early (design note 52)                     798 s (1,100). Longest run func at ff_hot,
+                                                                                                                  678 s of the 1,800 s limit.
+=====  ==============================================  ========  ===============================================  ===============================================
