@@ -11,6 +11,7 @@ all: netlists layout
 include tools/tables.mk
 include tools/crossings.mk
 include tools/model.mk
+include tools/gain_samples.mk
 
 # ----------------------------------------------------------------------------
 # Generated netlists

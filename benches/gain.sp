@@ -54,6 +54,8 @@ cpad   pad    0      20p
 * the current in quadrature. Each response is real to within 1e-5 there, so
 * the real parts belong to the voltage injection and the imaginary parts to
 * the current injection, and each common mode needs one operating point.
+* gain_bottom_db and gain_top_db are the first and last points (0.2 V and
+* VDD - 0.2 V), for the sampled runs of make gain-samples.
 
 * ----------------------------------------------------------------------------
 * Probe
@@ -85,11 +87,17 @@ repeat $npoints
     set gworst = "$&gdb"
     set vworst = "$vin"
   end
+  if $index = 0
+    set gbottom = "$&gdb"
+  end
+  set gtop = "$&gdb"
   destroy $curplot
   let next = $index + 1
   set index = "$&next"
 end
 echo "gain_min_db = $gworst"
 echo "gain_worst_v = $vworst"
+echo "gain_bottom_db = $gbottom"
+echo "gain_top_db = $gtop"
 .endc
 .end
