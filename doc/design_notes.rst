@@ -663,36 +663,38 @@ reads 32.92 units with the extra unit and 31.92 without it.
 ================================================
 
 With the drawn blocks extracted in the trim bench, sample 8 gave an output
-error of 125.7 mV at ff_hot (code 55) and 15.4 mV at tt (code 41), and every
-other sample stayed below 10 mV. At ff_hot the error is below 4.2 mV up to
-0.95 V and rises to 9.7 mV at 1.00 V, 66 mV at 1.05 V and 110 mV at 1.20 V
-(trim bench's sweep, repeated from its run folder). Over the same span dpa
-rises from 1.03 V to 1.25 V, so the PMOS summing diode carries almost no
-current, and dacref stays at 0.27 V against 0.38 V below the handover, so
-the PMOS tail still holds part of the tail. The NMOS pair then carries less
-than the 1.5 uA that is bled from each summing diode, one diode starves and
-the loop opens. dnb falls to 0 V as well, but the same code on the schematic
-blocks (another draw of mismatch) also takes dnb to 0 V with the error near
--2 mV, so the starved diode at dpa, not the DAC's code, opens the loop. The
-same sample at code 32 gives 67 mV at 1.05 V and 110 mV at 1.20 V, so the
-trim code is not the cause either.
+error of 125.7 mV at ff_hot (code 55) and 15.4 mV at tt (code 41). At ff_hot
+the error stays below 4.2 mV up to 0.95 V and rises to 9.6 mV at 1.00 V, 66
+mV at 1.05 V and 110 mV at 1.20 V (trim bench's sweep in the run named
+below). Sample 8 was not seen while the trim
+bench ran the blocks as schematics, because extraction changes the order of
+the devices and with it every draw.
 
-Sample 8 is the only draw of the 60 in which this happens, and it was not
-seen while the trim bench ran the blocks as schematics, because extraction
-changes the order of the devices and with it every draw. The row is listed
-in signoff/pending. A mend has to finish the handover against mismatch (the
-current switch in the input stage) or keep a standing current in the
-summing diodes above the bleeds, and both are changes to drawn blocks. A
-standing current costs gain: the output branch stands at B x 0.5 uA, and
-with its output conductance taken in proportion to its current (a hand
-estimate, not simulated) 0.1 uA more in each diode takes about 1.6 dB from
-the 53.3 dB at ff_hot, and 0.25 uA would take it below the specification's
-50 dB. One exploratory run added 0.125 uA sinks and sources (four bias
-units in series) on dpa and dna in a copy of the top wiring, with sample 8's
-run folder at ff_hot and code 32. The error grew everywhere (451 mV at
-0.65 V, 113 mV at 1.20 V). The added devices may also have moved the
-mismatch draws of the others, so the run tells nothing about the mend and is
-not counted as an attempt.
+The cause first given here was wrong. That account read dpa, dacref and dnb
+from repeats of the run folder that ran outside signoff's start-up file, and
+such a repeat draws another sample from the same seed (3.24 mV untrimmed
+instead of 6.52 mV for this sample). It put the failure in an unfinished
+tail handover and in the summing-diode bleeds, and proposed to finish the
+handover against mismatch or to keep a standing current in the summing
+diodes above the bleeds. Both mends are withdrawn, and the exploratory run
+with 0.125 uA sinks and sources tells nothing about them either.
+
+The NMOS cascodes' boost loop opens the output branch. The trim bench now
+prints each boost loop's offset at 0.3 V, the holds and the output devices'
+smallest drain voltage over its sweep (design note 53). Its run at ff_hot on
+20 samples (`signoff sim signoff/telvane.toml trim --corner ff_hot`, drawn
+blocks extracted, commit c201a3b) gave for sample 8 at code 55 xn - yn =
+-58.3 mV at 0.3 V, yn as low as 0.028 V and xn down to 0 V, so the offset of
+the loop exceeds its hold and the NMOS output devices leave saturation. The
+20 samples gave a sigma of 24.2 mV for xn - yn (-58.3 to +49.6 mV) against
+6.8 mV for xp - ya. Sample 5 is the next worst: xn - yn = -46.4 mV, xn down
+to 0.016 V and 15.1 mV of output error. The review's repeat of the same run
+folder under the start-up file, with zero-volt sources in the tails, found
+the handover complete (3.90 uA in the PMOS tail and switch and 4.22 uA in
+the NMOS tail at 1.20 V), so dpa near VDD and dacref at 0.27 V follow from
+the pairs being driven apart after the loop opens. The row stays in
+signoff/pending until the boost loops and their hold references are
+redesigned to the boost-loop budget of the architecture (section 4.3).
 
 47 Two benches broken by the extracted blocks and a file name
 =============================================================
@@ -839,3 +841,39 @@ allotted on trim (1,454 s of 3,300), boost (625 s of 700) and the gain,
 loop, settle and startup benches (798 s of 1,100). The budget allows
 allotments to move between benches while the total holds, and the total was
 7,041 s of the 9,000 s.
+
+53 Boost-loop figures from the trim bench's sweep
+=================================================
+
+The boost loops had rows only for their stability and for the output stack
+at nominal, so the offset that opened the NMOS branch on sample 8 (design
+note 46) showed only as output error. The trim bench's ramp now also reads
+the output devices' drains (xn, xp), the held drains of the summing diodes
+(yn, ya) and the OTA output, and prints, for each sample at the code that
+its trim found: each loop's offset at 0.3 V (boost_n_offset_mv, xn - yn, and
+boost_p_offset_mv, xp - ya), the lowest hold over the sweep (hold_n_min_v,
+yn, and hold_p_min_v, VDD - ya), and drain_min_v, the lowest of xn while the
+output is 0.2 V or more above ground and of VDD - xp while it is 0.2 V or
+more below VDD. The nets are read by the names that the extracted OTA keeps
+(xcore_xn and the like, from the labels of its core), or inside xcore when
+the OTA is a schematic. A netlist whose OTA lacks one of them fails the run
+before ngspice starts, and pytest covers that case. Three project rows hold
+the figures: the sigma of each loop's offset at most 6 mV and the drain
+margin at least 0.05 V, on 20 samples at every corner, after the boost-loop
+budget of the architecture (section 4.3). CI gains no run.
+
+On the present OTA the three rows miss (`signoff sim signoff/telvane.toml
+trim --corner C`, 20 samples, drawn blocks extracted, commit c201a3b):
+
+==========  ===============  ===============  ===============  ===============
+Corner      xn - yn sigma    xp - ya sigma    Lowest drain     Lowest hold yn
+==========  ===============  ===============  ===============  ===============
+tt          24.5 mV          7.19 mV          0.010 V (s8)     0.064 V
+ss_cold     26.6 mV          7.56 mV          0.029 V (s8)     0.079 V
+ff_hot      24.2 mV          6.84 mV          0.000 V (s8)     0.028 V
+==========  ===============  ===============  ===============  ===============
+
+Samples 8 and 5 fall below 0.05 V at every corner. The sigmas match those
+that the review read from operating points at code 32 (24.5, 26.6 and 24.2
+mV, and 7.2, 7.6 and 6.8 mV). The rows are listed in signoff/pending until
+the boost amplifiers and their hold references are redesigned.
