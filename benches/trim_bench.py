@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import traceback
 from pathlib import Path
@@ -27,6 +28,11 @@ RAMP_HOLD    = 100e-6
 RAMP_TMAX    = 100e-6
 RELTOL       = 1e-5
 SENSE        = "vsense#branch"
+RAIL_GAP     = 0.2         # V, output distance from a rail for the drain margin
+# Output devices' drains and the held summing-diode drains, as the extracted
+# OTA names them (top-level labels of its core); the schematic OTA has them
+# one level down, inside xcore.
+BOOST_NETS   = ("xn", "yn", "xp", "ya")
 # Deselected nodes at 0 V, where their channels draw most from the bus while
 # the selected node is high.
 OTHER_NODES  = (0.0,) * 7
@@ -169,7 +175,41 @@ def input_current_max(time, current, stop):
     return float(np.max(np.abs(current[kept])))
 
 
-def run(spice, vdd, temp):
+def subckt_tokens(text, cell):
+    body = re.search(rf"^\.subckt {cell} (.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    return set(body.group(1).split()) if body else set()
+
+
+def boost_nodes(netlist):
+    """ngspice names of the boost loops' nets for the OTA in this netlist."""
+    text = Path(netlist).read_text().lower()
+    ota = subckt_tokens(text, "telvane_ota")
+    if "telvane_ota_core" in ota:
+        cell, tokens, local, prefix = ("telvane_ota_core", subckt_tokens(text, "telvane_ota_core"),
+                                       "", "xdut.xota.xcore.")
+    else:
+        cell, tokens, local, prefix = "telvane_ota", ota, "xcore_", "xdut.xota.xcore_"
+    missing = [net for net in BOOST_NETS if local + net not in tokens]
+    if missing:
+        raise NgspiceError(f"{cell} in {netlist} has no net {', '.join(missing)}")
+    return {net: prefix + net for net in BOOST_NETS}
+
+
+def drain_margin(outputs, low_drains, high_drains, vdd):
+    """Smallest output-device drain voltage, each device while the output is
+    RAIL_GAP or more from its rail: xn against ground, VDD - xp against VDD."""
+    outputs = np.asarray(outputs, dtype=float)
+    low = np.asarray(low_drains, dtype=float)[outputs >= RAIL_GAP]
+    high = vdd - np.asarray(high_drains, dtype=float)[outputs <= vdd - RAIL_GAP]
+    if not low.size or not high.size:
+        raise NgspiceError("the output never comes 0.2 V from a rail, no drain margin")
+    margins = np.concatenate([low, high])
+    if not np.isfinite(margins).all():
+        raise NgspiceError("a drain voltage over the sweep is not finite")
+    return float(margins.min())
+
+
+def run(spice, vdd, temp, nodes):
     tester = SimulatedTester(spice, TRIM_VDD)
     tester.temperature(TRIM_TEMP)
     tester.drive(TRIM_INPUT)
@@ -216,7 +256,7 @@ def run(spice, vdd, temp):
     grid = SWEEP_EDGE + SWEEP_STEP * np.arange(count)
     times = RAMP_HOLD + (grid - SWEEP_EDGE) / RAMP_RATE
     ramp = spice.tran(RAMP_TMAX, RAMP_HOLD + ramp_span(vdd) / RAMP_RATE, RAMP_TMAX,
-                      ["vin", "pad", SENSE])
+                      ["vin", "pad", SENSE, "xdut.out", *nodes.values()])
     inputs = np.interp(times, ramp["time"], ramp["vin"])
     pads = np.interp(times, ramp["time"], ramp["pad"])
     if ramp["time"][-1] < times[-1] or abs(inputs[-1] - stop) > 1e-6:
@@ -228,6 +268,16 @@ def run(spice, vdd, temp):
 
     # current drawn from the selected node over the same ramp
     figure("iin_max_na", 1e9 * input_current_max(ramp["time"], ramp[SENSE], times[-1]))
+
+    # boost loops over the same ramp: offset at the trim input, drain margin
+    held = {net: np.interp(times, ramp["time"], ramp[node]) for net, node in nodes.items()}
+    trim_point = round((TRIM_INPUT - SWEEP_EDGE) / SWEEP_STEP)
+    figure("boost_n_offset_mv", 1e3 * (held["xn"][trim_point] - held["yn"][trim_point]))
+    figure("boost_p_offset_mv", 1e3 * (held["xp"][trim_point] - held["ya"][trim_point]))
+    outputs = np.interp(times, ramp["time"], ramp["xdut.out"])
+    figure("drain_min_v", drain_margin(outputs, held["xn"], held["xp"], vdd))
+    figure("hold_n_min_v", float(held["yn"][outputs >= RAIL_GAP].min()))
+    figure("hold_p_min_v", float((vdd - held["ya"])[outputs <= vdd - RAIL_GAP].min()))
 
 
 def main():
@@ -244,9 +294,10 @@ def main():
 
     with open(folder / "trim.log", "w") as log:
         try:
+            nodes = boost_nodes(os.environ["SIGNOFF_NETLIST"])
             spice = Ngspice(log=log)
             spice.load(deck)
-            run(spice, vdd, temp)
+            run(spice, vdd, temp, nodes)
         except NgspiceError as error:
             note(f"simulation failed, see trim.log: {error}")
             return 1

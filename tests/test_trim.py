@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import trim_bench
 from telvane.ngspice import Ngspice, NgspiceError
 from telvane.trim import LIMIT, LSB, MID_CODE, TrimError, trim, worst_error
 
@@ -304,7 +305,6 @@ def test_worst_error_bad_input_fails(vin, vpad):
 # Selected-node current figure
 # ----------------------------------------------------------------------------
 def test_input_current_known_answer():
-    import trim_bench
 
     time = np.array([0.0, 1.0, 2.0, 3.0])
     current = np.array([1e-9, -4e-9, 2e-9, 3e-9])
@@ -312,7 +312,6 @@ def test_input_current_known_answer():
 
 
 def test_input_current_both_orders():
-    import trim_bench
 
     time = np.array([0.0, 1.0, 2.0])
     assert trim_bench.input_current_max(time, np.array([5e-9, 1e-9, -2e-9]), 2.0) == 5e-9
@@ -320,7 +319,6 @@ def test_input_current_both_orders():
 
 
 def test_input_current_after_last_point_left_out():
-    import trim_bench
 
     time = np.array([0.0, 1.0, 2.0, 2.5])
     current = np.array([1e-9, 2e-9, 3e-9, 9e-9])
@@ -333,10 +331,57 @@ def test_input_current_after_last_point_left_out():
     ([1e-9, 2e-9, 3e-9], -1.0),
 ])
 def test_input_current_bad_input_fails(current, stop):
-    import trim_bench
 
     with pytest.raises(NgspiceError):
         trim_bench.input_current_max(np.array([0.0, 1.0, 2.0]), np.array(current), stop)
+
+
+# ----------------------------------------------------------------------------
+# Boost-loop nets and drain margin
+# ----------------------------------------------------------------------------
+def test_boost_nodes_extracted():
+    nodes = trim_bench.boost_nodes(CASES / "ota_extracted.spice")
+    assert nodes == {"xn": "xdut.xota.xcore_xn", "yn": "xdut.xota.xcore_yn",
+                     "xp": "xdut.xota.xcore_xp", "ya": "xdut.xota.xcore_ya"}
+
+
+def test_boost_nodes_schematic():
+    nodes = trim_bench.boost_nodes(CASES / "ota_schematic.spice")
+    assert nodes["xn"] == "xdut.xota.xcore.xn"
+    assert nodes["ya"] == "xdut.xota.xcore.ya"
+
+
+def test_boost_nodes_missing_net_fails():
+    with pytest.raises(NgspiceError, match="no net yn"):
+        trim_bench.boost_nodes(CASES / "ota_extracted_no_yn.spice")
+
+
+def test_boost_nodes_no_ota_fails():
+    with pytest.raises(NgspiceError, match="no net xn, yn, xp, ya"):
+        trim_bench.boost_nodes(CASES / "divider.sp")
+
+
+def test_drain_margin_known_answer():
+    outputs = np.array([0.1, 0.2, 0.6, 1.0, 1.1])
+    low = np.array([0.001, 0.07, 0.08, 0.09, 0.09])
+    high = np.array([1.12, 1.12, 1.11, 1.14, 1.199])
+    # xn at 0.1 V out and xp at 1.1 V out are left out; VDD - xp is 0.06 V at 1.0 V out
+    assert trim_bench.drain_margin(outputs, low, high, 1.2) == pytest.approx(0.06)
+
+
+def test_drain_margin_low_side_sets_it():
+    outputs = np.array([0.3, 0.6, 0.9])
+    assert trim_bench.drain_margin(outputs, [0.02, 0.08, 0.08], [1.1, 1.1, 1.1], 1.2) == \
+        pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("outputs, low", [
+    ([0.1, 0.15], [0.08, 0.08]),
+    ([0.3, 0.6], [0.08, float("nan")]),
+])
+def test_drain_margin_bad_sweep_fails(outputs, low):
+    with pytest.raises(NgspiceError):
+        trim_bench.drain_margin(outputs, low, [1.1, 1.1], 1.2)
 
 
 # ----------------------------------------------------------------------------
