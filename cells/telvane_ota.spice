@@ -61,10 +61,20 @@ XMBN3 dna   nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58
 XMPX  vcp   vcp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSX1 vcp   nb    sx    vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSX2 sx    nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNX  vcn   vcn   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSY1 vcn   pb    sy    vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSY2 sy    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* two bias units in series, 0.25 uA
+XMNX  vcn   vcn   vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNY  sy    dna   vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSY1 sy    sy    sa    vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSY2 sa    sy    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSY3 vcn   sy    sb    vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSY4 sb    sy    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MNY copies MNA at about a third of its current (its drain sits higher), so
+* yn no longer falls as the summing diode's current rises. MNX is 32 um2
+* against MNAC's 40 um2 for 1.3 mV sigma. Its W/L keeps yn near 0.1 V at
+* ff_hot, because a higher hold leaves the cascodes no room at 0.1 V output
+* and the NMOS boost loop loses its gain there. The hold is PTAT, so it
+* falls to about 0.075 V at ss_cold. MSY1 to MSY4 are 2/16 in strong
+* inversion, because a weak-inversion mirror of pfet_01v8_lvt would add its
+* full threshold mismatch to the hold.
 
 * ----------------------------------------------------------------------------
 * Boost amplifier of the PMOS cascodes
@@ -83,21 +93,28 @@ XMBT1 bpt   nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58
 * Boost amplifier of the NMOS cascodes
 * ----------------------------------------------------------------------------
 * PMOS pair at the bottom rail compares the output devices' drain xn with yn.
-* Its well on vdd raises Vsg, but with the NMOS slow and the PMOS fast the
-* cascode gate needs more than the pair's Vsg less its Vdsat above xn. The
-* pair therefore works into 2/1 diodes near 0.5 V. Two copies of the yn
-* side's diode sink from bno against one bias unit (MBU2), so bno has no
-* input device on it and can rise to VDD less one Vdsat.
-XMBB1 bnd   yn    bnt   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBB2 bnf   xn    bnt   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBK1 bnd   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBK2 bno   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBK3 bno   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBK4 bnf   bnf   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each side works into an nfet_01v8_lvt diode near 0.45 V. The yn side's
+* copy sinks from bno and the xn side's copy returns through a PMOS mirror,
+* so both input currents reach bno at unity gain and bno swings to VDD less
+* one Vdsat.
+XMBB1 bnd   yn    bnt   vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMBB2 bnf   xn    bnt   vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMBK1 bnd   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMBK2 bno   bnd   vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMBK4 bnf   bnf   vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMBK3 bnm   bnf   vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMBM1 bnm   bnm   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBM2 bno   bnm   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBU1 bnt   pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBU2 bno   pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MBK4 gives the xn side the same Vsd as the yn side. The whole loop passes
-* the pole at bnd, so its three gates are kept short (L = 1 um).
+XMBU2 bnt   pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCBN  bno   vss             sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* two bias units, 1 uA
+* Pair at 32 um2 in weak inversion (gm/ID near 18) and diodes at 18 um2
+* near gm/ID 22 give about 5 mV of loop offset sigma, and the diodes stay
+* low enough for 0.1 V across the pair with the NMOS slow and the PMOS fast.
+* The PMOS mirror is 2/4 at gm/ID near 8, which takes about 2.5 mV of that.
+* The three mirror poles sit in the xn side's path, so the tail is doubled
+* to keep them near 10 MHz, and the MIM holds the loop near 2 MHz.
 
 * ----------------------------------------------------------------------------
 * Output branch, B = 3
