@@ -55,12 +55,26 @@ XMBN3 dna   nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58
 * ----------------------------------------------------------------------------
 * Hold references
 * ----------------------------------------------------------------------------
-* MPX and MNX carry 0.25 uA at a sixteenth and a twentieth of MPAC's and
-* MNAC's width, so ya and yn sit about 3 UT from the rails at the diodes'
-* highest current (0.06 to 0.10 V over corners and common mode).
-XMPX  vcp   vcp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSX1 vcp   nb    sx    vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSX2 sx    nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MPX is biased by a copy of MPA's current, about 0.3 of it (MPH, mirrored
+* by MSH1 and MSH2 into MSX1 and MSX2), so ya stays 0.083 to 0.090 V below
+* VDD over corners and common mode instead of falling as the summing diode's
+* current rises. MPX runs at three times MPAC's density, and its 8 um length
+* adds 23 to 34 mV of threshold over MPAC's 1 um, so it stays at gm/ID 18
+* and a copy error of 1 % moves the hold by only 0.6 mV. 24/8 gives 0.8 mV
+* sigma against MPAC's own 1.9 mV.
+XMPH  hpd   dpa   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSH1 hpd   hpd   sh    vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSH2 sh    hpd   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSX1 vcp   hpd   sx    vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSX2 sx    hpd   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPX  vcp   vcp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* MPH is kept to 22 um2 because dpa is a mirror pole of the main loop, where
+* it adds 0.06 pF to 0.2 pF of gate. Its mismatch moves the hold by 2.0 mV
+* sigma, and the 2/16 mirror at gm/ID 20 adds 0.9 mV.
+
+* MNX carries 0.25 uA at a twentieth of MNAC's width, so yn sits about 3 UT
+* above ground at the diode's highest current (0.06 to 0.10 V over corners
+* and common mode).
 XMNX  vcn   vcn   vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSY1 vcn   pb    sy    vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSY2 sy    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -70,14 +84,16 @@ XMSY2 sy    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=
 * Boost amplifier of the PMOS cascodes
 * ----------------------------------------------------------------------------
 * NMOS pair at the top rail compares the output devices' drain xp with ya.
-* 1/4 inputs for their Vgs, which leaves bpo room below the cascode gate at
-* ss_cold; short loads put the mirror pole above 10 MHz.
-XMBA1 bpd   ya    bpt   vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBA2 bpo   xp    bpt   vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBL1 bpd   bpd   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBL2 bpo   bpd   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBA1 bpd   ya    bpt   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBA2 bpo   xp    bpt   vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBL1 bpd   bpd   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMBL2 bpo   bpd   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMBT1 bpt   nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one bias unit, 0.5 uA
+* one bias unit, 0.5 uA. The loads' mismatch dominates the offset, so they
+* are 24 um2 each in weak inversion (gm/ID 18 against the inputs' 20), which
+* gives 2.8 mV sigma at the input against 1.7 mV for the 2/4 inputs. Wide
+* and short, they leave the inputs 0.12 V of Vds with the NMOS fast and the
+* PMOS slow at 1.14 V and 0 C, and their pole near 6 MHz.
 
 * ----------------------------------------------------------------------------
 * Boost amplifier of the NMOS cascodes
