@@ -213,9 +213,9 @@ signoff/telvane_trimdac.toml shows LVS catching it.
 5 OTA
 =====
 
-The OTA holds the 43 MOSFETs and two MIMs of its schematic in five rows of
-devices, with 19 met2 buses to their left. C_out covers the rows, and the
-boost MIM stands above them. The schematic wraps telvane_ota_core, whose
+The OTA holds the 53 MOSFETs and three MIMs of its schematic in five rows of
+devices, with 21 met2 buses to their left. C_out covers the rows, and the
+two boost MIMs stand above them. The schematic wraps telvane_ota_core, whose
 boost outputs and cascode gates are separate ports for the boost bench. LVS
 flattens the wrapper, so the layout is one flat cell telvane_ota. The extracted netlist
 names the core's inner nets xcore_NET (xcore_ya, for example), while bpg and
@@ -235,15 +235,17 @@ listed below from the bottom.
 Row  Devices                                Matching
 ===  =====================================  ==================================
 1    NMOS bias units 2/8: bleed MBN1 to     dummy unit at each end, a ptap
-     MBN3, boost tail MBT1, hold            column between every two units
-     reference MSX2 and MSX1
+     MBN3, boost tail MBT1, the PMOS hold   column between every two units
+     reference's copy mirror MSH2, MSH1,
+     MSX2 and MSX1
 2    PMOS bias units 2/8: bleed MBP1 to     as row 1, each unit above its
-     MBP3, boost tail MBU1, hold            NMOS counterpart; MBU2 last
-     reference MSY2 and MSY1, boost
-     source MBU2
+     MBP3, boost tails MBU1 and MBU2, the   NMOS counterpart
+     NMOS hold reference's mirror MSY2,
+     MSY1, MSY4 and MSY3
 3    boost amplifiers: MBA1 and MBA2,       each input pair and each load
-     MBK1 to MBK4, MNX; MBB1 and MBB2,      pair on one island with a common
-     MBL1 and MBL2, MPX                     source, dummy at each end
+     MBK1 and MBK2, MBK4 and MBK3, MNX,     pair on one island with a common
+     MNY; MBB1 and MBB2, MBL1 and MBL2,     source, dummy at each end
+     MBM1 and MBM2, MPX, MPH
 4    output branch: MNO1, MNA, MNO2,        summing diode second among its
      MNO3 and MNC1 to MNC3; MPO1, MPA,      three output devices, dummy at
      MPO2, MPO3 and MPC1 to MPC3            each end; cascodes as one island
@@ -272,7 +274,10 @@ out plate. The boost MIM (8 x 8 um, bpg on the top plate) stands above the
 rows, 3.5 um from C_out, which keeps Magic's capm.11 of 1.34 um from each
 capacitor to the other's met3. The tab of each bottom plate lands straight
 on its bus (vss for C_out, vdd for the boost MIM). The boost MIM's top plate
-reaches the bpg bus on a met1 strap above the rows. C_out's top plate drops
+reaches the bpg bus on a met1 strap above the rows. The NMOS boost MIM
+(16 x 16 um, bng on the top plate) stands 3.5 um above the boost MIM, its
+bottom plate's tab on the vss bus and its top plate on a met1 strap to the
+bng bus. C_out's top plate drops
 on met2 right of the rows to a met1 strap below them, which crosses the
 buses to the out bus.
 

@@ -578,6 +578,7 @@ OTA_TRACK_GAP   = 0.35    # gate landing to the first track
 OTA_BUS_GAP     = 1.00
 OTA_COUT        = 87.0
 OTA_CBOOST      = 8.0
+OTA_CNBOOST     = 16.0
 OTA_CAP_SPACE   = 3.50    # boost MIM to C_out, clears capm.11 in Magic
 OTA_PORTS       = ["vdd", "vss", "dpa", "dpb", "dna", "dnb", "out", "pb", "nb"]
 OTA_TAP = TAP
@@ -603,31 +604,38 @@ def ota_rows():
             items += [device(kind, w, l, nets, [gate]), OTA_TAP]
         return items + [dummy(kind, w, l), OTA_TAP]
 
-    # MBN1 to MBN3, MBT1, MSX2, MSX1 and the same order on pb above, with
-    # MBU2 last
+    # MBN1 to MBN3 and MBT1 on nb, then the hold reference's copy mirror on
+    # hpd (MSH2, MSH1, MSX2, MSX1); MBP1 to MBP3, MBU1 and MBU2 on pb above,
+    # then the NMOS hold reference's mirror on sy (MSY2, MSY1, MSY4, MSY3)
     nbias = units(NSVT, 2, 8, [(["dna", "vss"], "nb"), (["dna", "vss"], "nb"),
                                (["dna", "vss"], "nb"), (["bpt", "vss"], "nb"),
-                               (["sx", "vss"], "nb"), (["vcp", "sx"], "nb")])
+                               (["sh", "vss"], "hpd"), (["hpd", "sh"], "hpd"),
+                               (["sx", "vss"], "hpd"), (["vcp", "sx"], "hpd")])
     pbias = units(PLVT, 2, 8, [(["dpa", "vdd"], "pb"), (["dpa", "vdd"], "pb"),
                                (["dpa", "vdd"], "pb"), (["bnt", "vdd"], "pb"),
-                               (["sy", "vdd"], "pb"), (["vcn", "sy"], "pb"),
-                               (["bng", "vdd"], "pb")])
+                               (["bnt", "vdd"], "pb"),
+                               (["sa", "vdd"], "sy"), (["sy", "sa"], "sy"),
+                               (["sb", "vdd"], "sy"), (["vcn", "sb"], "sy")])
 
-    # MBA1 and MBA2, MBK1 to MBK4, MNX; MBB1 and MBB2, MBL1 and MBL2, MPX.
-    # Each input pair and each pair of mirror devices share their source.
-    nboost = [OTA_TAP, dummy(NSVT, 1, 4),
-              device(NSVT, 1, 4, ["bpd", "bpt", "bpg"], ["ya", "xp"]),
-              dummy(NSVT, 1, 4), OTA_TAP, dummy(NLVT, 2, 1),
-              device(NLVT, 2, 1, ["bnd", "vss", "bng"], ["bnd", "bnd"]),
-              device(NLVT, 2, 1, ["bng", "vss", "bnf"], ["bnd", "bnf"]),
-              dummy(NLVT, 2, 1), OTA_TAP,
-              device(NLVT, 2, 1, ["vcn", "vss"], ["vcn"]), OTA_TAP]
-    pboost = [OTA_TAP, dummy(PLVT, 1, 4),
-              device(PLVT, 1, 4, ["bnd", "bnt", "bnf"], ["yn", "xn"]),
-              dummy(PLVT, 1, 4), OTA_TAP, dummy(PLVT, 1, 2),
-              device(PLVT, 1, 2, ["bpd", "vdd", "bpg"], ["bpd", "bpd"]),
-              dummy(PLVT, 1, 2), OTA_TAP,
-              device(PLVT, 2, 1, ["vcp", "vdd"], ["vcp"]), OTA_TAP]
+    # MBA1 and MBA2, MBK1 and MBK2, MBK4 and MBK3, MNX, MNY; MBB1 and MBB2,
+    # MBL1 and MBL2, MBM1 and MBM2, MPX, MPH. Each input pair and each pair
+    # of mirror devices share their source.
+    nboost = [OTA_TAP, dummy(NSVT, 2, 4),
+              device(NSVT, 2, 4, ["bpd", "bpt", "bpg"], ["ya", "xp"]),
+              dummy(NSVT, 2, 4), OTA_TAP, dummy(NLVT, 6, 3),
+              device(NLVT, 6, 3, ["bnd", "vss", "bng"], ["bnd", "bnd"]),
+              device(NLVT, 6, 3, ["bnm", "vss", "bnf"], ["bnf", "bnf"]),
+              dummy(NLVT, 6, 3), OTA_TAP,
+              device(NLVT, 4, 8, ["vcn", "vss"], ["vcn"]), OTA_TAP,
+              device(NLVT, 4, 6, ["sy", "vss"], ["dna"]), OTA_TAP]
+    pboost = [OTA_TAP, dummy(PLVT, 16, 2),
+              device(PLVT, 16, 2, ["bnd", "bnt", "bnf"], ["yn", "xn"]),
+              dummy(PLVT, 16, 2), OTA_TAP, dummy(PLVT, 12, 2),
+              device(PLVT, 12, 2, ["bpd", "vdd", "bpg"], ["bpd", "bpd"]),
+              dummy(PLVT, 12, 2), OTA_TAP,
+              device(PLVT, 2, 4, ["bnm", "vdd", "bng"], ["bnm", "bnm"]), OTA_TAP,
+              device(PLVT, 24, 8, ["vcp", "vdd"], ["vcp"]), OTA_TAP,
+              device(PLVT, 5, 4.5, ["hpd", "vdd"], ["dpa"]), OTA_TAP]
 
     # MNO1, MNA, MNO2, MNO3, then MNC1 to MNC3; the same on the PMOS side
     nmirror = [OTA_TAP, dummy(NLVT, 6, 2),
@@ -732,6 +740,16 @@ def draw_ota(library):
     via1(cell, bus_x["bpg"], yc)
     box(cell, "met1", bus_x["bpg"] - VIA / 2 - 0.085, yc - TRACK / 2, x + VIA / 2 + 0.085, yc + TRACK / 2)
     rows_used["bpg"].append(yc)
+
+    # NMOS boost MIM above that, bottom plate on vss, top plate to bng
+    nboost_y = boost_y + OTA_CBOOST + OTA_CAP_SPACE
+    nboost_top, nboost_bottom = mim(cell, bus_x["vss"] + tab, nboost_y, OTA_CNBOOST, OTA_CNBOOST)
+    rows_used["vss"].append(nboost_bottom[1])
+    x, yc = nboost_top
+    via1(cell, x, yc)
+    via1(cell, bus_x["bng"], yc)
+    box(cell, "met1", bus_x["bng"] - VIA / 2 - 0.085, yc - TRACK / 2, x + VIA / 2 + 0.085, yc + TRACK / 2)
+    rows_used["bng"].append(yc)
 
     # C_out's top plate drops on met2 right of the rows to a strap below them
     x, yc = out_top
