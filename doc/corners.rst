@@ -31,7 +31,8 @@ fastn_hot           sf       1.32    70     low        fast NMOS, slow PMOS, hot
 ==================  =======  ======  =====  =========  =============================
 
 The shortest bench of each block was run at every crossing at code 32 with
-nominal devices, after the OTA repair of design notes 36 and 37. The mux is
+nominal devices, last on the boost amplifiers and hold references of design
+note 54 (commit 7596032). The mux is
 judged by mux_ron and leak, the input stage by input, the OTA by boost, the
 trim DAC by dac and the whole buffer by sweep. The table below gives the main
 figure of each run.
@@ -40,13 +41,13 @@ figure of each run.
 Crossing            mux_ron,    leak, nA  input      input    boost, P/N   boost stack  dac step,
                     kOhm                  error, mV  overlap  margin, deg  current, %   mV
 ==================  ==========  ========  =========  =======  ===========  ===========  =========
-ss_cold_reslow      76.4        0.005     0.76       110      75.8 / 69.7  97.9         0.277
-ff_hot_lowvdd       21.1        0.70      3.83       141      83.4 / 76.3  99.2         0.305
-ff_hot_reshigh      14.5        0.71      4.27       130      85.7 / 76.8  99.1         0.301
-fastp_cold          29.2        0.032     2.01       131      83.3 / 75.8  99.4         0.270
-fastp_hot           15.1        2.07      7.01       156      84.9 / 78.7  98.8         0.304
-fastn_cold          80.5        0.008     2.83       178      0 / 0        94.9         0.275
-fastn_hot           19.8        0.21      4.66       110      83.4 / 74.5  98.4         0.297
+ss_cold_reslow      76.4        0.005     0.75       110      64.7 / 60.1  97.8         0.277
+ff_hot_lowvdd       21.1        0.70      3.58       141      73.0 / 68.4  98.3         0.304
+ff_hot_reshigh      14.5        0.71      4.72       130      76.5 / 72.7  98.1         0.300
+fastp_cold          29.2        0.032     1.94       131      73.0 / 75.1  99.1         0.270
+fastp_hot           15.1        2.07      6.56       156      74.2 / 73.7  97.9         0.304
+fastn_cold          80.5        0.008     3.84       178      0 / 60.5     87.9         0.275
+fastn_hot           19.8        0.21      5.47       110      73.5 / 67.8  94.8         0.297
 ==================  ==========  ========  =========  =======  ===========  ===========  =========
 
 The limits that apply are 80 kOhm (project row), 1 nA at the fast corner,
@@ -54,9 +55,10 @@ The limits that apply are 80 kOhm (project row), 1 nA at the fast corner,
 loop margin, 95 % of stack current and 0.5 mV of trim step. The input
 bench's hysteresis stayed at or under 0.034 mV at every crossing, and the
 PMOS tail kept at least 0.17 V when 90 % of the tail had moved. The sweep
-bench gave the same output error as the input bench at every crossing. The
-dac runs at ff_hot_lowvdd, ff_hot_reshigh, fastp_cold, fastn_hot and
-ss_cold_reslow were made before the OTA repair, the others after it.
+bench gave the same output error as the input bench within 0.25 mV at every
+crossing. Before the redesign of design note 54 the boost loops gave 69.7 to
+85.7 degrees at every crossing but fastn_cold (0 and 0 degrees) and the
+stack at least 98.4 % there but 94.9 % at fastn_cold.
 
 2 Mended at the crossings
 =========================
@@ -79,18 +81,25 @@ schematic and the layout (design notes 36 and 37).
 
 The misses that remain are listed below and in signoff/pending.
 
-* fastn_cold, boost loops and stack. With the NMOS fast and the PMOS slow
-  at 1.14 V and 0 C, the loop gain of the PMOS boost loop falls to -5.2 dB
-  and that of the NMOS boost loop to -2.2 dB at the ends of the range, so
-  the bench finds no unity crossing and counts 0 degrees. The stack carries
-  94.9 % of B x I_diode with the buffer at VDD - 0.1 V, against 95 %. The
-  buffer's output error at code 32 stays within 2.83 mV over the range there
-  (input bench). Not mended.
+* fastn_cold, PMOS boost loop and stack. With the NMOS fast and the PMOS
+  slow at 1.14 V and 0 C, the loop gain of the PMOS boost loop falls to
+  -3.0 dB near the top of the range, so the bench finds no unity crossing
+  and counts 0 degrees. Its input device MBA2 is in triode there, because
+  bpo cannot fall below the pair's tail while the PMOS cascodes need more
+  Vsg than the pair's Vgs less its Vdsat. The stack carries 87.9 % of
+  B x I_diode at VDD - 0.1 V, against 95 %, lower than the 94.9 % before
+  design note 54 because the hold VDD - ya no longer falls at the top of
+  the range. The NMOS boost loop, which had no crossing there before, now
+  keeps 60.5 degrees. The buffer's output error at code 32 stays within
+  3.84 mV over the range there (input bench). Not mended.
+* fastn_hot, stack. 94.8 % of B x I_diode against 95 % (1.32 V, 70 C),
+  found on the same run. Not mended.
 * fastp_hot, leakage. 2.07 nA against the 1 nA that the specification sets
   at the fast corner, in the PMOS channels at Vsg = 0 (mux and decoder note,
   section 5).
 * fastn_cold, mux resistance. 80.5 kOhm at 0.72 V against the 80 kOhm
   target.
-* fastp_hot, trim range. Code 0 moves the output 15.0 mV and code 63
-  -3.9 mV, so the range is centred 5.6 mV off the input at that skew, and a
-  sample whose own offset is below about -3.9 mV cannot be trimmed there.
+* fastp_hot, trim range. Code 0 moves the output 14.6 mV and code 63
+  -4.3 mV (15.0 and -3.9 mV before design note 54), so the range is still
+  centred about 5 mV off the input at that skew, and a sample whose own
+  offset is below about -4.3 mV cannot be trimmed there. Not mended.

@@ -877,3 +877,68 @@ Samples 8 and 5 fall below 0.05 V at every corner. The sigmas match those
 that the review read from operating points at code 32 (24.5, 26.6 and 24.2
 mV, and 7.2, 7.6 and 6.8 mV). The rows are listed in signoff/pending until
 the boost amplifiers and their hold references are redesigned.
+
+54 Boost amplifiers and hold references for the boost-loop budget
+=================================================================
+
+The NMOS boost amplifier passed only its yn side's current to bno, through
+two copies of a 2/1 lvt diode against a separate bias unit (MBU2). The
+diodes' mismatch was multiplied by two and by their gm/ID over the pair's,
+and MBU2 against the tail added to it, so xn - yn had a sigma of 24 to 27
+mV (design note 53). The PMOS amplifier was already an NMOS pair into a PMOS
+mirror, but its 1/2 lvt loads ran at gm/ID 11 with 7.7 mV of threshold sigma
+each. Both hold references were small diodes (MPX and MNX, 2/1) on a fixed
+0.25 uA, so each carried its own mismatch and the hold fell as the summing
+diode's current rose near the top of the range.
+
+The NMOS amplifier now sends both input currents to bno at unity gain. A
+16/2 PMOS pair works into two 6/3 lvt diodes. The yn side's diode is copied
+to sink from bno, and the xn side's is copied through a 2/4 PMOS mirror
+(MBM1, MBM2) that sources into bno. The xn side's path passes three mirror
+poles near 10 MHz, so the tail is two bias units (1 uA) and a 16 x 16 um MIM
+on bno holds the loop near 1.8 MHz. The PMOS amplifier keeps its structure
+with 2/4 inputs and 12/2 loads in weak inversion, whose low Vsg leaves the
+inputs their Vds with the NMOS fast and the PMOS slow. MNX (4/8) is fed by
+MNY, a 4/6 copy of MNA's current, through a 2/16 PMOS mirror, and MPX
+(24/8) by MPH, a 5/4.5 copy of MPA's current, through a 2/16 NMOS mirror,
+so both holds follow their diodes' current. The sizes and their reasons are
+beside the devices in the OTA's netlist. The OTA layout was redrawn with the
+new devices in the same rows (Telvane layout, section 5), DRC and LVS clean.
+
+Figures with the drawn blocks extracted (`signoff sim signoff/telvane.toml
+trim --corner C`, 20 samples, on the merged netlist before the commit):
+
+==========  ==============  ==============  ===========  ===========  ==============
+Corner      xn - yn         xp - ya         Lowest       Lowest       Output error,
+            mean, sigma     mean, sigma     drain        hold yn      worst sample
+==========  ==============  ==============  ===========  ===========  ==============
+tt          -0.3, 4.58 mV   +1.6, 3.82 mV   0.070 V      0.074 V      5.45 mV
+ss_cold     -2.3, 4.72 mV   +1.1, 3.96 mV   0.056 V      0.062 V      5.80 mV
+ff_hot      +2.8, 4.51 mV   +1.9, 3.87 mV   0.080 V      0.088 V      8.03 mV
+==========  ==============  ==============  ===========  ===========  ==============
+
+Every one of the 60 samples, sample 8 included, now meets the 12 mV output
+error, and the offset over temperature at ff_hot fell from 2.98 to 1.34 mV.
+On the boost bench (OTA core schematic) the NMOS loop gave 70.4, 69.5 and
+68.0 degrees at tt, ss_cold and ff_hot with its unity gain at 1.75 to 1.83
+MHz, and the PMOS loop 73.0, 69.9 and 73.8 degrees at 2.19 to 2.33 MHz. At
+the fs crossing (slow NMOS, fast PMOS, 1.14 V, 0 C) the loops gave 75.1 and
+73.0 degrees, the NMOS pair 0.10 V across it with its mirror poles at 9.4
+to 12.2 MHz, and the PMOS amplifier's inputs 0.39 V of Vds with its mirror
+pole at 6.3 MHz (operating points from the run folders). The supply current
+at tt rose from 25.1 to 26.2 uA.
+
+Two targets of the boost-loop budget are still missed and are listed in
+signoff/pending. The holds are PTAT: sized so that yn stays below about
+0.10 V at ff_hot, where a higher hold leaves the NMOS cascodes no room at
+0.1 V output and the loop no unity crossing, yn falls to 0.062 V at
+ss_cold. MNX at 2.5/8 and 3/8 gave 0.086 and 0.080 V at ss_cold but no
+crossing at ff_hot, and 4/8 is the design. A hold flat over temperature
+was not tried. The lowest holds also vary with a sigma of 1.9 to 2.9 mV
+against the 2 mV target, because the copy devices (MNY against MNA, MPH
+against MPA) and MPAC's own 1.9 mV add to the references' share. At the sf
+crossing (fast NMOS, slow PMOS, 1.14 V, 0 C) the PMOS loop still has no
+unity crossing near the top of the range, and the stack there fell from
+94.9 to 87.9 % because the hold no longer falls at the top; at 1.32 V and
+70 C with the same skew the stack gives 94.8 %. Both are listed open (corner
+notes, section 3).

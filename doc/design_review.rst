@@ -205,29 +205,34 @@ been worked on, each with the run that covers it.
 No.    Failing case                                    Severity  Fix                                              Test or run, result
 =====  ==============================================  ========  ===============================================  ===============================================
 R14    Sample 8 at ff_hot, code 55: the NMOS boost     serious   Boost-loop budget (architecture, section 4.3)    trim bench, 20 samples a corner, extracted
-       loop's offset (xn 58 mV below yn at 0.3 V)                and the redesign of R19                          (design notes 46 and 53): xn - yn = -58.3 mV
-       exceeds yn above 1.03 V, xn reaches 0 V and                                                                on sample 8 at ff_hot, xn down to 0 V, 125.7
-       the output rises to VDD (125.7 mV, 15.4 mV                                                                 mV of output error. Open.
-       at tt)
+       loop's offset (xn 58 mV below yn at 0.3 V)                and the redesign of R19                          (design notes 46, 53 and 54): before, xn - yn
+       exceeds yn above 1.03 V, xn reaches 0 V and                                                                = -58.3 mV and 125.7 mV on sample 8 at ff_hot;
+       the output rises to VDD (125.7 mV, 15.4 mV                                                                 after the redesign every one of the 60 samples
+       at tt)                                                                                                     meets 12 mV (8.03 mV worst, ff_hot).
 R15    One CI run used 11,747 s of user plus system    serious   CI budgeted at 9,000 CPU seconds. Benches        .ci/run on a fresh clone of 85c5d3e with an
        time, at least 98 minutes on 2 cores before               solved with KLU, the selected-node current       empty HOME, /usr/bin/time on the 8-core
        the parts that run alone, against the 120                 read from the trim bench's sweep, the boost      development machine: exit 0, 7,041 s of user
        minutes after which a submission does not                 bench's output stack at the two points read      plus system time, 1,386 s wall; every row,
        land                                                      (design notes 48 to 50)                          corner, sample count and fault kept.
-R16    A loop-offset sigma of 6 mV alone does not      serious   Hold at least 0.08 V wherever its branch         output_drain_margin row on the trim bench's
-       hold the output error when the hold falls to              carries current, its reference biased by a       sweep (design note 53): 0.000, 0.010 and
-       0.03 V                                                    copy of the diode's current; offset sigma at     0.029 V at ff_hot, tt and ss_cold against
-                                                                 most 6 mV and nominal at most 5 mV               0.05 V. Open.
-R17    A 30 mV row on the loop offset at 0.3 V would   serious   Sigma rows at 6 mV and a margin row on the       boost_n_offset_sigma, boost_p_offset_sigma and
-       pass the failing sample and miss the top of               smallest output-device drain voltage over the    output_drain_margin rows, 20 samples at each
-       the range                                                 trim sweep on every sample                       corner (design note 53): 24.2 to 26.6 mV and
-                                                                                                                  6.84 to 7.56 mV sigma. Open.
-R18    The hold references carry their own mismatch    serious   Each hold reference's own sigma at most 2 mV     hold_n_min_v and hold_p_min_v printed on the
-       (MPX 2/1 at 0.25 uA, 8 to 15 mV of VDD - ya)                                                               same samples (design note 53): lowest yn
-                                                                                                                  0.028 V at ff_hot (sample 8). Open.
-R19    The NMOS boost amplifier multiplies its 2/1     serious   A boost amplifier whose two input currents       Redesign not landed; boost bench rows and the
-       mirror's mismatch by about 5, and its output              both reach its output, input-pair Vsd and        fs crossing to be run on it. Open.
-       source works against its tail                             mirror pole checked at the fs skew
+R16    A loop-offset sigma of 6 mV alone does not      serious   Hold at least 0.08 V wherever its branch         output_drain_margin row (design notes 53 and
+       hold the output error when the hold falls to              carries current, its reference biased by a       54): 0.000 V before; 0.070, 0.056 and 0.080 V
+       0.03 V                                                    copy of the diode's current; offset sigma at     at tt, ss_cold and ff_hot after, met. Hold
+                                                                 most 6 mV and nominal at most 5 mV               0.062 V at ss_cold, below the 0.08 V target,
+                                                                                                                  listed open.
+R17    A 30 mV row on the loop offset at 0.3 V would   serious   Sigma rows at 6 mV and a margin row on the       sigma rows and margin row on 20 samples at
+       pass the failing sample and miss the top of               smallest output-device drain voltage over the    each corner (design notes 53 and 54): xn - yn
+       the range                                                 trim sweep on every sample                       4.51 to 4.72 mV, xp - ya 3.82 to 3.96 mV
+                                                                                                                  sigma after the redesign, met.
+R18    The hold references carry their own mismatch    serious   Each hold reference's own sigma at most 2 mV     hold_n_min_v and hold_p_min_v on the same
+       (MPX 2/1 at 0.25 uA, 8 to 15 mV of VDD - ya)                                                               samples (design note 54): references biased
+                                                                                                                  by copies of the diode currents; lowest holds
+                                                                                                                  vary by 1.9 to 2.9 mV sigma against 2 mV,
+                                                                                                                  listed open.
+R19    The NMOS boost amplifier multiplies its 2/1     serious   A boost amplifier whose two input currents       NMOS amplifier redesigned (design note 54):
+       mirror's mismatch by about 5, and its output              both reach its output, input-pair Vsd and        boost rows met at every corner and at the fs
+       source works against its tail                             mirror pole checked at the fs skew               crossing, pair 0.10 V and mirror poles 9 to
+                                                                                                                  12 MHz there. PMOS loop still without a unity
+                                                                                                                  crossing at the sf crossing, listed open.
 R20    Folding inp_current into trim alone leaves      serious   Allotments for each bench summing to 9,000 s;    Same run: func 1,983 s (allotment 1,300),
        about 14,000 s, and the func runs (about 24               no run near its time limit. The boost rows       trim 1,454 s (3,300), boost 625 s (700), dac
        minutes each on 8 cores) sit near signoff's               lead the project's rows, so the boost runs       641 s (600), gain, loop, settle and startup
@@ -247,5 +252,5 @@ M10    The first cause given for sample 8 (the tail    Design note 46 corrected 
 M11    With xn 53 mV above yn (sample 16) the NMOS     `make gain-samples` runs the gain bench on 20
        cascode leaves saturation near the bottom of    samples at ss_cold and ff_hot and prints the
        the output range, which the gain row does not   gain at 0.2 V and VDD - 0.2 V of each sample;
-       sample                                          not yet run.
+       sample                                          results in the corner notes.
 =====  ==============================================  ===============================================
