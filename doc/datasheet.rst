@@ -90,15 +90,13 @@ corners go with the process corner.
 
 .. include:: results.rst
 
-The output error misses its limit on one of the 20 mismatch samples, at tt
-and at ff_hot. That sample opens the loop above about 1.0 V, where the NMOS
-pair carries less than the bleed of a summing diode (design note 46), and
-the row stays open in signoff/pending. The current drawn from the
-selected node misses the project's 20 nA target at ff_hot on 3 of 60
-samples.
+The output error meets its limit on every one of the 60 mismatch samples
+since the boost amplifiers and their hold references were redesigned (design
+note 54). The current drawn from the selected node misses the project's 20 nA
+target at ff_hot on 3 of 60 samples.
 
 The supply row is the analog part alone. With the control logic clocked at
-1 MHz the func bench draws 21.2 uA (tt), 18.4 uA (ss_cold) and 26.2 uA
+1 MHz the func bench draws 22.5 uA (tt), 19.4 uA (ss_cold) and 27.6 uA
 (ff_hot) from vdd on average over its eight selections, ibias not counted
 (same run).
 
