@@ -103,3 +103,34 @@ The misses that remain are listed below and in signoff/pending.
   -4.3 mV (15.0 and -3.9 mV before design note 54), so the range is still
   centred about 5 mV off the input at that skew, and a sample whose own
   offset is below about -4.3 mV cannot be trimmed there. Not mended.
+
+4 Gain on mismatch samples
+==========================
+
+The gain row is judged at nominal. `make gain-samples` runs the gain bench
+on 20 mismatch samples at ss_cold and ff_hot, outside CI, with the drawn
+blocks extracted, and prints for each sample the loop gain at 0.2 V and at
+VDD - 0.2 V and the lowest over the range (tools/gain_samples.py). It was
+run on commit 7596032, with the boost amplifiers of design note 54. The
+results are listed below, with the specification's 50 dB and the design
+target of 56 dB.
+
+========  ===================  ===================  ===================
+Corner    At 0.2 V, lowest     At VDD - 0.2 V,      Lowest over the
+          of 20 samples        lowest of 20         range, lowest of 20
+========  ===================  ===================  ===================
+ss_cold   82.7 dB              59.8 dB              42.8 dB (s19)
+ff_hot    89.3 dB              48.6 dB (s19)        46.4 dB (s19)
+========  ===================  ===================  ===================
+
+At both ends of the range the gain stays above 56 dB on every sample at
+ss_cold, so the NMOS cascode keeps its saturation at 0.2 V there (the case
+of the review's finding M11). At ff_hot the top of the range falls below
+56 dB on 3 samples and below 50 dB on 2 (samples 19 and 1, 48.6 and 50.0
+dB). Over the whole range 5 of the 40 samples fall below 50 dB: samples 1
+and 19 at ss_cold, 47.0 and 42.8 dB near 0.69 V where the pairs hand over,
+and samples 1, 12 and 19 at ff_hot, 46.4 to 49.1 dB near 1.1 V. The lowest
+over the range is below 56 dB on 6 samples at ss_cold and 14 at ff_hot.
+These misses are listed in signoff/pending. The same run was not made on
+the OTA before design note 54, so it tells nothing of what the redesign
+changed.

@@ -252,5 +252,8 @@ M10    The first cause given for sample 8 (the tail    Design note 46 corrected 
 M11    With xn 53 mV above yn (sample 16) the NMOS     `make gain-samples` runs the gain bench on 20
        cascode leaves saturation near the bottom of    samples at ss_cold and ff_hot and prints the
        the output range, which the gain row does not   gain at 0.2 V and VDD - 0.2 V of each sample;
-       sample                                          results in the corner notes.
+       sample                                          at both ends every sample above 56 dB at
+                                                       ss_cold; at ff_hot 48.6 and 50.0 dB at
+                                                       VDD - 0.2 V on two samples, listed open
+                                                       (corner notes, section 4).
 =====  ==============================================  ===============================================
