@@ -942,3 +942,16 @@ unity crossing near the top of the range, and the stack there fell from
 94.9 to 87.9 % because the hold no longer falls at the top; at 1.32 V and
 70 C with the same skew the stack gives 94.8 %. Both are listed open (corner
 notes, section 3).
+
+The whole run of .ci/run on 07e72ad moved other rows as well (against the run
+on 85c5d3e). The main loop's phase margin fell from 71.5, 70.5 and 70.9 to
+68.3, 65.3 and 68.2 degrees, the probe-lifted margin from 58.5, 56.8 and
+56.7 to 54.1, 50.0 and 54.1 degrees (45 required), the settling at ss_cold
+rose from 7.45 to 8.04 us, the supply current at tt from 25.1 to 26.2 uA and
+the power-down current from 1.15 to 2.22 nA (20 nA allowed), while the
+output error, the gain at ff_hot (53.3 to 53.8 dB) and function at ff_hot
+(4.34 to 4.07 mV) improved. The copy devices MPH and MNY hang their gates on
+dpa and dna, which are mirror poles of the main loop, and the boost loops
+now cross near 1.8 and 2.3 MHz instead of 2 to 4 MHz; either may have taken
+the margin, and no run has yet separated them. The probe-lifted margin at
+ss_cold keeps 5 degrees above its limit.
