@@ -734,32 +734,27 @@ def draw_ota(library):
     rows_used["vss"].append(out_bottom[1])
     rows_used["vdd"].append(boost_bottom[1])
 
+    def strap(net, x, yc):
+        """met1 strap from a plate's landing at (x, yc) to the net's bus."""
+        via1(cell, x, yc)
+        via1(cell, bus_x[net], yc)
+        box(cell, "met1", bus_x[net] - VIA / 2 - 0.085, yc - TRACK / 2, x + VIA / 2 + 0.085, yc + TRACK / 2)
+        rows_used[net].append(yc)
+
     # boost MIM top plate to its bus on met1, above the rows
-    x, yc = boost_top
-    via1(cell, x, yc)
-    via1(cell, bus_x["bpg"], yc)
-    box(cell, "met1", bus_x["bpg"] - VIA / 2 - 0.085, yc - TRACK / 2, x + VIA / 2 + 0.085, yc + TRACK / 2)
-    rows_used["bpg"].append(yc)
+    strap("bpg", *boost_top)
 
     # NMOS boost MIM above that, bottom plate on vss, top plate to bng
     nboost_y = boost_y + OTA_CBOOST + OTA_CAP_SPACE
     nboost_top, nboost_bottom = mim(cell, bus_x["vss"] + tab, nboost_y, OTA_CNBOOST, OTA_CNBOOST)
     rows_used["vss"].append(nboost_bottom[1])
-    x, yc = nboost_top
-    via1(cell, x, yc)
-    via1(cell, bus_x["bng"], yc)
-    box(cell, "met1", bus_x["bng"] - VIA / 2 - 0.085, yc - TRACK / 2, x + VIA / 2 + 0.085, yc + TRACK / 2)
-    rows_used["bng"].append(yc)
+    strap("bng", *nboost_top)
 
     # C_out's top plate drops on met2 right of the rows to a strap below them
     x, yc = out_top
     strap_y = -1.2
     box(cell, "met2", x - BUS / 2, strap_y - 0.2, x + BUS / 2, yc)
-    via1(cell, x, strap_y)
-    via1(cell, bus_x["out"], strap_y)
-    box(cell, "met1", bus_x["out"] - VIA / 2 - 0.085, strap_y - TRACK / 2,
-        x + VIA / 2 + 0.085, strap_y + TRACK / 2)
-    rows_used["out"].append(strap_y)
+    strap("out", x, strap_y)
 
     # buses, ports at their foot
     foot = strap_y - 1.2
