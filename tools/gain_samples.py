@@ -32,14 +32,15 @@ def read_run(folder):
 
 def main(root):
     bench = Path(root) / "spec" / "gain"
-    runs = sorted(bench.glob("*_sample_*"), key=lambda path: (path.name.rsplit("_", 1)[0],
-                                                              int(path.name.rsplit("_", 1)[1])))
+    runs = []
+    for run in bench.glob("*_sample_*"):
+        corner, sample = run.name.rsplit("_sample_", 1)
+        runs.append((corner, int(sample), run))
     if not runs:
         raise SystemExit(f"{bench}: no sampled run folders")
     corners = {}
-    for run in runs:
-        corner, sample = run.name.rsplit("_sample_", 1)
-        corners.setdefault(corner, []).append((int(sample), read_run(run)))
+    for corner, sample, run in sorted(runs):
+        corners.setdefault(corner, []).append((sample, read_run(run)))
 
     print(f"{'corner':<10}{'sample':>7}{'0.2 V':>9}{'VDD-0.2 V':>11}{'lowest':>9}")
     for corner, samples in corners.items():
