@@ -10,6 +10,10 @@ CWmux_sel2  mux_sel2  vss  15f
 CWmux_sel1  mux_sel1  vss  15f
 CWmux_sel0  mux_sel0  vss  15f
 
+* supply-switch drives to the supply block, 100 um each
+CWsup_vdd   sup_vdd   vss  10f
+CWsup_18    sup_18    vss  10f
+
 * trim code to the DAC switches, 250 um each
 CWcode5     code5     vss  25f
 CWcode4     code4     vss  25f
