@@ -14,6 +14,7 @@ RTL       = ROOT / "rtl" / "telvane_ctrl.sv"
 NETLIST   = ROOT / "build" / "ctrl" / "telvane_ctrl.v"
 TESTBENCH = ROOT / "benches" / "telvane_ctrl_tb.sv"
 RESET     = ROOT / "benches" / "telvane_ctrl_reset_tb.sv"
+STATES    = ROOT / "benches" / "telvane_ctrl_states_tb.sv"
 
 CELL_MODELS  = ("primitives.v", "sky130_fd_sc_hd.v")
 CELL_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
@@ -79,7 +80,7 @@ def designs():
         raise BenchError("PDK_ROOT is not set")
     models = Path(pdk) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
     cells = [models / name for name in CELL_MODELS]
-    for path in [RTL, NETLIST, TESTBENCH, RESET, *cells]:
+    for path in [RTL, NETLIST, TESTBENCH, RESET, STATES, *cells]:
         if not path.is_file():
             raise BenchError(f"{path} is missing")
     if NETLIST.stat().st_mtime < RTL.stat().st_mtime:
@@ -105,7 +106,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     failures, unknown = [], []
-    for design, (defines, sources) in designs().items():
+    built = designs()
+    for design, (defines, sources) in built.items():
         output = simulate(f"{design}_bench", TESTBENCH, defines, sources, folder)
         cycles = read_count(output, "checked cycles", ":")
         if cycles == 0:
@@ -122,6 +124,19 @@ def main():
             raise BenchError(f"{design} reset test made no check")
         unknown.append(read_count(output, "reset_unknown"))
         note(f"{design}: {unknown[-1]} unknown output bits in {checks} reset checks")
+
+    # The states bench deposits values into the RTL's registers by name,
+    # which the synthesised netlist does not keep, so it runs on the RTL alone.
+    defines, sources = built["rtl"]
+    output = simulate("rtl_states", STATES, defines, sources, folder)
+    checks = read_count(output, "state checks", ":")
+    if checks == 0:
+        raise BenchError("states bench made no check")
+    failures.append(read_count(output, "failures"))
+    for line in output.splitlines():
+        if line.startswith("failure "):
+            note(f"rtl states: {line}")
+    note(f"rtl states: {failures[-1]} failures in {checks} checks")
 
     print(f"failures = {total(failures)}")
     print(f"reset_unknown = {total(unknown)}")

@@ -14,22 +14,28 @@ module telvane_ctrl_reset_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       en;
+    logic       range;
     logic [2:0] sel;
     logic [5:0] trim;
     wire        buf_en;
     wire        mux_en;
     wire  [2:0] mux_sel;
+    wire        sup_vdd;
+    wire        sup_18;
     wire  [5:0] trim_code;
 
     telvane_ctrl dut (
         .clk       (clk),
         .rst_n     (rst_n),
         .en        (en),
+        .range     (range),
         .sel       (sel),
         .trim      (trim),
         .buf_en    (buf_en),
         .mux_en    (mux_en),
         .mux_sel   (mux_sel),
+        .sup_vdd   (sup_vdd),
+        .sup_18    (sup_18),
         .trim_code (trim_code)
     );
 
@@ -46,18 +52,18 @@ module telvane_ctrl_reset_tb;
     int shown   = 0;
 
     task automatic count_unknown(input string when);
-        logic [11:0] outputs;
+        logic [13:0] outputs;
         int          bits;
-        outputs = {buf_en, mux_en, mux_sel, trim_code};
+        outputs = {buf_en, mux_en, mux_sel, sup_vdd, sup_18, trim_code};
         bits    = 0;
-        for (int i = 0; i < 12; i++)
+        for (int i = 0; i < 14; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 bits++;
         checks++;
         if (bits > 0 && shown < SHOWN) begin
             shown++;
-            $display("unknown: %0d bits %s (buf_en %b, mux_en %b, mux_sel %b, trim_code %b)",
-                     bits, when, buf_en, mux_en, mux_sel, trim_code);
+            $display("unknown: %0d bits %s (buf_en %b, mux_en %b, mux_sel %b, sup_vdd %b, sup_18 %b, trim_code %b)",
+                     bits, when, buf_en, mux_en, mux_sel, sup_vdd, sup_18, trim_code);
         end
         unknown += bits;
     endtask
@@ -73,9 +79,10 @@ module telvane_ctrl_reset_tb;
         #(100);
         count_unknown("at power-up, just after rst_n fell");
         #(500);
-        en   = 1'b1;
-        sel  = 3'd2;
-        trim = 6'd45;
+        en    = 1'b1;
+        range = 1'b1;
+        sel   = 3'd2;
+        trim  = 6'd45;
         #(500);
         rst_n = 1'b1;
         #(100);
@@ -93,9 +100,10 @@ module telvane_ctrl_reset_tb;
     // The inputs are unknown before and during reset, with the clock running,
     // and take known values one cycle before rst_n is released.
     task automatic reset_from_unknown(input logic enable, input int after);
-        en   = 1'bx;
-        sel  = 3'bx;
-        trim = 6'bx;
+        en    = 1'bx;
+        range = 1'bx;
+        sel   = 3'bx;
+        trim  = 6'bx;
         repeat (3) @(negedge clk);
         #(100);
         rst_n = 1'b0;
@@ -104,9 +112,10 @@ module telvane_ctrl_reset_tb;
         repeat (3) @(negedge clk);
         count_unknown("three cycles into reset");
 
-        en   = enable;
-        sel  = 3'd5;
-        trim = 6'd17;
+        en    = enable;
+        range = enable;
+        sel   = 3'd5;
+        trim  = 6'd17;
         @(negedge clk);
         #(100);
         rst_n = 1'b1;
@@ -121,6 +130,7 @@ module telvane_ctrl_reset_tb;
     initial begin
         rst_n = 1'bx;
         en    = 1'bx;
+        range = 1'bx;
         sel   = 3'bx;
         trim  = 6'bx;
 

@@ -21,8 +21,14 @@ module telvane_ctrl_tb;
     localparam int LEAD_0   = 1;
     localparam int ON       = LEAD_0 + LEAD;
     localparam int GAP_0    = ON + 1;
-    localparam int PHASES   = GAP_0 + GAP;
+    localparam int BREAK    = GAP_0 + GAP;
+    localparam int PHASES   = BREAK + 1;
     localparam int SPACINGS = 6;
+
+    // supply switch requests
+    localparam logic [1:0] OPEN     = 2'b00;
+    localparam logic [1:0] RAIL_VDD = 2'b01;
+    localparam logic [1:0] RAIL_18  = 2'b10;
 
     // ------------------------------------------------------------------------
     // Device under test
@@ -30,22 +36,28 @@ module telvane_ctrl_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       en;
+    logic       range;
     logic [2:0] sel;
     logic [5:0] trim;
     wire        buf_en;
     wire        mux_en;
     wire  [2:0] mux_sel;
+    wire        sup_vdd;
+    wire        sup_18;
     wire  [5:0] trim_code;
 
     telvane_ctrl dut (
         .clk       (clk),
         .rst_n     (rst_n),
         .en        (en),
+        .range     (range),
         .sel       (sel),
         .trim      (trim),
         .buf_en    (buf_en),
         .mux_en    (mux_en),
         .mux_sel   (mux_sel),
+        .sup_vdd   (sup_vdd),
+        .sup_18    (sup_18),
         .trim_code (trim_code)
     );
 
@@ -75,28 +87,39 @@ module telvane_ctrl_tb;
     // Written from the intended sequence: buf_en rises on the edge after the
     // registered en is seen high, mux_sel loads LEAD/2 edges and mux_en rises
     // LEAD edges after that, and a registered sel unlike mux_sel opens a gap
-    // of GAP cycles with the load on its middle edge.
+    // of GAP cycles with the load on its middle edge. The switch of the
+    // registered range closes with buf_en; a switch of the other rail left
+    // closed opens first, with buf_en and mux_en low, and the new one closes
+    // one edge later.
     logic       model_en;
+    logic       model_range_in;
     logic [2:0] model_sel_in;
     logic [5:0] model_trim;
-    logic       model_buf  = 1'b0;
-    logic       model_mux  = 1'b0;
+    logic       model_buf    = 1'b0;
+    logic       model_mux    = 1'b0;
     logic [2:0] model_mux_sel;
-    int         edge_count = 0;
-    int         buf_edge   = 0;
-    int         gap_edge   = -1;
+    logic [1:0] model_supply = OPEN;
+    bit         in_break     = 1'b0;
+    int         edge_count   = 0;
+    int         buf_edge     = 0;
+    int         gap_edge     = -1;
 
     task automatic model_reset();
-        model_en      = 1'b0;
-        model_sel_in  = 3'd0;
-        model_trim    = MID_CODE;
-        model_buf     = 1'b0;
-        model_mux     = 1'b0;
-        model_mux_sel = 3'd0;
-        gap_edge      = -1;
+        model_en       = 1'b0;
+        model_range_in = 1'b0;
+        model_sel_in   = 3'd0;
+        model_trim     = MID_CODE;
+        model_buf      = 1'b0;
+        model_mux      = 1'b0;
+        model_mux_sel  = 3'd0;
+        model_supply   = OPEN;
+        in_break       = 1'b0;
+        gap_edge       = -1;
     endtask
 
     function automatic int model_phase();
+        if (in_break)
+            return BREAK;
         if (!model_buf)
             return OFF;
         if (gap_edge >= 0)
@@ -106,15 +129,37 @@ module telvane_ctrl_tb;
         return ON;
     endfunction
 
+    task automatic close_wanted();
+        model_supply = model_range_in ? RAIL_18 : RAIL_VDD;
+        model_buf    = 1'b1;
+        buf_edge     = edge_count;
+        in_break     = 1'b0;
+    endtask
+
     task automatic model_clock();
+        logic [1:0] wanted;
+        wanted = model_range_in ? RAIL_18 : RAIL_VDD;
         edge_count++;
         if (!model_en) begin
             model_buf = 1'b0;
             model_mux = 1'b0;
             gap_edge  = -1;
+            in_break  = 1'b0;
+        end else if (in_break) begin
+            close_wanted();
         end else if (!model_buf) begin
-            model_buf = 1'b1;
-            buf_edge  = edge_count;
+            if (model_supply == wanted || model_supply == OPEN) begin
+                close_wanted();
+            end else begin
+                model_supply = OPEN;
+                in_break     = 1'b1;
+            end
+        end else if (model_supply != wanted) begin
+            model_buf    = 1'b0;
+            model_mux    = 1'b0;
+            model_supply = OPEN;
+            gap_edge     = -1;
+            in_break     = 1'b1;
         end else if (gap_edge >= 0) begin
             if (edge_count - gap_edge == GAP / 2)
                 model_mux_sel = model_sel_in;
@@ -132,19 +177,21 @@ module telvane_ctrl_tb;
             gap_edge  = edge_count;
         end
 
-        model_en     = en;
-        model_sel_in = sel;
-        model_trim   = trim;
+        model_en       = en;
+        model_range_in = range;
+        model_sel_in   = sel;
+        model_trim     = trim;
     endtask
 
     // ------------------------------------------------------------------------
     // Coverage
     // ------------------------------------------------------------------------
-    int sel_change [PHASES];
-    int sel_return [PHASES];
-    int en_drop    [PHASES];
-    int en_rise    [PHASES];
-    int reset_at   [PHASES];
+    int sel_change   [PHASES];
+    int sel_return   [PHASES];
+    int en_drop      [PHASES];
+    int en_rise      [PHASES];
+    int reset_at     [PHASES];
+    int range_change [PHASES];
     int spacing    [SPACINGS + 1];
     int last_sel_change = -100;
 
@@ -164,6 +211,8 @@ module telvane_ctrl_tb;
             en_drop[phase]++;
         if (en === 1'b1 && !model_en)
             en_rise[phase]++;
+        if (range !== model_range_in)
+            range_change[phase]++;
     endtask
 
     function automatic string phase_name(input int phase);
@@ -173,6 +222,8 @@ module telvane_ctrl_tb;
             return $sformatf("lead cycle %0d", phase - LEAD_0 + 1);
         if (phase == ON)
             return "on";
+        if (phase == BREAK)
+            return "break";
         return $sformatf("gap cycle %0d", phase - GAP_0 + 1);
     endfunction
 
@@ -182,14 +233,17 @@ module telvane_ctrl_tb;
     endtask
 
     task automatic report_coverage();
+        // en is registered high through a break, so no en rise lands in one
         for (int phase = 0; phase < PHASES; phase++) begin
-            $display("coverage %-14s: sel change %5d, en drop %4d, en rise %4d, reset %4d",
+            $display("coverage %-14s: sel change %5d, en drop %4d, en rise %4d, reset %4d, range change %4d",
                      phase_name(phase), sel_change[phase], en_drop[phase], en_rise[phase],
-                     reset_at[phase]);
+                     reset_at[phase], range_change[phase]);
             require_bin({"sel change in ", phase_name(phase)}, sel_change[phase]);
             require_bin({"en drop in ", phase_name(phase)}, en_drop[phase]);
-            require_bin({"en rise in ", phase_name(phase)}, en_rise[phase]);
+            if (phase != BREAK)
+                require_bin({"en rise in ", phase_name(phase)}, en_rise[phase]);
             require_bin({"reset in ", phase_name(phase)}, reset_at[phase]);
+            require_bin({"range change in ", phase_name(phase)}, range_change[phase]);
         end
         for (int phase = ON; phase < PHASES; phase++) begin
             $display("coverage %-14s: sel back to mux_sel %4d", phase_name(phase), sel_return[phase]);
@@ -223,6 +277,7 @@ module telvane_ctrl_tb;
     logic       seen_buf;
     logic       seen_mux;
     logic [2:0] seen_sel;
+    logic [1:0] seen_supply = OPEN;
     int         lead_age   = -1;
     int         gap_age    = -1;
     bit         reset_seen = 1'b1;
@@ -233,7 +288,24 @@ module telvane_ctrl_tb;
         expect_value({"buf_en ", when}, buf_en, 1'b0);
         expect_value({"mux_en ", when}, mux_en, 1'b0);
         expect_value({"mux_sel ", when}, mux_sel, 3'd0);
+        expect_value({"sup_vdd ", when}, sup_vdd, 1'b0);
+        expect_value({"sup_18 ", when}, sup_18, 1'b0);
         expect_value({"trim_code ", when}, trim_code, MID_CODE);
+    endtask
+
+    // Held in reset too: never both switches, never one rail straight to
+    // the other, and the buffer enabled only on a closed switch.
+    task automatic check_supply();
+        logic [1:0] supply;
+        supply = {sup_18, sup_vdd};
+        if (supply === 2'b11)
+            fail("both supply switches closed");
+        if ((seen_supply === RAIL_VDD && supply === RAIL_18) ||
+            (seen_supply === RAIL_18 && supply === RAIL_VDD))
+            fail("supply moved from one rail to the other without an edge with both open");
+        if (buf_en === 1'b1 && supply !== RAIL_VDD && supply !== RAIL_18)
+            fail("buf_en high with no supply switch closed");
+        seen_supply = supply;
     endtask
 
     task automatic check_sequence();
@@ -298,6 +370,9 @@ module telvane_ctrl_tb;
         expect_value("mux_en", mux_en, model_mux);
         expect_value("mux_sel", mux_sel, model_mux_sel);
         expect_value("trim_code", trim_code, model_trim);
+        expect_value("sup_vdd", sup_vdd, model_supply == RAIL_VDD);
+        expect_value("sup_18", sup_18, model_supply == RAIL_18);
+        check_supply();
 
         if (rst_n !== 1'b1) begin
             check_reset_state("in reset");
@@ -341,7 +416,10 @@ module telvane_ctrl_tb;
     localparam int EN_PULSE_2 = 5;
     localparam int RESET      = 6;
     localparam int TRIM       = 7;
-    localparam int KINDS      = 8;
+    localparam int RANGE      = 8;
+    localparam int RANGE_SEL  = 9;
+    localparam int RANGE_BACK = 10;
+    localparam int KINDS      = 11;
 
     // en rises, sel moves after `first` cycles and the second event follows
     // after `second` more, so both land at every phase of the lead and gap
@@ -394,6 +472,16 @@ module telvane_ctrl_tb;
                             cycles(1);
                             trim = trim + 6'd1;
                         end
+            RANGE:      range = ~range;
+            RANGE_SEL:  begin
+                            range = ~range;
+                            sel   = moved + 3'd5;
+                        end
+            RANGE_BACK: begin
+                            range = ~range;
+                            cycles(second % 3);
+                            range = ~range;
+                        end
         endcase
 
         cycles(12);
@@ -432,6 +520,9 @@ module telvane_ctrl_tb;
             if (($unsigned($random(seed)) % 100) < 8)
                 trim = 6'($random(seed));
 
+            if (($unsigned($random(seed)) % 100) < 3)
+                range = ~range;
+
             if (($unsigned($random(seed)) % 1000) < 6)
                 reset_pulse(50 + $unsigned($random(seed)) % 400, $unsigned($random(seed)) % 3);
         end
@@ -445,6 +536,7 @@ module telvane_ctrl_tb;
     initial begin
         rst_n = 1'b0;
         en    = 1'b0;
+        range = 1'b0;
         sel   = 3'd0;
         trim  = 6'd0;
         model_reset();
