@@ -15,11 +15,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from telvane.ngspice import Ngspice, NgspiceError
-from telvane.trim import BITS, LSB, MID_CODE, TrimError, trim, worst_error
+from telvane.trim import BITS, LSB, MID_CODE, TrimError, condition, trim, worst_error
 
-TRIM_VDD     = 1.2
-TRIM_TEMP    = 27
-TRIM_INPUT   = 0.3
 OFFSET_TEMPS = (0, 70)
 SWEEP_EDGE   = 0.1
 SWEEP_STEP   = 0.01
@@ -59,8 +56,8 @@ DECK = """\
 Cpad     pad            0        20p
 
 * ---- device under test
-Xdut vdd 0 node0 node1 node2 node3 node4 node5 node6 node7 pad ibias en en sel2 sel1 sel0
-+ trim5 trim4 trim3 trim2 trim1 trim0 telvane_analog
+Xdut vdd vdd18 0 node0 node1 node2 node3 node4 node5 node6 node7 pad ibias rst_n en en
++ sel2 sel1 sel0 sup_vdd sup_18 trim5 trim4 trim3 trim2 trim1 trim0 telvane_analog
 .end
 """
 
@@ -78,17 +75,28 @@ def figure(name, value, digits=4):
 # Tester on the simulated macro
 # ----------------------------------------------------------------------------
 class SimulatedTester:
-    def __init__(self, spice, vdd):
+    def __init__(self, spice):
         self.spice = spice
-        self.vdd = vdd
+        self.vdd = condition(0).vdd
+        self.supply_range = 0
         self.code = None
         self.reading = None
 
-    def supply(self, vdd):
+    def supply(self, vdd, vdd18):
+        """Both rails; the logic pins follow the core rail."""
         self.vdd = vdd
         self.spice.alter("vdd", vdd)
-        self.spice.alter("ven", vdd)
+        self.spice.alter("vdd18", vdd18)
+        for pin in ("en", "rst_n"):
+            self.spice.alter(f"v{pin}", vdd)
+        self.select_range(self.supply_range)
         self.set_code(self.code)
+
+    def select_range(self, supply_range):
+        self.supply_range = supply_range
+        self.spice.alter("vsup_vdd", 0.0 if supply_range else self.vdd)
+        self.spice.alter("vsup_18", self.vdd if supply_range else 0.0)
+        self.reading = None
 
     def temperature(self, temp):
         self.spice.option("temp", temp)
@@ -131,23 +139,28 @@ def driven(pin, resistor, value):
             element(f"R{pin}", f"{pin}_drive", pin, resistor)]
 
 
-def ramp_span(vdd):
+def ramp_span(rail):
     """Voltage the ramp climbs from SWEEP_EDGE, half a step past the last point."""
-    return vdd - 2 * SWEEP_EDGE + SWEEP_STEP / 2
+    return rail - 2 * SWEEP_EDGE + SWEEP_STEP / 2
 
 
-def write_deck(folder, reltol, vdd):
-    force = [element("Vdd", "vdd", "0", TRIM_VDD),
+def write_deck(folder, reltol, rail):
+    core = condition(0).vdd
+    force = [element("Vdd", "vdd", "0", core),
+             element("Vdd18", "vdd18", "0", condition(1).vdd),
              element("Ibias", "vdd", "ibias", "1u")]
-    force += driven("en", "1k", TRIM_VDD)
+    force += driven("en", "1k", core)
+    force += driven("rst_n", "1k", core)
+    force += driven("sup_vdd", "1k", core)
+    force += driven("sup_18", "1k", 0)
     for bit in (2, 1, 0):
         force += driven(f"sel{bit}", "1k", 0)
     for bit in reversed(range(BITS)):
-        force += driven(f"trim{bit}", "1k", TRIM_VDD if MID_CODE >> bit & 1 else 0)
+        force += driven(f"trim{bit}", "1k", core if MID_CODE >> bit & 1 else 0)
     # The ramp source reads zero at t = 0, so every operating point sees Vin alone.
-    span = ramp_span(vdd)
+    span = ramp_span(rail)
     ramp = f"pwl(0 0 {RAMP_HOLD!r} 0 {RAMP_HOLD + span / RAMP_RATE!r} {span!r})"
-    force += [element("Vin", "vin_dc", "0", TRIM_INPUT),
+    force += [element("Vin", "vin_dc", "0", condition(0).input),
               element("Vramp", "vin", "vin_dc", ramp),
               element("Vsense", "vin", "vin_sense", 0),
               element("Rnode0", "vin_sense", "node0", "10k")]
@@ -209,53 +222,78 @@ def drain_margin(outputs, low_drains, high_drains, vdd):
     return float(margins.min())
 
 
-def run(spice, vdd, temp, nodes):
-    tester = SimulatedTester(spice, TRIM_VDD)
-    tester.temperature(TRIM_TEMP)
-    tester.drive(TRIM_INPUT)
-
-    # untrimmed offset
-    tester.set_code(MID_CODE)
-    figure("offset_untrimmed_mv", 1e3 * tester.offset())
-
-    # production trim
+def trim_range(tester, supply_range):
+    """Production trim of one range at its trim condition; the code it leaves applied."""
+    trimmed = condition(supply_range)
+    tester.select_range(supply_range)
+    tester.temperature(trimmed.temp)
+    tester.drive(trimmed.input)
     try:
-        result = trim(tester, lsb=LSB, vdd=TRIM_VDD)
-        code = result.code
-        figure("trim_code", code, 0)
-        figure("trim_residual_mv", 1e3 * result.residual)
-        figure("offset_trimmed_mv", 1e3 * abs(result.residual))
+        result = trim(tester, supply_range=supply_range, lsb=LSB)
     except TrimError as error:
         if not math.isfinite(error.error):
             raise NgspiceError(f"trim read a value that is not finite: {error}") from error
-        note(f"{error}")
-        note(f"offset_trimmed_mv is the last |Vpad - Vin| read, at code {error.code}, and the "
-             f"figures after it are taken at that code")
-        code = error.code
-        figure("offset_trimmed_mv", 1e3 * abs(error.error))
-        tester.set_code(code)
+        note(f"range {supply_range}: {error}")
+        tester.set_code(error.code)
+        return error.code, error.error, False
+    return result.code, result.residual, True
 
-    # offset over temperature
-    inputs, pads = [], []
-    for offset_temp in OFFSET_TEMPS:
-        tester.temperature(offset_temp)
-        pads.append(tester.read_pad())
-        inputs.append(tester.read_input())
-    figure("offset_temp_max_mv", 1e3 * worst_error(inputs, pads))
+
+def run(spice, supply_range, vdd, vdd18, temp, nodes, domain_off):
+    tester = SimulatedTester(spice)
+    tester.supply(condition(0).vdd, 0.0 if domain_off else condition(1).vdd)
+    rail = vdd18 if supply_range else vdd
+
+    if domain_off:
+        # range 0 without the 1.8 V domain, at mid-code, output error alone
+        tester.select_range(0)
+        tester.set_code(MID_CODE)
+    else:
+        # range 1 with the code that range 0's trim found
+        if supply_range:
+            code, _, _ = trim_range(tester, 0)
+            tester.select_range(supply_range)
+            tester.drive(condition(supply_range).input)
+            figure("offset_range0_code_mv", 1e3 * tester.offset())
+
+        # untrimmed offset
+        tester.select_range(supply_range)
+        tester.set_code(MID_CODE)
+        tester.temperature(condition(supply_range).temp)
+        tester.drive(condition(supply_range).input)
+        figure("offset_untrimmed_mv", 1e3 * tester.offset())
+
+        # production trim
+        code, residual, passed = trim_range(tester, supply_range)
+        if passed:
+            figure("trim_code", code, 0)
+            figure("trim_residual_mv", 1e3 * residual)
+        else:
+            note(f"offset_trimmed_mv is the last |Vpad - Vin| read, at code {code}, and the "
+                 f"figures after it are taken at that code")
+        figure("offset_trimmed_mv", 1e3 * abs(residual))
+
+        # offset over temperature
+        inputs, pads = [], []
+        for offset_temp in OFFSET_TEMPS:
+            tester.temperature(offset_temp)
+            pads.append(tester.read_pad())
+            inputs.append(tester.read_input())
+        figure("offset_temp_max_mv", 1e3 * worst_error(inputs, pads))
 
     # output error at the corner
     # Signoff's HSPICE compatibility mode solves every point of a .dc sweep from a
     # cold operating point, so the sweep is a slow transient ramp instead. The
     # fade and the return sources settle slowly, and at 5 mV/ms a ramp up and a
     # ramp down of the input bench differ by under 0.03 mV.
-    tester.supply(vdd)
+    tester.supply(vdd, 0.0 if domain_off else vdd18)
     tester.temperature(temp)
     tester.drive(SWEEP_EDGE)
-    stop = vdd - SWEEP_EDGE
+    stop = rail - SWEEP_EDGE
     count = round((stop - SWEEP_EDGE) / SWEEP_STEP) + 1
     grid = SWEEP_EDGE + SWEEP_STEP * np.arange(count)
     times = RAMP_HOLD + (grid - SWEEP_EDGE) / RAMP_RATE
-    ramp = spice.tran(RAMP_TMAX, RAMP_HOLD + ramp_span(vdd) / RAMP_RATE, RAMP_TMAX,
+    ramp = spice.tran(RAMP_TMAX, RAMP_HOLD + ramp_span(rail) / RAMP_RATE, RAMP_TMAX,
                       ["vin", "pad", SENSE, "xdut.out", *nodes.values()])
     inputs = np.interp(times, ramp["time"], ramp["vin"])
     pads = np.interp(times, ramp["time"], ramp["pad"])
@@ -271,33 +309,40 @@ def run(spice, vdd, temp, nodes):
 
     # boost loops over the same ramp: offset at the trim input, drain margin
     held = {net: np.interp(times, ramp["time"], ramp[node]) for net, node in nodes.items()}
-    trim_point = round((TRIM_INPUT - SWEEP_EDGE) / SWEEP_STEP)
+    trim_point = round((condition(supply_range).input - SWEEP_EDGE) / SWEEP_STEP)
     figure("boost_n_offset_mv", 1e3 * (held["xn"][trim_point] - held["yn"][trim_point]))
     figure("boost_p_offset_mv", 1e3 * (held["xp"][trim_point] - held["ya"][trim_point]))
     outputs = np.interp(times, ramp["time"], ramp["xdut.out"])
-    figure("drain_min_v", drain_margin(outputs, held["xn"], held["xp"], vdd))
+    figure("drain_min_v", drain_margin(outputs, held["xn"], held["xp"], rail))
     figure("hold_n_min_v", float(held["yn"][outputs >= RAIL_GAP].min()))
-    figure("hold_p_min_v", float((vdd - held["ya"])[outputs <= vdd - RAIL_GAP].min()))
+    figure("hold_p_min_v", float((rail - held["ya"])[outputs <= rail - RAIL_GAP].min()))
 
 
 def main():
     parser = argparse.ArgumentParser(description="Production trim bench for signoff")
     parser.add_argument("--reltol", type=float, default=RELTOL)
+    parser.add_argument("--range", type=int, choices=(0, 1), default=0, dest="supply_range",
+                        help="0 for the 1.2 V range, 1 for the 1.8 V range")
+    parser.add_argument("--domain-off", action="store_true",
+                        help="range 0 with vdd18 at 0 V: output error at mid-code, no trim")
     args = parser.parse_args()
+    if args.domain_off and args.supply_range:
+        parser.error("--domain-off runs range 0 only")
 
     # ngspice writes its model-check reports (bsim4v5.out) into the working folder
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     os.chdir(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd18 = float(os.environ["SIGNOFF_VDD18"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    deck = write_deck(folder, args.reltol, vdd)
+    deck = write_deck(folder, args.reltol, vdd18 if args.supply_range else vdd)
 
     with open(folder / "trim.log", "w") as log:
         try:
             nodes = boost_nodes(os.environ["SIGNOFF_NETLIST"])
             spice = Ngspice(log=log)
             spice.load(deck)
-            run(spice, vdd, temp, nodes)
+            run(spice, args.supply_range, vdd, vdd18, temp, nodes, args.domain_off)
         except NgspiceError as error:
             note(f"simulation failed, see trim.log: {error}")
             return 1

@@ -13,10 +13,35 @@ import numpy as np
 BITS     = 6
 MID_CODE = 32
 LSB      = 0.28e-3
-VDD      = 1.2
 WINDOW   = 15e-3
 LIMIT    = 0.4e-3
 OVERLOAD = 9.9e37
+
+
+# ----------------------------------------------------------------------------
+# Trim condition of each range
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class TrimCondition:
+    vdd: float          # rail of the range, V
+    temp: float         # C
+    input: float        # V driven through a channel
+
+
+CONDITIONS = {
+    0: TrimCondition(vdd=1.2, temp=27, input=0.3),
+    1: TrimCondition(vdd=1.8, temp=27, input=0.3),
+}
+
+
+def condition(supply_range) -> TrimCondition:
+    """Trim condition of range 0 (1.2 V) or range 1 (1.8 V); any other is refused."""
+    if isinstance(supply_range, numbers.Integral) and not isinstance(supply_range, bool):
+        found = CONDITIONS.get(int(supply_range))
+        if found is not None:
+            return found
+    raise ValueError(f"unknown range {supply_range!r}: Telvane trims range 0 (1.2 V) "
+                     f"and range 1 (1.8 V)")
 
 
 # ----------------------------------------------------------------------------
@@ -73,13 +98,17 @@ class TrimError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
-def trim(tester: Tester, lsb=LSB, vdd=VDD, bits=BITS, window=WINDOW, limit=LIMIT) -> TrimResult:
-    """Binary search for the trim code. A higher code lowers Vpad.
+def trim(tester: Tester, supply_range=0, lsb=LSB, bits=BITS, window=WINDOW,
+         limit=LIMIT) -> TrimResult:
+    """Binary search for the trim code of one range. A higher code lowers Vpad.
 
-    Each bit is kept while Vpad - Vin + lsb/2 > 0, so the residual lies in
-    (-lsb/2, +lsb/2] plus DNL. The code found is applied on return. On any
-    error the trim pins are released with set_code(None).
+    The tester holds the range's trim condition (condition(supply_range));
+    readings outside its rails are refused. Each bit is kept while
+    Vpad - Vin + lsb/2 > 0, so the residual lies in (-lsb/2, +lsb/2] plus DNL.
+    The code found is applied on return. On any error the trim pins are
+    released with set_code(None).
     """
+    vdd = condition(supply_range).vdd
     readings = []
 
     def read(step, code):

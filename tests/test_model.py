@@ -155,11 +155,11 @@ def test_codes_outside_the_dac_fail(code):
 def test_trim_through_the_model_finds_the_code():
     # offset of +2 mV at code 32 with an LSB of 0.28 mV: code 39 leaves 0.04 mV
     p = synthetic(i_unit=LSB / 2 * 90e-6 / 3)
-    result = trim(model.ModelTester(p), lsb=LSB, vdd=VDD)
+    result = trim(model.ModelTester(p), supply_range=0, lsb=LSB)
     assert result.code == 39
     assert result.residual == pytest.approx(2e-3 - 7 * LSB, abs=1e-9)
     negative = synthetic(i_unit=LSB / 2 * 90e-6 / 3, vos_p=-2e-3)
-    assert trim(model.ModelTester(negative), lsb=LSB, vdd=VDD).code == 25
+    assert trim(model.ModelTester(negative), supply_range=0, lsb=LSB).code == 25
 
 
 # ----------------------------------------------------------------------------

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import trim_bench
 from telvane.ngspice import Ngspice, NgspiceError
-from telvane.trim import LIMIT, LSB, MID_CODE, TrimError, trim, worst_error
+from telvane.trim import CONDITIONS, LIMIT, LSB, MID_CODE, TrimError, condition, trim, worst_error
 
 CASES = Path(__file__).parent / "cases"
 VIN   = 0.3
@@ -82,6 +82,57 @@ def test_known_offset_negative():
     assert result.code == 25
     assert result.residual == pytest.approx(-0.04e-3, abs=1e-12)
     assert tester.codes == [32, 16, 24, 28, 26, 25, 25]
+
+
+# ----------------------------------------------------------------------------
+# Ranges
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("supply_range", [0, 1])
+@pytest.mark.parametrize("offset, code, residual, codes", [
+    (1.0e-3,  36, -0.12e-3, [32, 48, 40, 36, 38, 37, 36]),
+    (-2.0e-3, 25, -0.04e-3, [32, 16, 24, 28, 26, 25, 25]),
+])
+def test_known_offset_each_range(supply_range, offset, code, residual, codes):
+    tester = SyntheticTester(offset, vin=CONDITIONS[supply_range].input)
+    result = trim(tester, supply_range=supply_range)
+    assert result.code == code
+    assert result.residual == pytest.approx(residual, abs=1e-12)
+    assert tester.codes == codes
+
+
+def test_trim_conditions():
+    assert (condition(0).vdd, condition(0).temp, condition(0).input) == (1.2, 27, 0.3)
+    assert (condition(1).vdd, condition(1).temp, condition(1).input) == (1.8, 27, 0.3)
+
+
+def test_rails_follow_the_range():
+    # 1.5 V lies inside range 1's rails and above range 0's
+    assert trim(SyntheticTester(1.0e-3, vin=1.5), supply_range=1).code == 36
+    with pytest.raises(TrimError, match="outside the rails"):
+        trim(SyntheticTester(1.0e-3, vin=1.5), supply_range=0)
+
+
+@pytest.mark.parametrize("supply_range", [2, -1, "1", 1.0, True, None, 0.5])
+def test_unknown_range_refused(supply_range):
+    tester = SyntheticTester(1.0e-3)
+    with pytest.raises(ValueError, match=r"unknown range .*range 0 \(1.2 V\) and range 1 \(1.8 V\)"):
+        trim(tester, supply_range=supply_range)
+    assert tester.codes == []
+
+
+@pytest.mark.parametrize("supply_range", [0, 1])
+@pytest.mark.parametrize("garbled, message", [
+    (math.nan,  "not finite"),
+    ("0.3OO1",  "not a number"),
+    (9.9e37,    "overload"),
+    (1.95,      "outside the rails"),
+])
+def test_garbled_reading_each_range(supply_range, garbled, message):
+    tester = SyntheticTester(1.0e-3, pad_fault=lambda index, true: garbled if index == 3 else true)
+    with pytest.raises(TrimError, match=message) as caught:
+        trim(tester, supply_range=supply_range)
+    assert caught.value.step == 4
+    assert tester.codes[-1] is None
 
 
 @pytest.mark.parametrize("offset", [-7.3e-3, -3.1e-3, -0.6e-3, 0.45e-3, 2.9e-3, 6.7e-3])

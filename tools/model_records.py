@@ -23,7 +23,6 @@ from telvane.trim import LSB, TrimError, trim
 DRAWS      = 200
 SEED       = 20
 ERROR_MAX  = 12e-3
-TRIM_VDD   = 1.2
 
 
 def load_all(paths):
@@ -67,7 +66,7 @@ def mismatch_corner(p, rng):
         untrimmed.append(model.offset(p, model.MID_CODE, sample=sample))
         tester = model.ModelTester(p, sample)
         try:
-            result = trim(tester, lsb=LSB, vdd=TRIM_VDD)
+            result = trim(tester, supply_range=0, lsb=LSB)
             code = result.code
             residual.append(result.residual)
         except TrimError as error:
