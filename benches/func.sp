@@ -1,6 +1,6 @@
 telvane func
 * ----------------------------------------------------------------------------
-* func.sp : whole macro, eight nodes selected in turn
+* func.sp : whole macro, eight nodes of both ranges selected in turn
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
@@ -28,6 +28,7 @@ telvane func
 * Force
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
+vdd18  vdd18  0      {vdd18}
 vbias  vbsup  0      {vdd}
 ibias  vbsup  ibias  1u
 
@@ -43,40 +44,42 @@ rlow   low_s  low    {rlogic}
 vtrim  t5_s   0      {vdd}
 rtrim  t5_s   trim5  {rlogic}
 
-* channel order 0 7 1 6 2 5 3 4; channel 0 from power-up, then a new select
-* every 14 us from 18 us
-vsel2  sel2_s 0      pwl(0 0 18u 0 {18u + tedge} {vdd} 32u {vdd} {32u + tedge} 0 46u 0 {46u + tedge} {vdd}
-+                        60u {vdd} {60u + tedge} 0 74u 0 {74u + tedge} {vdd} 88u {vdd} {88u + tedge} 0
-+                        102u 0 {102u + tedge} {vdd})
+* Channels 0 to 7 in turn: 0 from power-up in range 0, then a new select at
+* 18, 32, 46, 66, 80, 94 and 108 us. The range goes to 1 with channel 3 at
+* 46 us and back to 0 with channel 7 at 108 us.
+vrange range_s 0     pwl(0 0 46u 0 {46u + tedge} {vdd} 108u {vdd} {108u + tedge} 0)
+rrange range_s range {rlogic}
+vsel2  sel2_s 0      pwl(0 0 66u 0 {66u + tedge} {vdd})
 rsel2  sel2_s sel2   {rlogic}
-vsel1  sel1_s 0      pwl(0 0 18u 0 {18u + tedge} {vdd} 32u {vdd} {32u + tedge} 0 46u 0 {46u + tedge} {vdd}
-+                        74u {vdd} {74u + tedge} 0 88u 0 {88u + tedge} {vdd} 102u {vdd} {102u + tedge} 0)
+vsel1  sel1_s 0      pwl(0 0 32u 0 {32u + tedge} {vdd} 66u {vdd} {66u + tedge} 0 94u 0 {94u + tedge} {vdd})
 rsel1  sel1_s sel1   {rlogic}
-vsel0  sel0_s 0      pwl(0 0 18u 0 {18u + tedge} {vdd} 46u {vdd} {46u + tedge} 0
-+                        74u 0 {74u + tedge} {vdd} 102u {vdd} {102u + tedge} 0)
+vsel0  sel0_s 0      pwl(0 0 18u 0 {18u + tedge} {vdd} 32u {vdd} {32u + tedge} 0 46u 0 {46u + tedge} {vdd}
++                        66u {vdd} {66u + tedge} 0 80u 0 {80u + tedge} {vdd} 94u {vdd} {94u + tedge} 0
++                        108u 0 {108u + tedge} {vdd})
 rsel0  sel0_s sel0   {rlogic}
 
-vnode0 src0   0      {0.1 + 0*(vdd-0.2)/7}
+* nodes near both ends and at mid-rail of each range, all distinct
+vnode0 src0   0      0.1
 rnode0 src0   node0  {rsource}
-vnode1 src1   0      {0.1 + 1*(vdd-0.2)/7}
+vnode1 src1   0      {vdd/2}
 rnode1 src1   node1  {rsource}
-vnode2 src2   0      {0.1 + 2*(vdd-0.2)/7}
+vnode2 src2   0      {vdd - 0.1}
 rnode2 src2   node2  {rsource}
-vnode3 src3   0      {0.1 + 3*(vdd-0.2)/7}
+vnode3 src3   0      0.3
 rnode3 src3   node3  {rsource}
-vnode4 src4   0      {0.1 + 4*(vdd-0.2)/7}
+vnode4 src4   0      {vdd18 - 0.1}
 rnode4 src4   node4  {rsource}
-vnode5 src5   0      {0.1 + 5*(vdd-0.2)/7}
+vnode5 src5   0      {vdd18/2}
 rnode5 src5   node5  {rsource}
-vnode6 src6   0      {0.1 + 6*(vdd-0.2)/7}
+vnode6 src6   0      0.2
 rnode6 src6   node6  {rsource}
-vnode7 src7   0      {0.1 + 7*(vdd-0.2)/7}
+vnode7 src7   0      0.35
 rnode7 src7   node7  {rsource}
 
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdut   vdd 0 node0 node1 node2 node3 node4 node5 node6 node7 pad ibias en
+xdut   vdd vdd18 0 node0 node1 node2 node3 node4 node5 node6 node7 pad ibias en range
 +      sel2 sel1 sel0 trim5 low low low low low clk rst_n telvane
 cpad   pad    0      20p
 
@@ -84,37 +87,36 @@ cpad   pad    0      20p
 * Measures
 * ----------------------------------------------------------------------------
 * |Vpad - Vnode| 10 us after the logic closes each channel. The channel
-* closes 3.5 us after a new select (one cycle to register sel, two of gap)
-* and 5.5 us after en rises (one cycle to register en, four of lead).
+* closes 3.5 us after a new select (one cycle to register sel, two of gap),
+* 5.5 us after en rises (one cycle to register en, four of lead) and 6.5 us
+* after a change of range (one to register it, one with both supply switches
+* open, four of lead). After each change of range the pad is also read 20 us
+* after the range pin moved.
 
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
-.save v(vdd) i(vdd) v(pad) v(xdut.mux_en) v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7)
+.save v(vdd) i(vdd) i(vdd18) v(pad) v(xdut.mux_en) v(src0) v(src1) v(src2) v(src3) v(src4)
+.save v(src5) v(src6) v(src7)
 
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 20n 116u
+tran 20n 128.5u 0 100n
 let half = v(vdd)[0]/2
 set worst = 0
 set slot = 0
-foreach channel 0 7 1 6 2 5 3 4
-  if $slot = 0
-    let tclose = 7.5u
-  else
-    let tclose = 18u + ($slot - 1)*14u + 3.5u
-  end
-  let tfrom = tclose - 0.5u
-  let tto = tclose + 0.5u
+foreach tclose 7.5u 21.5u 35.5u 52.5u 69.5u 83.5u 97.5u 114.5u
+  let tfrom = $tclose - 0.5u
+  let tto = $tclose + 0.5u
   meas tran tclosed when v(xdut.mux_en)=$&half rise=1 from=$&tfrom to=$&tto
   let tsample = tclosed + 10u
   meas tran vpad_at find v(pad) at=$&tsample
-  meas tran vnode_at find v(src$channel) at=$&tsample
+  meas tran vnode_at find v(src$slot) at=$&tsample
   let error = abs(vpad_at - vnode_at)*1000
-  echo "channel $channel closed at $&tclosed s, node $&vnode_at V, pad $&vpad_at V, error $&error mV"
+  echo "channel $slot closed at $&tclosed s, node $&vnode_at V, pad $&vpad_at V, error $&error mV"
   if error > $worst
     set worst = "$&error"
   end
@@ -122,8 +124,29 @@ foreach channel 0 7 1 6 2 5 3 4
   set slot = "$&next"
 end
 echo "error_max_mv = $worst"
-meas tran idd_avg avg i(vdd) from=20u to=116u
+
+set rworst = 0
+foreach change 46u 108u
+  let tsample = $change + 20u
+  if $change eq 46u
+    set channel = 3
+  else
+    set channel = 7
+  end
+  meas tran vpad_at find v(pad) at=$&tsample
+  meas tran vnode_at find v(src$channel) at=$&tsample
+  let error = abs(vpad_at - vnode_at)*1000
+  echo "range change at $change: channel $channel, pad $&vpad_at V, node $&vnode_at V, error $&error mV 20 us after"
+  if error > $rworst
+    set rworst = "$&error"
+  end
+end
+echo "range_error_max_mv = $rworst"
+
+meas tran idd_avg avg i(vdd) from=20u to=128u
+meas tran idd18_avg avg i(vdd18) from=20u to=128u
 let idd_ua = -idd_avg*1e6
-echo "supply current with the logic clocked, average from 20 to 116 us, $&idd_ua uA"
+let idd18_ua = -idd18_avg*1e6
+echo "average supply currents with the logic clocked, 20 to 128 us: vdd $&idd_ua uA, vdd18 $&idd18_ua uA"
 .endc
 .end

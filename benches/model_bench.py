@@ -134,11 +134,15 @@ def core_deck(folder, vdd):
     return write(folder, "model_core.sp", lines)
 
 
-def closed_deck(folder, vdd):
-    """The buffer as built, node driven through 10 kOhm."""
-    lines = [header("buffer, output error")]
+def closed_deck(folder, vdd, vdd18, supply_range):
+    """The buffer as built in the range, node driven through 10 kOhm."""
+    lines = [header(f"buffer in range {supply_range}, output error")]
     lines += ["* ---- force"] + supplies(vdd)
-    lines += [element("Vsel", "sel_drive", "0", 0), element("Rsel", "sel_drive", "sel", "1k")]
+    lines += [element("Vdd18", "vdd18", "0", vdd18)]
+    for pin, level in (("rst_n", vdd), ("sup_vdd", 0 if supply_range else vdd),
+                       ("sup_18", vdd if supply_range else 0), ("sel", 0)):
+        lines += [element(f"V{pin}", f"{pin}_drive", "0", level),
+                  element(f"R{pin}", f"{pin}_drive", pin, "1k")]
     lines += trim_pins(vdd)
     lines += [element("Vin", "vin", "0", TRIM_INPUT), element("Rnode0", "vin", "node0", "10k")]
     for index, volts in enumerate(OTHER_NODES, start=1):
@@ -146,8 +150,8 @@ def closed_deck(folder, vdd):
                   element(f"Rnode{index}", f"node{index}_drive", f"node{index}", "10k")]
     lines += [element("Cpad", "pad", "0", "20p")]
     lines += ["", "* ---- device under test",
-              "Xdut vdd 0 node0 node1 node2 node3 node4 node5 node6 node7 pad ibias en en sel sel sel",
-              "+ trim5 trim4 trim3 trim2 trim1 trim0 telvane_analog",
+              "Xdut vdd vdd18 0 node0 node1 node2 node3 node4 node5 node6 node7 pad ibias rst_n",
+              "+ en en sel sel sel sup_vdd sup_18 trim5 trim4 trim3 trim2 trim1 trim0 telvane_analog",
               ".end"]
     return write(folder, "model_closed.sp", lines)
 
@@ -192,7 +196,7 @@ def noise_deck(folder, vdd):
               "Xinput   vdd 0 bus out pb nb dpa dpb dna dnb dacref telvane_input_core",
               "Xota     vdd 0 dpa dpb dna dnb out pb nb telvane_ota",
               "Xtrimdac vdd 0 dna dnb dacref trim5 trim4 trim3 trim2 trim1 trim0 telvane_trimdac",
-              "Xpad     vdd 0 out pad telvane_pad",
+              "Xpad     vdd vdd 0 out pad telvane_pad",
               ".end"]
     return write(folder, "model_noise.sp", lines)
 
@@ -345,10 +349,10 @@ def noise_bench(log, folder, vdd):
     return results
 
 
-def closed_bench(log, folder, vdd, cases):
+def closed_bench(log, folder, vdd, vdd18, supply_range, cases):
     """Output error of the buffer as built, for (Vin, code) pairs."""
     spice = Ngspice(log=log)
-    spice.load(closed_deck(folder, vdd))
+    spice.load(closed_deck(folder, vdd, vdd18, supply_range))
     errors = []
     for level, code in cases:
         spice.alter("vin", level)
@@ -362,24 +366,27 @@ def closed_bench(log, folder, vdd, cases):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def run(log, folder, vdd, temp):
-    levels = grid(vdd)
+def run(log, folder, vdd, vdd18, temp, supply_range):
+    # The block benches run the buffer's blocks, and the decoder and mux, on
+    # the range's rail: vbuf and vmax both sit on it, less the switch drop.
+    rail = vdd18 if supply_range else vdd
+    levels = grid(rail)
 
     # parameters from the block benches
-    core = core_bench(log, folder, vdd, levels)
-    ron = mux_bench(log, folder, vdd, levels)
+    core = core_bench(log, folder, rail, levels)
+    ron = mux_bench(log, folder, rail, levels)
     trim_index = int(np.argmin(np.abs(levels - TRIM_INPUT)))
-    dac = dac_bench(log, folder, vdd, float(core["i_ref"][trim_index]),
+    dac = dac_bench(log, folder, rail, float(core["i_ref"][trim_index]),
                     float(core["v_dna"][trim_index]), float(core["v_dnb"][trim_index]))
-    noise = noise_bench(log, folder, vdd)
-    parameters = model.fit(core, ron, dac, noise, vdd=vdd, temp=temp,
+    noise = noise_bench(log, folder, rail)
+    parameters = model.fit(core, ron, dac, noise, vdd=rail, temp=temp,
                            corner=os.environ["SIGNOFF_CORNER"])
     (folder / PARAMETERS).write_text(json.dumps(parameters.to_dict(), indent=1))
 
     # transistors at the comparison points
     cases = [(level, model.MID_CODE) for level in model.comparison_points(parameters)]
     cases += [(TRIM_INPUT, code) for code in TRIM_CODES]
-    measured = closed_bench(log, folder, vdd, cases)
+    measured = closed_bench(log, folder, vdd, vdd18, supply_range, cases)
     predicted = np.array([model.output_error(parameters, level, code) for level, code in cases])
     for (level, code), sim, pred in zip(cases, measured, predicted):
         note(f"Vin {level:.3f} V, code {code}: transistors {1e3 * sim:+.4f} mV, "
@@ -404,10 +411,15 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     os.chdir(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd18 = float(os.environ["SIGNOFF_VDD18"])
     temp = float(os.environ["SIGNOFF_TEMP"])
+    supply_range = float(os.environ.get("SIGNOFF_RANGE", "0"))
+    if supply_range not in (0, 1):
+        note(f"range {supply_range:g} is neither 0 nor 1")
+        return 1
     with open(folder / "model.log", "w") as log:
         try:
-            run(log, folder, vdd, temp)
+            run(log, folder, vdd, vdd18, temp, int(supply_range))
         except NgspiceError as error:
             note(f"simulation failed, see model.log: {error}")
             return 1
