@@ -81,6 +81,9 @@ xhk    hold       hold_b     vmax       vmax       sky130_fd_pr__pfet_01v8 w=0.4
 xbp    hold_b     hold       vmax       vmax       sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbn    hold_b     hold       vss        vss        sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbr    hold_b     rst_b      vss        vss        sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold starts high in a fast ramp of vmax
+xchd   hold       vmax       sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xchb   hold_b     vss        sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * Sets hold while vdd is absent. The diode keeps the series PMOS below
 * threshold with vdd present, where vmax - vdd can reach 0.75 V.
 xad    absent     absent     vmax       vmax       sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -120,6 +123,10 @@ xd81p  d8         n8         vmax       vmax       sky130_fd_pr__pfet_01v8 w=0.8
 xd81n  d8         n8         vss        vss        sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd82p  gate_18    d8         vmax       vmax       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd82n  gate_18    d8         vss        vss        sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Below about 0.8 V the drivers cannot follow a 1 us ramp of vmax, so each
+* gate is tied to vmax by a capacitor about five times its other load.
+xcgv   gate_vdd   vmax       sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcg8   gate_18    vmax       sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * ----------------------------------------------------------------------------
 * Mux enable gate
