@@ -104,7 +104,7 @@ cpad   pad    0      20p
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 20n 128.5u 0 100n
+tran 20n 128.5u
 let half = v(vdd)[0]/2
 set worst = 0
 set slot = 0
