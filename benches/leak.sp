@@ -18,33 +18,43 @@ telvane leak
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-.param rsource = 10k
-.param rlogic  = 1k
+.param range    = 0
+.param vdd18_on = 1
+.param rsource  = 10k
+.param rlogic   = 1k
 
 * ----------------------------------------------------------------------------
 * Force
 * ----------------------------------------------------------------------------
 vdd    vdd    0  {vdd}
+vdd18  vdd18  0  {vdd18 * vdd18_on}
 vss    vss    0  0
 
-ven    en_s   0  {vdd}
-vsel2  sel2_s 0  {vdd}
+* stand-in for the well switch, the higher rail
+vmax   vmax   0  {max(vdd, vdd18 * vdd18_on)}
+
+* case levels: the range's rail and the highest a node can reach
+vrail  rail   0  {vdd + range * (vdd18 - vdd)}
+vtop   top    0  {max(vdd, vdd18 * vdd18_on)}
+
+ven    en_s   0  {max(vdd, vdd18 * vdd18_on)}
+vsel2  sel2_s 0  {max(vdd, vdd18 * vdd18_on)}
 vsel1  sel1_s 0  0
-vsel0  sel0_s 0  {vdd}
+vsel0  sel0_s 0  {max(vdd, vdd18 * vdd18_on)}
 ren    en_s   en    {rlogic}
 rsel2  sel2_s sel2  {rlogic}
 rsel1  sel1_s sel1  {rlogic}
 rsel0  sel0_s sel0  {rlogic}
 
 * channel 5 is selected, the other seven are the nodes under test
-vnode0 src0   0  {vdd}
-vnode1 src1   0  {vdd}
-vnode2 src2   0  {vdd}
-vnode3 src3   0  {vdd}
-vnode4 src4   0  {vdd}
-vnode5 src5   0  0.1
-vnode6 src6   0  {vdd}
-vnode7 src7   0  {vdd}
+vnode0 src0   0  0
+vnode1 src1   0  0
+vnode2 src2   0  0
+vnode3 src3   0  0
+vnode4 src4   0  0
+vnode5 src5   0  0
+vnode6 src6   0  0
+vnode7 src7   0  0
 rnode0 src0   node0 {rsource}
 rnode1 src1   node1 {rsource}
 rnode2 src2   node2 {rsource}
@@ -57,9 +67,9 @@ rnode7 src7   node7 {rsource}
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdecode vdd vss en sel2 sel1 sel0 on0 on1 on2 on3 on4 on5 on6 on7
+xdecode vmax vss en sel2 sel1 sel0 on0 on1 on2 on3 on4 on5 on6 on7
 + onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_decode
-xmux vdd vss bus node0 node1 node2 node3 node4 node5 node6 node7
+xmux vmax vss bus node0 node1 node2 node3 node4 node5 node6 node7
 + on0 on1 on2 on3 on4 on5 on6 on7 onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_mux
 
 * buffer input load, about 1 pF
@@ -68,21 +78,31 @@ xload bus vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
-* Worst |current| of the seven deselected sources over six cases
+* Worst |current| of the seven deselected sources over six cases. A node
+* may belong to either domain in either range, so the deselected nodes go
+* up to the higher rail (top). The selected node stays inside the range,
+* whose rail (rail) is vdd in range 0 and vdd18 in range 1.
 *
 *   case   selected (bus)   deselected
-*   0      0.1 V            VDD
-*   1      VDD - 0.1 V      0 V
-*   2      0 V              VDD
-*   3      VDD              0 V
-*   4      0.1 V            VDD - 0.1 V
-*   5      VDD - 0.1 V      0.1 V
+*   0      0.1 V            top
+*   1      rail - 0.1 V     0 V
+*   2      0 V              top
+*   3      rail             0 V
+*   4      0.1 V            top - 0.1 V
+*   5      rail - 0.1 V     0.1 V
+*
+* The open channels' PMOS Vsg and well forward bias are taken from the higher
+* of node and bus, and printed as their largest values over the cases.
 
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
 .save i(vnode0) i(vnode1) i(vnode2) i(vnode3) i(vnode4) i(vnode6) i(vnode7)
-.save v(bus) v(vdd)
+.save v(bus) v(vdd) v(vdd18) v(vmax) v(rail) v(top)
+.save v(node0) v(node1) v(node2) v(node3) v(node4) v(node6) v(node7)
+.save v(onb0) v(onb1) v(onb2) v(onb3) v(onb4) v(onb6) v(onb7)
+.save v(xmux.well0) v(xmux.well1) v(xmux.well2) v(xmux.well3)
+.save v(xmux.well4) v(xmux.well6) v(xmux.well7)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -90,28 +110,33 @@ xload bus vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .control
 set num_threads=1
 op
-let supply = v(vdd)
-set supply = "$&supply"
+let rail_level = v(rail)
+let top_level  = v(top)
+set rail = "$&rail_level"
+set top  = "$&top_level"
 
 setplot const
 let selected   = vector(6)
 let deselected = vector(6)
 let selected[0]   = 0.1
-let deselected[0] = $supply
-let selected[1]   = $supply - 0.1
+let deselected[0] = $top
+let selected[1]   = $rail - 0.1
 let deselected[1] = 0
 let selected[2]   = 0
-let deselected[2] = $supply
-let selected[3]   = $supply
+let deselected[2] = $top
+let selected[3]   = $rail
 let deselected[3] = 0
 let selected[4]   = 0.1
-let deselected[4] = $supply - 0.1
-let selected[5]   = $supply - 0.1
+let deselected[4] = $top - 0.1
+let selected[5]   = $rail - 0.1
 let deselected[5] = 0.1
 
-let worst = 0
-let case  = 0
-let level = 0
+let worst     = 0
+let vsg_max   = -1
+let fwd_max   = -1
+let short_max = -1
+let case      = 0
+let level     = 0
 
 * Each op opens a new plot, so the running figures are kept in const.
 while case < 6
@@ -123,20 +148,38 @@ while case < 6
   end
   op
   let case_worst = 0
-  foreach source vnode0 vnode1 vnode2 vnode3 vnode4 vnode6 vnode7
-    let current = abs(i($source)) * 1e9
+  foreach channel 0 1 2 3 4 6 7
+    let current = abs(i(vnode$channel)) * 1e9
+    let source  = max(v(node$channel), v(bus))
+    let vsg     = (source - v(onb$channel)) * 1e3
+    let forward = (source - v(xmux.well$channel)) * 1e3
+    echo "case $&case node$channel $&current nA vsg $&vsg mV node-well $&forward mV"
     if current > case_worst
       let case_worst = current
     end
+    if vsg > vsg_max
+      let const.vsg_max = vsg
+    end
+    if forward > fwd_max
+      let const.fwd_max = forward
+    end
+  end
+  let short = (max(v(vdd), v(vdd18)) - v(vmax)) * 1e3
+  if short > short_max
+    let const.short_max = short
   end
   let bus_level = v(bus)
-  echo "case $&case bus $&bus_level V nodes $&level V worst $&case_worst nA"
+  let vmax_vdd18 = (v(vmax) - v(vdd18)) * 1e3
+  echo "case $&case bus $&bus_level V nodes $&level V worst $&case_worst nA vmax-vdd18 $&vmax_vdd18 mV"
   if case_worst > worst
     let const.worst = case_worst
   end
   let const.case = case + 1
 end
 echo "ileak_max_na = $&worst"
+echo "open_vsg_max_mv = $&vsg_max"
+echo "open_forward_max_mv = $&fwd_max"
+echo "vmax_short_mv = $&short_max"
 .endc
 
 .end

@@ -19,20 +19,29 @@ telvane mux_ron
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-.param rsource = 10k
-.param rlogic  = 1k
-.param itest   = 20n
+.param range    = 0
+.param vdd18_on = 0
+.param rsource  = 10k
+.param rlogic   = 1k
+.param itest    = 20n
 
 * ----------------------------------------------------------------------------
 * Force
 * ----------------------------------------------------------------------------
 vdd    vdd    0  {vdd}
+vdd18  vdd18  0  {vdd18 * vdd18_on}
 vss    vss    0  0
 
-ven    en_s   0  {vdd}
-vsel2  sel2_s 0  {vdd}
+* stand-in for the well switch, the higher rail
+vmax   vmax   0  {max(vdd, vdd18 * vdd18_on)}
+
+* the range's rail, top of the sweep
+vrail  rail   0  {vdd + range * (vdd18 - vdd)}
+
+ven    en_s   0  {max(vdd, vdd18 * vdd18_on)}
+vsel2  sel2_s 0  {max(vdd, vdd18 * vdd18_on)}
 vsel1  sel1_s 0  0
-vsel0  sel0_s 0  {vdd}
+vsel0  sel0_s 0  {max(vdd, vdd18 * vdd18_on)}
 ren    en_s   en    {rlogic}
 rsel2  sel2_s sel2  {rlogic}
 rsel1  sel1_s sel1  {rlogic}
@@ -55,9 +64,9 @@ itest  vss    bus   {itest}
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdecode vdd vss en sel2 sel1 sel0 on0 on1 on2 on3 on4 on5 on6 on7
+xdecode vmax vss en sel2 sel1 sel0 on0 on1 on2 on3 on4 on5 on6 on7
 + onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_decode
-xmux vdd vss bus node0 node1 node2 node3 node4 node5 node6 node7
+xmux vmax vss bus node0 node1 node2 node3 node4 node5 node6 node7
 + on0 on1 on2 on3 on4 on5 on6 on7 onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_mux
 
 * buffer input load, about 1 pF
@@ -72,7 +81,7 @@ xload bus vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
-.save v(bus) v(node5) v(src) v(vdd)
+.save v(bus) v(node5) v(src) v(rail)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -80,7 +89,7 @@ xload bus vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .control
 set num_threads=1
 op
-let top   = v(vdd) - 0.1 + 1e-6
+let top   = v(rail) - 0.1 + 1e-6
 let force = @itest[dc]
 set top   = "$&top"
 set force = "$&force"
