@@ -6,8 +6,7 @@ telvane leak
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
-.include cells/telvane_decode.spice
-.include cells/telvane_mux.spice
+.include $ROOT/cells/telvane_analog.spice
 
 * ----------------------------------------------------------------------------
 * Options
@@ -26,54 +25,53 @@ telvane leak
 * ----------------------------------------------------------------------------
 * Force
 * ----------------------------------------------------------------------------
-vdd    vdd    0  {vdd}
-vdd18  vdd18  0  {vdd18 * vdd18_on}
-vss    vss    0  0
-
-* stand-in for the well switch, the higher rail
-vmax   vmax   0  {max(vdd, vdd18 * vdd18_on)}
+vdd    vdd    0      {vdd}
+vdd18  vdd18  0      {vdd18 * vdd18_on}
+vbias  vbsup  0      {vdd}
+ibias  vbsup  ibias  1u
 
 * case levels: the range's rail and the highest a node can reach
-vrail  rail   0  {vdd + range * (vdd18 - vdd)}
-vtop   top    0  {max(vdd, vdd18 * vdd18_on)}
+vrail  rail   0      {vdd + range * (vdd18 - vdd)}
+vtop   top    0      {max(vdd, vdd18 * vdd18_on)}
 
-ven    en_s   0  {max(vdd, vdd18 * vdd18_on)}
-vsel2  sel2_s 0  {max(vdd, vdd18 * vdd18_on)}
-vsel1  sel1_s 0  0
-vsel0  sel0_s 0  {max(vdd, vdd18 * vdd18_on)}
-ren    en_s   en    {rlogic}
-rsel2  sel2_s sel2  {rlogic}
-rsel1  sel1_s sel1  {rlogic}
-rsel0  sel0_s sel0  {rlogic}
+* buffer and channel 5 enabled, code 32, the range's supply switch closed
+vhigh  high_s 0      {vdd}
+vlow   low_s  0      0
+vsupv  supv_s 0      {vdd * (1 - range)}
+vsup8  sup8_s 0      {vdd * range}
+rhigh  high_s high   {rlogic}
+rlow   low_s  low    {rlogic}
+rsupv  supv_s sup_vdd {rlogic}
+rsup8  sup8_s sup_18  {rlogic}
 
 * channel 5 is selected, the other seven are the nodes under test
-vnode0 src0   0  0
-vnode1 src1   0  0
-vnode2 src2   0  0
-vnode3 src3   0  0
-vnode4 src4   0  0
-vnode5 src5   0  0
-vnode6 src6   0  0
-vnode7 src7   0  0
-rnode0 src0   node0 {rsource}
-rnode1 src1   node1 {rsource}
-rnode2 src2   node2 {rsource}
-rnode3 src3   node3 {rsource}
-rnode4 src4   node4 {rsource}
-rnode5 src5   node5 {rsource}
-rnode6 src6   node6 {rsource}
-rnode7 src7   node7 {rsource}
+vnode0 src0   0      0
+vnode1 src1   0      0
+vnode2 src2   0      0
+vnode3 src3   0      0
+vnode4 src4   0      0
+vnode5 src5   0      0
+vnode6 src6   0      0
+vnode7 src7   0      0
+rnode0 src0   node0  {rsource}
+rnode1 src1   node1  {rsource}
+rnode2 src2   node2  {rsource}
+rnode3 src3   node3  {rsource}
+rnode4 src4   node4  {rsource}
+rnode5 src5   node5  {rsource}
+rnode6 src6   node6  {rsource}
+rnode7 src7   node7  {rsource}
+
+cpad   pad    0      20p
 
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdecode vmax vss en sel2 sel1 sel0 on0 on1 on2 on3 on4 on5 on6 on7
-+ onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_decode
-xmux vmax vss bus node0 node1 node2 node3 node4 node5 node6 node7
-+ on0 on1 on2 on3 on4 on5 on6 on7 onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_mux
-
-* buffer input load, about 1 pF
-xload bus vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* vmax comes from the well switch under its whole static load: decoder,
+* level shifters, power-on hold, supply-switch drives and the pad clamp.
+xdut   vdd vdd18 0 node0 node1 node2 node3 node4 node5 node6 node7 pad ibias
++      high high high high low high sup_vdd sup_18
++      high low low low low low telvane_analog
 
 * ----------------------------------------------------------------------------
 * Measures
@@ -98,11 +96,13 @@ xload bus vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Probe
 * ----------------------------------------------------------------------------
 .save i(vnode0) i(vnode1) i(vnode2) i(vnode3) i(vnode4) i(vnode6) i(vnode7)
-.save v(bus) v(vdd) v(vdd18) v(vmax) v(rail) v(top)
+.save v(xdut.bus) v(vdd) v(vdd18) v(xdut.vmax) v(rail) v(top)
 .save v(node0) v(node1) v(node2) v(node3) v(node4) v(node6) v(node7)
-.save v(onb0) v(onb1) v(onb2) v(onb3) v(onb4) v(onb6) v(onb7)
-.save v(xmux.well0) v(xmux.well1) v(xmux.well2) v(xmux.well3)
-.save v(xmux.well4) v(xmux.well6) v(xmux.well7)
+.save v(xdut.onb0) v(xdut.onb1) v(xdut.onb2) v(xdut.onb3) v(xdut.onb4)
+.save v(xdut.onb6) v(xdut.onb7)
+.save v(xdut.xmux.well0) v(xdut.xmux.well1) v(xdut.xmux.well2)
+.save v(xdut.xmux.well3) v(xdut.xmux.well4) v(xdut.xmux.well6)
+.save v(xdut.xmux.well7)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -132,9 +132,9 @@ let selected[5]   = $rail - 0.1
 let deselected[5] = 0.1
 
 let worst     = 0
-let vsg_max   = -1
-let fwd_max   = -1
-let short_max = -1
+let vsg_max   = -1e9
+let fwd_max   = -1e9
+let short_max = -1e9
 let case      = 0
 let level     = 0
 
@@ -150,9 +150,9 @@ while case < 6
   let case_worst = 0
   foreach channel 0 1 2 3 4 6 7
     let current = abs(i(vnode$channel)) * 1e9
-    let source  = max(v(node$channel), v(bus))
-    let vsg     = (source - v(onb$channel)) * 1e3
-    let forward = (source - v(xmux.well$channel)) * 1e3
+    let source  = max(v(node$channel), v(xdut.bus))
+    let vsg     = (source - v(xdut.onb$channel)) * 1e3
+    let forward = (source - v(xdut.xmux.well$channel)) * 1e3
     echo "case $&case node$channel $&current nA vsg $&vsg mV node-well $&forward mV"
     if current > case_worst
       let case_worst = current
@@ -164,12 +164,12 @@ while case < 6
       let const.fwd_max = forward
     end
   end
-  let short = (max(v(vdd), v(vdd18)) - v(vmax)) * 1e3
+  let short = (max(v(vdd), v(vdd18)) - v(xdut.vmax)) * 1e3
   if short > short_max
     let const.short_max = short
   end
-  let bus_level = v(bus)
-  let vmax_vdd18 = (v(vmax) - v(vdd18)) * 1e3
+  let bus_level = v(xdut.bus)
+  let vmax_vdd18 = (v(xdut.vmax) - v(vdd18)) * 1e3
   echo "case $&case bus $&bus_level V nodes $&level V worst $&case_worst nA vmax-vdd18 $&vmax_vdd18 mV"
   if case_worst > worst
     let const.worst = case_worst

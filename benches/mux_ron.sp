@@ -6,6 +6,8 @@ telvane mux_ron
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
+.include cells/telvane_supply.spice
+.include cells/telvane_levelshift.spice
 .include cells/telvane_decode.spice
 .include cells/telvane_mux.spice
 
@@ -32,20 +34,18 @@ vdd    vdd    0  {vdd}
 vdd18  vdd18  0  {vdd18 * vdd18_on}
 vss    vss    0  0
 
-* stand-in for the well switch, the higher rail
-vmax   vmax   0  {max(vdd, vdd18 * vdd18_on)}
-
 * the range's rail, top of the sweep
 vrail  rail   0  {vdd + range * (vdd18 - vdd)}
 
-ven    en_s   0  {max(vdd, vdd18 * vdd18_on)}
-vsel2  sel2_s 0  {max(vdd, vdd18 * vdd18_on)}
-vsel1  sel1_s 0  0
-vsel0  sel0_s 0  {max(vdd, vdd18 * vdd18_on)}
-ren    en_s   en    {rlogic}
-rsel2  sel2_s sel2  {rlogic}
-rsel1  sel1_s sel1  {rlogic}
-rsel0  sel0_s sel0  {rlogic}
+* channel 5 enabled, the range's supply switch closed
+vhigh  high_s 0  {vdd}
+vlow   low_s  0  0
+vsupv  supv_s 0  {vdd * (1 - range)}
+vsup8  sup8_s 0  {vdd * range}
+rhigh  high_s high    {rlogic}
+rlow   low_s  low     {rlogic}
+rsupv  supv_s sup_vdd {rlogic}
+rsup8  sup8_s sup_18  {rlogic}
 
 * Every node hangs on vin, so the deselected channels see only the few
 * millivolts across channel 5 and draw nothing from the bus.
@@ -64,7 +64,16 @@ itest  vss    bus   {itest}
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdecode vmax vss en sel2 sel1 sel0 on0 on1 on2 on3 on4 on5 on6 on7
+* vmax from the well switch, decoder inputs from the level shifters
+xsupply vdd vdd18 vss high sup_vdd_h sup_18_h mux_en_h vbuf vmax mux_en_held
++ telvane_supply
+xls_en  vdd vmax vss high    mux_en_h  telvane_levelshift
+xls_s2  vdd vmax vss high    sel2_h    telvane_levelshift
+xls_s1  vdd vmax vss low     sel1_h    telvane_levelshift
+xls_s0  vdd vmax vss high    sel0_h    telvane_levelshift
+xls_sv  vdd vmax vss sup_vdd sup_vdd_h telvane_levelshift
+xls_s8  vdd vmax vss sup_18  sup_18_h  telvane_levelshift
+xdecode vmax vss mux_en_held sel2_h sel1_h sel0_h on0 on1 on2 on3 on4 on5 on6 on7
 + onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_decode
 xmux vmax vss bus node0 node1 node2 node3 node4 node5 node6 node7
 + on0 on1 on2 on3 on4 on5 on6 on7 onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_mux
@@ -81,7 +90,7 @@ xload bus vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
-.save v(bus) v(node5) v(src) v(rail)
+.save v(bus) v(node5) v(src) v(rail) v(vmax) v(vdd) v(vdd18)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -112,6 +121,8 @@ end
 
 echo "ron_max_kohm = $&ron_max"
 echo "ron_peak_v = $&peak_v"
+let short = (max(dc1.vdd[0], dc1.vdd18[0]) - dc1.vmax[0]) * 1e3
+echo "vmax_short_mv = $&short"
 .endc
 
 .end
