@@ -90,7 +90,11 @@ xdut   vdd vdd18 0 node0 node1 node2 node3 node4 node5 node6 node7 pad ibias
 *   5      rail - 0.1 V     0.1 V
 *
 * The open channels' PMOS Vsg and well forward bias are taken from the higher
-* of node and bus, and printed as their largest values over the cases.
+* of node and bus, and printed as their largest values over the cases, with
+* the shortfall of vmax below the higher rail and the lowest vmax - vdd18.
+* Each case is a cold operating point. A dc sweep through the cases took
+* longer, because its points failed to converge from their neighbours and
+* fell back to transient operating points.
 
 * ----------------------------------------------------------------------------
 * Probe
@@ -135,6 +139,7 @@ let worst     = 0
 let vsg_max   = -1e9
 let fwd_max   = -1e9
 let short_max = -1e9
+let vmax_min  = 1e9
 let case      = 0
 let level     = 0
 
@@ -170,6 +175,9 @@ while case < 6
   end
   let bus_level = v(xdut.bus)
   let vmax_vdd18 = (v(xdut.vmax) - v(vdd18)) * 1e3
+  if vmax_vdd18 < vmax_min
+    let const.vmax_min = vmax_vdd18
+  end
   echo "case $&case bus $&bus_level V nodes $&level V worst $&case_worst nA vmax-vdd18 $&vmax_vdd18 mV"
   if case_worst > worst
     let const.worst = case_worst
@@ -180,6 +188,7 @@ echo "ileak_max_na = $&worst"
 echo "open_vsg_max_mv = $&vsg_max"
 echo "open_forward_max_mv = $&fwd_max"
 echo "vmax_short_mv = $&short_max"
+echo "vmax_vdd18_mv = $&vmax_min"
 .endc
 
 .end
