@@ -6,7 +6,11 @@ telvane leak
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
-.include $ROOT/cells/telvane_analog.spice
+.include cells/telvane_supply.spice
+.include cells/telvane_levelshift.spice
+.include cells/telvane_decode.spice
+.include cells/telvane_mux.spice
+.include cells/telvane_pad.spice
 
 * ----------------------------------------------------------------------------
 * Options
@@ -27,14 +31,13 @@ telvane leak
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
 vdd18  vdd18  0      {vdd18 * vdd18_on}
-vbias  vbsup  0      {vdd}
-ibias  vbsup  ibias  1u
+vss    vss    0      0
 
 * case levels: the range's rail and the highest a node can reach
 vrail  rail   0      {vdd + range * (vdd18 - vdd)}
 vtop   top    0      {max(vdd, vdd18 * vdd18_on)}
 
-* buffer and channel 5 enabled, code 32, the range's supply switch closed
+* channel 5 enabled, code 32, the range's supply switch closed
 vhigh  high_s 0      {vdd}
 vlow   low_s  0      0
 vsupv  supv_s 0      {vdd * (1 - range)}
@@ -62,16 +65,41 @@ rnode5 src5   node5  {rsource}
 rnode6 src6   node6  {rsource}
 rnode7 src7   node7  {rsource}
 
+* The buffer output follows the selected node, and the pad follows it.
+vout   out    src5   0
 cpad   pad    0      20p
 
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
 * vmax comes from the well switch under its whole static load: decoder,
-* level shifters, power-on hold, supply-switch drives and the pad clamp.
-xdut   vdd vdd18 0 node0 node1 node2 node3 node4 node5 node6 node7 pad ibias
-+      high high high high low high sup_vdd sup_18
-+      high low low low low low telvane_analog
+* mux, level shifters, power-on hold, supply-switch drives and the pad's
+* upper clamp. The buffer is left out, because the whole analog cell's
+* operating points at ss_cold fell back to transient ones that left the
+* node currents up to 15 nA out.
+xsupply  vdd vdd18 vss high sup_vdd_h sup_18_h mux_en_h vbuf vmax mux_en_held
++        telvane_supply
+xls_ben  vdd vmax vss high    buf_en_h  telvane_levelshift
+xls_en   vdd vmax vss high    mux_en_h  telvane_levelshift
+xls_s2   vdd vmax vss high    sel2_h    telvane_levelshift
+xls_s1   vdd vmax vss low     sel1_h    telvane_levelshift
+xls_s0   vdd vmax vss high    sel0_h    telvane_levelshift
+xls_sv   vdd vmax vss sup_vdd sup_vdd_h telvane_levelshift
+xls_s8   vdd vmax vss sup_18  sup_18_h  telvane_levelshift
+xls_t5   vdd vmax vss high    trim5_h   telvane_levelshift
+xls_t4   vdd vmax vss low     trim4_h   telvane_levelshift
+xls_t3   vdd vmax vss low     trim3_h   telvane_levelshift
+xls_t2   vdd vmax vss low     trim2_h   telvane_levelshift
+xls_t1   vdd vmax vss low     trim1_h   telvane_levelshift
+xls_t0   vdd vmax vss low     trim0_h   telvane_levelshift
+xdecode  vmax vss mux_en_held sel2_h sel1_h sel0_h on0 on1 on2 on3 on4 on5 on6 on7
++        onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_decode
+xmux     vmax vss bus node0 node1 node2 node3 node4 node5 node6 node7
++        on0 on1 on2 on3 on4 on5 on6 on7 onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_mux
+xpad     vbuf vmax vss out pad telvane_pad
+
+* buffer input load, about 1 pF
+xload    bus vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ----------------------------------------------------------------------------
 * Measures
@@ -92,21 +120,19 @@ xdut   vdd vdd18 0 node0 node1 node2 node3 node4 node5 node6 node7 pad ibias
 * The open channels' PMOS Vsg and well forward bias are taken from the higher
 * of node and bus, and printed as their largest values over the cases, with
 * the shortfall of vmax below the higher rail and the lowest vmax - vdd18.
-* Each case is a cold operating point. A dc sweep through the cases took
-* longer, because its points failed to converge from their neighbours and
-* fell back to transient operating points.
+* Each case is a cold operating point.
 
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
 .save i(vnode0) i(vnode1) i(vnode2) i(vnode3) i(vnode4) i(vnode6) i(vnode7)
-.save v(xdut.bus) v(vdd) v(vdd18) v(xdut.vmax) v(rail) v(top)
+.save v(bus) v(vdd) v(vdd18) v(vmax) v(rail) v(top)
 .save v(node0) v(node1) v(node2) v(node3) v(node4) v(node6) v(node7)
-.save v(xdut.onb0) v(xdut.onb1) v(xdut.onb2) v(xdut.onb3) v(xdut.onb4)
-.save v(xdut.onb6) v(xdut.onb7)
-.save v(xdut.xmux.well0) v(xdut.xmux.well1) v(xdut.xmux.well2)
-.save v(xdut.xmux.well3) v(xdut.xmux.well4) v(xdut.xmux.well6)
-.save v(xdut.xmux.well7)
+.save v(onb0) v(onb1) v(onb2) v(onb3) v(onb4)
+.save v(onb6) v(onb7)
+.save v(xmux.well0) v(xmux.well1) v(xmux.well2)
+.save v(xmux.well3) v(xmux.well4) v(xmux.well6)
+.save v(xmux.well7)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -155,9 +181,9 @@ while case < 6
   let case_worst = 0
   foreach channel 0 1 2 3 4 6 7
     let current = abs(i(vnode$channel)) * 1e9
-    let source  = max(v(node$channel), v(xdut.bus))
-    let vsg     = (source - v(xdut.onb$channel)) * 1e3
-    let forward = (source - v(xdut.xmux.well$channel)) * 1e3
+    let source  = max(v(node$channel), v(bus))
+    let vsg     = (source - v(onb$channel)) * 1e3
+    let forward = (source - v(xmux.well$channel)) * 1e3
     echo "case $&case node$channel $&current nA vsg $&vsg mV node-well $&forward mV"
     if current > case_worst
       let case_worst = current
@@ -169,12 +195,12 @@ while case < 6
       let const.fwd_max = forward
     end
   end
-  let short = (max(v(vdd), v(vdd18)) - v(xdut.vmax)) * 1e3
+  let short = (max(v(vdd), v(vdd18)) - v(vmax)) * 1e3
   if short > short_max
     let const.short_max = short
   end
-  let bus_level = v(xdut.bus)
-  let vmax_vdd18 = (v(xdut.vmax) - v(vdd18)) * 1e3
+  let bus_level = v(bus)
+  let vmax_vdd18 = (v(vmax) - v(vdd18)) * 1e3
   if vmax_vdd18 < vmax_min
     let const.vmax_min = vmax_vdd18
   end
