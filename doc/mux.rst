@@ -4,13 +4,19 @@ Telvane mux and decoder
 
 The mux joins one of the eight internal nodes to the buffer input (bus)
 through a transmission gate, and the decoder drives the gates of the eight
-channels from en and sel2 to sel0. The decoder is static CMOS. Each channel
+channels from en and sel2 to sel0. Both sit on vmax, the higher of vdd and
+vdd18 from the well switch of telvane_supply, so a channel blocks a node
+anywhere from 0 V to VDD18 in either range (Telvane architecture, section
+9.2). The decoder is static CMOS, and its inputs arrive at the vmax level
+from level shifters. Each channel
 has a 4-input NAND of en and the three select literals, whose output is onb_i,
 followed by an inverter, whose output is on_i. With en low every NAND output is
 high, so every channel is open. Each mux channel is four nfet_01v8_lvt with
 their body on vss in parallel with two pfet_01v8_lvt in an n-well of the
 channel's own. A well switch ties that well to the bus while the channel is
-closed and to vdd while it is open.
+closed and to vmax while it is open. An open channel therefore has its PMOS
+gate and well both on vmax, so a deselected node at VDD18 sees no forward
+junction, and its PMOS Vsg is only the shortfall of vmax below VDD18.
 Every device is a separate instance with junction areas and perimeters taken
 from its width. All figures below are from the schematic.
 
@@ -22,9 +28,10 @@ The decoder has the ports below, in netlist order.
 ================  =========  ===============================================
 Port              Direction  Description
 ================  =========  ===============================================
-vdd, vss          supply     core rail and ground
-en                in         mux enable, active high
-sel2, sel1, sel0  in         channel select, sel2 is the most significant
+vmax, vss         supply     higher of vdd and vdd18, and ground
+en                in         mux enable, active high, vmax level
+sel2, sel1, sel0  in         channel select, sel2 is the most significant,
+                             vmax level
 on0 .. on7        out        NMOS gate drive, high closes channel i
 onb0 .. onb7      out        PMOS gate drive, low closes channel i
 ================  =========  ===============================================
@@ -34,7 +41,7 @@ The mux has the ports below, in netlist order.
 ================  =========  ===============================================
 Port              Direction  Description
 ================  =========  ===============================================
-vdd, vss          supply     n-well and substrate bias
+vmax, vss         supply     open channels' n-wells, and substrate
 bus               analog     common side of the channels, to the buffer input
 node0 .. node7    analog     internal nodes, one per channel
 on0 .. on7        in         NMOS gates, from the decoder
@@ -44,9 +51,15 @@ onb0 .. onb7      in         PMOS gates, from the decoder
 2 Sizing
 ========
 
-The devices of one channel are listed below. The decoder uses minimum-size
-nfet_01v8 and pfet_01v8 (0.42/0.15 um) throughout, because its outputs need
-only settle within the two-cycle mux_en gap of the control logic.
+The devices of one channel are listed below. The decoder uses minimum-width
+devices, because its outputs need only settle within the two-cycle mux_en
+gap of the control logic. Its nfet_01v8 are 0.42/0.15 um and its pfet_01v8
+0.42/0.35 um. At 0.15 um an off pfet_01v8 with 1.89 V across it leaks 1.8 nA
+at ff_hot, and the 13 off PMOS of the decoder drew 23.5 nA from vmax, which
+the well switch must carry with a few millivolts of drop. At 0.35 um one
+leaks 4.5 pA, and the decoder and mux together draw 0.2 nA from vmax at
+ff_hot. The slowest gate drive, on5 rising at ss_cold with vmax at 1.14 V,
+reaches 90 % of vmax 77 ns after en (schematic transient).
 
 ============  ==============  =========  =====  ===================================
 Device        Type            W/L (um)   Count  Reason
@@ -58,8 +71,8 @@ xp{i}a, b     pfet_01v8_lvt   7 / 6      2      top of the range, sized by its
 xw{i}n        nfet_01v8       0.42/0.5   1      well to bus, lower half
 xw{i}p        pfet_01v8       0.42/0.5   1      well to bus, upper half, in the
                                                 channel's well
-xw{i}h        pfet_01v8       0.42/0.5   1      well to vdd while open, in a
-                                                vdd well
+xw{i}h        pfet_01v8       0.42/0.5   1      well to vmax while open, in a
+                                                vmax well
 ============  ==============  =========  =====  ===================================
 
 The architecture sets two sizing targets for a channel (Telvane
@@ -104,8 +117,8 @@ Larger channels with the well on vdd lower the peak only slowly (about
 the PMOS carries the channel and its source is 0.4 to 0.5 V below its well,
 so body effect raises its threshold by about 0.1 V. The well switch removes
 that while the channel is closed, and the peak falls to 76.4 kOhm at ss_cold.
-An open channel still has its well on vdd, so the leakage is unchanged
-(0.712 nA at ff_hot). The well capacitance of a closed channel loads the bus,
+An open channel keeps its well on the upper rail, so the leakage was
+unchanged (0.712 nA at ff_hot before the second range). The well capacitance of a closed channel loads the bus,
 and the settle bench includes it.
 
 Three changes were tried against the resistance target, and the last is
@@ -122,29 +135,54 @@ the channel is closed, as described above, and meets both.
 3 Results
 =========
 
-The table below gives the recorded results. Each comes from the named bench
-run by signoff on the schematic at the named corner. The leak bench holds
-channel 5 closed with the bus loaded by a 1 pF MIM capacitor, drives every
-node through 10 kOhm and reports the worst current of the seven deselected
-node sources over six cases: selected node at 0.1 V or 0 V with the others at
-VDD, selected node at VDD - 0.1 V or VDD with the others at 0 V, and the two
-cases with all levels 0.1 V from the rails. The mux_ron bench forces +20 nA
-and then -20 nA into the bus and sweeps the input from 0.1 V to VDD - 0.1 V in
-10 mV steps.
+The tables below give the recorded results of the second range. Each comes
+from the named bench run by signoff on the schematic
+(`signoff sim signoff/telvane.toml BENCH --corner CORNER --at NAME=VALUE`).
+In both benches vmax comes from the well switch of telvane_supply, and the
+decoder's inputs from level shifters. The leak bench holds channel 5 closed
+with the bus loaded by a 1 pF MIM capacitor, drives every node through
+10 kOhm and reports the worst current of the seven deselected node sources
+over six cases: selected node at 0.1 V or 0 V with the others at the higher
+rail (top), selected node at the range's rail less 0.1 V or at that rail
+with the others at 0 V, and the two cases with every level 0.1 V inside. It
+also carries the whole static load of vmax (the supply block, the 13 level
+shifters, the decoder, the mux and the pad) and prints the shortfall of vmax
+below the higher rail. The mux_ron bench forces +20 nA and then -20 nA into
+the bus and sweeps the input from 0.1 V to the range's rail less 0.1 V in
+10 mV steps. Its default has vdd18 at 0 V, where vmax follows vdd and the
+gate drive is lowest.
 
-============================  =======  ==============  =========  ==========
-Figure                        Corner   Value           Bench      View
-============================  =======  ==============  =========  ==========
-Ron peak (ron_max_kohm)       tt       26.9 kOhm       mux_ron    schematic
-Ron peak position             tt       0.75 V          mux_ron    schematic
-Ron peak (ron_max_kohm)       ss_cold  76.4 kOhm       mux_ron    schematic
-Ron peak position             ss_cold  0.67 V          mux_ron    schematic
-Ron peak (ron_max_kohm)       ff_hot   14.5 kOhm       mux_ron    schematic
-Ron peak position             ff_hot   0.90 V          mux_ron    schematic
-leakage (ileak_max_na)        tt       0.017 nA        leak       schematic
-leakage (ileak_max_na)        ss_cold  0.005 nA        leak       schematic
-leakage (ileak_max_na)        ff_hot   0.71 nA         leak       schematic
-============================  =======  ==============  =========  ==========
+The leakage results are listed below, in nA, with vmax - vdd18 in mV.
+
+=======  ===========  ===========  ==============  =================
+Corner   Range 0      Range 1      vdd18 at 0 V    vmax - vdd18
+=======  ===========  ===========  ==============  =================
+tt       0.0207       0.0207       0.0169          -0.021
+ss_cold  0.0076       0.0076       0.0052          -0.041
+ff_hot   0.770        0.770        0.713           -0.764
+=======  ===========  ===========  ==============  =================
+
+The worst case at ff_hot is a deselected node at 1.89 V with the bus at
+0 V. The open PMOS then has Vsg of +0.76 mV and its drain junction 0.76 mV
+forward, which is the shortfall of vmax, and the 0.85 nA target of the
+second range is met. The on-resistance results are listed below.
+
+=======  =============================  =============================
+Corner   vdd18 at 0 V (ron_max_kohm)    vdd18 present, range 0
+=======  =============================  =============================
+tt       26.9 kOhm at 0.75 V            2.73 kOhm at 1.10 V
+ss_cold  76.4 kOhm at 0.67 V            4.93 kOhm at 1.04 V
+ff_hot   14.5 kOhm at 0.90 V            2.91 kOhm at 1.22 V
+=======  =============================  =============================
+
+In range 1 at ss_cold the peak is 9.61 kOhm at 1.15 V. The pad was checked
+at ff_hot in a single operating point with vmax and vbuf at 1.89 V and the
+OTA output from 0 V to 1.89 V. The upper primary clamp then draws at most
+7.5 pA from vmax, the secondary clamps 2.7 pA from vbuf, and no terminal
+of the pad sees more than 1.89 V, so nothing else in the pad changes.
+
+The tables below were recorded in range 0 before the second range, with
+the decoder and mux on vdd.
 
 The cases of the leak bench at ff_hot are listed below. The rail cases are
 the worst because the PMOS sees Vsg = 0 there, and with the bus at a rail the
