@@ -11,6 +11,7 @@ telvane leak
 .include cells/telvane_decode.spice
 .include cells/telvane_mux.spice
 .include cells/telvane_pad.spice
+.include $ROOT/cells/telvane_select.spice
 
 * ----------------------------------------------------------------------------
 * Options
@@ -76,26 +77,11 @@ cpad   pad    0      20p
 * mux, level shifters, power-on hold, supply-switch drives and the pad's
 * upper clamp. The buffer is left out, because the whole analog cell's
 * operating points at ss_cold fell back to transient ones that left the
-* node currents up to 15 nA out.
-xsupply  vdd vdd18 vss high sup_vdd_h sup_18_h mux_en_h vbuf vmax mux_en_held
-+        telvane_supply
-xls_ben  vdd vmax vss high    buf_en_h  telvane_levelshift
-xls_en   vdd vmax vss high    mux_en_h  telvane_levelshift
-xls_s2   vdd vmax vss high    sel2_h    telvane_levelshift
-xls_s1   vdd vmax vss low     sel1_h    telvane_levelshift
-xls_s0   vdd vmax vss high    sel0_h    telvane_levelshift
-xls_sv   vdd vmax vss sup_vdd sup_vdd_h telvane_levelshift
-xls_s8   vdd vmax vss sup_18  sup_18_h  telvane_levelshift
-xls_t5   vdd vmax vss high    trim5_h   telvane_levelshift
-xls_t4   vdd vmax vss low     trim4_h   telvane_levelshift
-xls_t3   vdd vmax vss low     trim3_h   telvane_levelshift
-xls_t2   vdd vmax vss low     trim2_h   telvane_levelshift
-xls_t1   vdd vmax vss low     trim1_h   telvane_levelshift
-xls_t0   vdd vmax vss low     trim0_h   telvane_levelshift
-xdecode  vmax vss mux_en_held sel2_h sel1_h sel0_h on0 on1 on2 on3 on4 on5 on6 on7
-+        onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_decode
-xmux     vmax vss bus node0 node1 node2 node3 node4 node5 node6 node7
-+        on0 on1 on2 on3 on4 on5 on6 on7 onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_mux
+* node currents up to 15 nA out (design note 61).
+xselect  vdd vdd18 vss node0 node1 node2 node3 node4 node5 node6 node7
++        bus high high high high low high sup_vdd sup_18
++        high low low low low low vbuf vmax buf_en_h
++        trim5_h trim4_h trim3_h trim2_h trim1_h trim0_h telvane_select
 xpad     vbuf vmax vss out pad telvane_pad
 
 * buffer input load, about 1 pF
@@ -128,11 +114,11 @@ xload    bus vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .save i(vnode0) i(vnode1) i(vnode2) i(vnode3) i(vnode4) i(vnode6) i(vnode7)
 .save v(bus) v(vdd) v(vdd18) v(vmax) v(rail) v(top)
 .save v(node0) v(node1) v(node2) v(node3) v(node4) v(node6) v(node7)
-.save v(onb0) v(onb1) v(onb2) v(onb3) v(onb4)
-.save v(onb6) v(onb7)
-.save v(xmux.well0) v(xmux.well1) v(xmux.well2)
-.save v(xmux.well3) v(xmux.well4) v(xmux.well6)
-.save v(xmux.well7)
+.save v(xselect.onb0) v(xselect.onb1) v(xselect.onb2) v(xselect.onb3) v(xselect.onb4)
+.save v(xselect.onb6) v(xselect.onb7)
+.save v(xselect.xmux.well0) v(xselect.xmux.well1) v(xselect.xmux.well2)
+.save v(xselect.xmux.well3) v(xselect.xmux.well4) v(xselect.xmux.well6)
+.save v(xselect.xmux.well7)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -182,8 +168,8 @@ while case < 6
   foreach channel 0 1 2 3 4 6 7
     let current = abs(i(vnode$channel)) * 1e9
     let source  = max(v(node$channel), v(bus))
-    let vsg     = (source - v(onb$channel)) * 1e3
-    let forward = (source - v(xmux.well$channel)) * 1e3
+    let vsg     = (source - v(xselect.onb$channel)) * 1e3
+    let forward = (source - v(xselect.xmux.well$channel)) * 1e3
     echo "case $&case node$channel $&current nA vsg $&vsg mV node-well $&forward mV"
     if current > case_worst
       let case_worst = current
