@@ -72,12 +72,19 @@ rnode7 m7  node7  {rsource}
 xsupply vdd vdd18 vss rst_n sup_vdd_h sup_18_h mux_en_h vbuf vmax mux_en_held
 + telvane_supply
 
+xls_buf_en  vdd vmax vss low buf_en_h  telvane_levelshift
 xls_mux_en  vdd vmax vss low mux_en_h  telvane_levelshift
 xls_sel2    vdd vmax vss low sel2_h    telvane_levelshift
 xls_sel1    vdd vmax vss low sel1_h    telvane_levelshift
 xls_sel0    vdd vmax vss low sel0_h    telvane_levelshift
 xls_sup_vdd vdd vmax vss low sup_vdd_h telvane_levelshift
 xls_sup_18  vdd vmax vss low sup_18_h  telvane_levelshift
+xls_trim5   vdd vmax vss low trim5_h   telvane_levelshift
+xls_trim4   vdd vmax vss low trim4_h   telvane_levelshift
+xls_trim3   vdd vmax vss low trim3_h   telvane_levelshift
+xls_trim2   vdd vmax vss low trim2_h   telvane_levelshift
+xls_trim1   vdd vmax vss low trim1_h   telvane_levelshift
+xls_trim0   vdd vmax vss low trim0_h   telvane_levelshift
 
 xdecode vmax vss mux_en_held sel2_h sel1_h sel0_h on0 on1 on2 on3 on4 on5 on6 on7
 + onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 telvane_decode
@@ -88,25 +95,39 @@ xmux vmax vss bus node0 node1 node2 node3 node4 node5 node6 node7
 xload  bus   vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 cbuf   vbuf  vss  100p
 
-* Each shifter's latch starts in the state given by latch. The kit cell's
-* a_620_911 is the output's side of the latch and a_714_58 its complement.
-.ic v(xls_mux_en.xcell.a_620_911#)  = {latch*start18*vdd18}
-+   v(xls_mux_en.xcell.a_714_58#)   = {(1-latch)*start18*vdd18}
-+   v(xls_sel2.xcell.a_620_911#)    = {latch*start18*vdd18}
-+   v(xls_sel2.xcell.a_714_58#)     = {(1-latch)*start18*vdd18}
-+   v(xls_sel1.xcell.a_620_911#)    = {latch*start18*vdd18}
-+   v(xls_sel1.xcell.a_714_58#)     = {(1-latch)*start18*vdd18}
-+   v(xls_sel0.xcell.a_620_911#)    = {latch*start18*vdd18}
-+   v(xls_sel0.xcell.a_714_58#)     = {(1-latch)*start18*vdd18}
-+   v(xls_sup_vdd.xcell.a_620_911#) = {latch*start18*vdd18}
-+   v(xls_sup_vdd.xcell.a_714_58#)  = {(1-latch)*start18*vdd18}
-+   v(xls_sup_18.xcell.a_620_911#)  = {latch*start18*vdd18}
-+   v(xls_sup_18.xcell.a_714_58#)   = {(1-latch)*start18*vdd18}
+* Each shifter's latch (its output and set_b) starts in the state given by
+* latch, where start18 puts vdd18 up from t = 0.
+.ic v(buf_en_h)             = {latch*start18*vdd18}
++   v(xls_buf_en.set_b)     = {(1-latch)*start18*vdd18}
++   v(mux_en_h)             = {latch*start18*vdd18}
++   v(xls_mux_en.set_b)     = {(1-latch)*start18*vdd18}
++   v(sel2_h)               = {latch*start18*vdd18}
++   v(xls_sel2.set_b)       = {(1-latch)*start18*vdd18}
++   v(sel1_h)               = {latch*start18*vdd18}
++   v(xls_sel1.set_b)       = {(1-latch)*start18*vdd18}
++   v(sel0_h)               = {latch*start18*vdd18}
++   v(xls_sel0.set_b)       = {(1-latch)*start18*vdd18}
++   v(sup_vdd_h)            = {latch*start18*vdd18}
++   v(xls_sup_vdd.set_b)    = {(1-latch)*start18*vdd18}
++   v(sup_18_h)             = {latch*start18*vdd18}
++   v(xls_sup_18.set_b)     = {(1-latch)*start18*vdd18}
++   v(trim5_h)              = {latch*start18*vdd18}
++   v(xls_trim5.set_b)      = {(1-latch)*start18*vdd18}
++   v(trim4_h)              = {latch*start18*vdd18}
++   v(xls_trim4.set_b)      = {(1-latch)*start18*vdd18}
++   v(trim3_h)              = {latch*start18*vdd18}
++   v(xls_trim3.set_b)      = {(1-latch)*start18*vdd18}
++   v(trim2_h)              = {latch*start18*vdd18}
++   v(xls_trim2.set_b)      = {(1-latch)*start18*vdd18}
++   v(trim1_h)              = {latch*start18*vdd18}
++   v(xls_trim1.set_b)      = {(1-latch)*start18*vdd18}
++   v(trim0_h)              = {latch*start18*vdd18}
++   v(xls_trim0.set_b)      = {(1-latch)*start18*vdd18}
 
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
-* Six cases:
+* Eight cases:
 *
 *   case   order          ramp   shifter latches
 *   0      vdd18 first    1 us   from 0 V
@@ -115,6 +136,8 @@ cbuf   vbuf  vss  100p
 *   3      vdd first      1 ms   from 0 V
 *   4      vdd18 up       1 us   forced high, vdd at 0 V for 1 ms
 *   5      vdd18 up       1 us   forced low, vdd at 0 V for 1 ms
+*   6      vdd18 up       1 ms   forced high, vdd at 0 V for 1 ms
+*   7      vdd18 up       1 ms   forced low, vdd at 0 V for 1 ms
 *
 * vdd18 first holds vdd at 0 V for 1 ms after vdd18 is up; vdd first releases
 * rst_n 20 us after vdd is up and raises vdd18 1 ms after vdd.
@@ -140,8 +163,8 @@ cbuf   vbuf  vss  100p
 set num_threads=1
 
 setplot const
-let order = vector(6)
-let ramps = vector(6)
+let order = vector(8)
+let ramps = vector(8)
 let order[0] = 0
 let ramps[0] = 1u
 let order[1] = 0
@@ -154,6 +177,10 @@ let order[4] = 2
 let ramps[4] = 1u
 let order[5] = 3
 let ramps[5] = 1u
+let order[6] = 2
+let ramps[6] = 1m
+let order[7] = 3
+let ramps[7] = 1m
 
 let gate_worst   = 0
 let switch_worst = 0
@@ -168,7 +195,7 @@ let start18 = 0
 let latch = 0
 let window = vector(4)
 
-while case < 6
+while case < 8
   let const.ramp = ramps[case]
   let const.start18 = 0
   let const.latch = 0
@@ -205,7 +232,9 @@ while case < 6
     let const.window[3] = const.tend
   end
   if const.ramp gt 10u
-    let const.window[0] = 0
+    if order[case] lt 2
+      let const.window[0] = 0
+    end
     let const.window[1] = const.trel
     let const.window[2] = const.trel + 20u
   end

@@ -5,5 +5,9 @@
 * interconnect. The extracted layout replaces this file once the block is drawn.
 
 * input from the control logic and output to its block, 20 um each
-CWin   in   vss  2f
-CWout  out  vss  2f
+CWin     in     vss  2f
+CWout    out    vss  2f
+
+* inside the cell, 5 um each
+CWin_b   in_b   vss  0.5f
+CWset_b  set_b  vss  0.5f
