@@ -95,33 +95,33 @@ xmux vmax vss bus node0 node1 node2 node3 node4 node5 node6 node7
 xload  bus   vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 cbuf   vbuf  vss  100p
 
-* Each shifter's latch (its output and set_b) starts in the state given by
-* latch, where start18 puts vdd18 up from t = 0.
-.ic v(buf_en_h)             = {latch*start18*vdd18}
+* Each shifter's latch starts in the state given by latch, where start18
+* puts vdd18 up from t = 0.
+.ic v(xls_buf_en.set)       = {latch*start18*vdd18}
 +   v(xls_buf_en.set_b)     = {(1-latch)*start18*vdd18}
-+   v(mux_en_h)             = {latch*start18*vdd18}
++   v(xls_mux_en.set)       = {latch*start18*vdd18}
 +   v(xls_mux_en.set_b)     = {(1-latch)*start18*vdd18}
-+   v(sel2_h)               = {latch*start18*vdd18}
++   v(xls_sel2.set)         = {latch*start18*vdd18}
 +   v(xls_sel2.set_b)       = {(1-latch)*start18*vdd18}
-+   v(sel1_h)               = {latch*start18*vdd18}
++   v(xls_sel1.set)         = {latch*start18*vdd18}
 +   v(xls_sel1.set_b)       = {(1-latch)*start18*vdd18}
-+   v(sel0_h)               = {latch*start18*vdd18}
++   v(xls_sel0.set)         = {latch*start18*vdd18}
 +   v(xls_sel0.set_b)       = {(1-latch)*start18*vdd18}
-+   v(sup_vdd_h)            = {latch*start18*vdd18}
++   v(xls_sup_vdd.set)      = {latch*start18*vdd18}
 +   v(xls_sup_vdd.set_b)    = {(1-latch)*start18*vdd18}
-+   v(sup_18_h)             = {latch*start18*vdd18}
++   v(xls_sup_18.set)       = {latch*start18*vdd18}
 +   v(xls_sup_18.set_b)     = {(1-latch)*start18*vdd18}
-+   v(trim5_h)              = {latch*start18*vdd18}
++   v(xls_trim5.set)        = {latch*start18*vdd18}
 +   v(xls_trim5.set_b)      = {(1-latch)*start18*vdd18}
-+   v(trim4_h)              = {latch*start18*vdd18}
++   v(xls_trim4.set)        = {latch*start18*vdd18}
 +   v(xls_trim4.set_b)      = {(1-latch)*start18*vdd18}
-+   v(trim3_h)              = {latch*start18*vdd18}
++   v(xls_trim3.set)        = {latch*start18*vdd18}
 +   v(xls_trim3.set_b)      = {(1-latch)*start18*vdd18}
-+   v(trim2_h)              = {latch*start18*vdd18}
++   v(xls_trim2.set)        = {latch*start18*vdd18}
 +   v(xls_trim2.set_b)      = {(1-latch)*start18*vdd18}
-+   v(trim1_h)              = {latch*start18*vdd18}
++   v(xls_trim1.set)        = {latch*start18*vdd18}
 +   v(xls_trim1.set_b)      = {(1-latch)*start18*vdd18}
-+   v(trim0_h)              = {latch*start18*vdd18}
++   v(xls_trim0.set)        = {latch*start18*vdd18}
 +   v(xls_trim0.set_b)      = {(1-latch)*start18*vdd18}
 
 * ----------------------------------------------------------------------------

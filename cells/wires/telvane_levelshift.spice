@@ -9,5 +9,5 @@ CWin     in     vss  2f
 CWout    out    vss  2f
 
 * inside the cell, 5 um each
-CWin_b   in_b   vss  0.5f
+CWset    set    vss  0.5f
 CWset_b  set_b  vss  0.5f
