@@ -39,7 +39,8 @@ PMOS had about 0.39 V of Vsg. The kit cell is replaced by a hand-written
 shifter that pulls its latch low while vdd is absent (note 58), so no latch
 is left to fight. The bench now carries all thirteen shifters and forces
 their latches with 1 ms ramps as well as 1 us ramps. The same case gives
-0.62 nA at tt, all of it from the first 0.3 V of the vdd18 ramp (note 59).
+0.65 nA at tt, of which 0.54 nA comes from the first 0.3 V of the vdd18 ramp
+and the rest from the end of its window (note 59).
 
 With vdd first and vdd18 rising in 1 ms, neither well-switch device is on
 near the crossing of the rails. The 3 pF decoupling capacitor to vss drew
