@@ -16,6 +16,8 @@ telvane boost
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
+.param range   = 0
+.param vrail   = {range == 1 ? vdd18 : vdd}
 .param vin     = 0.3
 .param rsource = 10k
 .param rlogic  = 1k
@@ -24,12 +26,18 @@ telvane boost
 * Force
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
+vdd18  vdd18  0      {vdd18}
+vrail  rail   0      {vrail}
 vbias  vbsup  0      {vdd}
 ibias  vbsup  ibias  1u
 ven    en_s   0      {vdd}
 ren    en_s   en     {rlogic}
 vlow   low_s  0      0
 rlow   low_s  low    {rlogic}
+vsupv  supv_s 0      {range == 1 ? 0 : vdd}
+rsupv  supv_s sup_vdd {rlogic}
+vsup18 sup18_s 0     {range == 1 ? vdd : 0}
+rsup18 sup18_s sup_18 {rlogic}
 vhigh  high_s 0      {vdd}
 rhigh  high_s high   {rlogic}
 vnode  src    0      {vin}
@@ -41,9 +49,9 @@ rrest  quiet  0      {rsource}
 * ----------------------------------------------------------------------------
 * loop-gain probes between each boost amplifier's output (x) and its
 * cascode gates (y); the main loop is closed through vprobe
-xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
-+      low low low high low low low low low probe_x probe_y bpo bpg bno bng
-+      telvane_boost_probed
+xdut   vdd vdd18 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias
++      high en en low low low sup_vdd sup_18 high low low low low low
++      probe_x probe_y bpo bpg bno bng telvane_boost_probed
 vprobe probe_y probe_x dc 0 ac 0
 vprobp bpg    bpo    dc 0 ac 0
 iprobp 0      bpg    dc 0 ac 0
@@ -64,7 +72,7 @@ cpad   pad    0      20p
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
-.save v(bpg) i(vprobp) v(bng) i(vprobn) v(vdd) v(node0)
+.save v(bpg) i(vprobp) v(bng) i(vprobn) v(rail) v(xdut.vbuf) v(node0)
 .save v(probe_x) v(probe_y) v(xdut.xota.xp) v(xdut.xota.xn)
 .save @m.xdut.xota.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xota.xmpo1.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -81,18 +89,18 @@ cpad   pad    0      20p
 .control
 set num_threads=1
 op
-let points = floor((v(vdd) - 0.2)/0.05 + 0.001) + 1
+let points = floor((v(rail) - 0.2)/0.05 + 0.001) + 1
 set npoints = "$&points"
-let vtop = v(vdd) - 0.1
-let vtop_range = v(vdd) - 0.2
-let vlin = v(vdd) - 0.199
+let vtop = v(rail) - 0.1
+let vtop_range = v(rail) - 0.2
+let vlin = v(rail) - 0.199
 set vtop = "$&vtop"
 set vtop_range = "$&vtop_range"
 set vlin = "$&vlin"
 
 * output branch gain, OTA output against the inverting input, so the input
 * stage's load on inn is left out
-let bpoints = floor((v(vdd) - 0.4)/0.01 + 0.5) + 1
+let bpoints = floor((v(rail) - 0.4)/0.01 + 0.5) + 1
 set nbpoints = "$&bpoints"
 set bworst = 1000
 set bvworst = 0
@@ -201,7 +209,7 @@ let iout = abs(@m.xdut.xota.xmpo1.msky130_fd_pr__pfet_01v8_lvt[id])
 + + abs(@m.xdut.xota.xmpo2.msky130_fd_pr__pfet_01v8_lvt[id])
 + + abs(@m.xdut.xota.xmpo3.msky130_fd_pr__pfet_01v8_lvt[id])
 let ratio = 100*iout/(3*abs(@m.xdut.xota.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]))
-let vmain = 1000*(v(vdd) - v(xdut.xota.xp))
+let vmain = 1000*(v(xdut.vbuf) - v(xdut.xota.xp))
 let vcasc = 1000*(v(xdut.xota.xp) - v(probe_x))
 meas dc stack_top_pct find ratio at=$vtop
 meas dc vds_main_top_mv find vmain at=$vtop

@@ -6,6 +6,8 @@ telvane dac
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
+.include $ROOT/cells/telvane_supply.spice
+.include $ROOT/cells/telvane_levelshift.spice
 .include $ROOT/cells/telvane_bias.spice
 .include $ROOT/cells/telvane_decode.spice
 .include $ROOT/cells/telvane_mux.spice
@@ -23,6 +25,8 @@ telvane dac
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
+.param range   = 0
+.param vrail   = {range == 1 ? vdd18 : vdd}
 .param vin     = 0.3
 .param rsource = 10k
 .param rlogic  = 1k
@@ -31,12 +35,20 @@ telvane dac
 * Force
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
+vdd18  vdd18  0      {vdd18}
+vrail  rail   0      {vrail}
 vbias  vbsup  0      {vdd}
 ibias  vbsup  ibias  1u
 ven    en_s   0      {vdd}
 ren    en_s   en     {rlogic}
 vlow   low_s  0      0
 rlow   low_s  low    {rlogic}
+vhigh  high_s 0      {vdd}
+rhigh  high_s high   {rlogic}
+vsupv  supv_s 0      {range == 1 ? 0 : vdd}
+rsupv  supv_s sup_vdd {rlogic}
+vsup18 sup18_s 0     {range == 1 ? vdd : 0}
+rsup18 sup18_s sup_18 {rlogic}
 vnode  src    0      {vin}
 rnode  src    node0  {rsource}
 rrest  quiet  0      {rsource}
@@ -56,8 +68,9 @@ rtrim0 t0_s   trim0  {rlogic}
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en en
-+      low low low trim5 trim4 trim3 trim2 trim1 trim0 telvane_analog
+xdut   vdd vdd18 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias
++      high en en low low low sup_vdd sup_18 trim5 trim4 trim3 trim2 trim1 trim0
++      telvane_analog
 cpad   pad    0      20p
 
 * ----------------------------------------------------------------------------

@@ -17,6 +17,8 @@ telvane fade
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
+.param range   = 0
+.param vrail   = {range == 1 ? vdd18 : vdd}
 .param vin     = 0.3
 .param rsource = 10k
 .param rlogic  = 1k
@@ -25,12 +27,20 @@ telvane fade
 * Force
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
+vdd18  vdd18  0      {vdd18}
+vrail  rail   0      {vrail}
 vbias  vbsup  0      {vdd}
 ibias  vbsup  ibias  1u
 ven    en_s   0      {vdd}
 ren    en_s   en     {rlogic}
 vlow   low_s  0      0
 rlow   low_s  low    {rlogic}
+vhigh  high_s 0      {vdd}
+rhigh  high_s high   {rlogic}
+vsupv  supv_s 0      {range == 1 ? 0 : vdd}
+rsupv  supv_s sup_vdd {rlogic}
+vsup18 sup18_s 0     {range == 1 ? vdd : 0}
+rsup18 sup18_s sup_18 {rlogic}
 vnode  src    0      {vin}
 rnode  src    node0  {rsource}
 rrest  quiet  0      {rsource}
@@ -50,22 +60,24 @@ rtrim0 t0_s   trim0  {rlogic}
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
-+      low low low trim5 trim4 trim3 trim2 trim1 trim0 telvane_core_probed
+xdut   vdd vdd18 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias
++      high en en low low low sup_vdd sup_18 trim5 trim4 trim3 trim2 trim1 trim0
++      telvane_core_probed
 cpad   pad    0      20p
 
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
 * The code is taken from the offset at code 32 and the end-to-end LSB at
-* 0.3 V, 1.2 V and 27 C; the error is then read at three points above the
-* handover at the corner, once as built and once with +4 mV on one PMOS-pair
-* device. The figure is the largest change of error between the two.
+* 0.3 V, 27 C and the range's nominal rail (vdd 1.2 V, vdd18 1.8 V); the
+* error is then read at three points above the handover at the corner,
+* once as built and once with +4 mV on one PMOS-pair device. The figure is
+* the largest change of error between the two.
 
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
-.save v(pad) v(vdd) v(src)
+.save v(pad) v(vdd) v(vdd18) v(rail) v(src)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -74,7 +86,11 @@ cpad   pad    0      20p
 set num_threads=1
 op
 let supply = v(vdd)
+let supply18 = v(vdd18)
+let rail = v(rail)
 set corner_vdd = "$&supply"
+set corner_vdd18 = "$&supply18"
+set corner_rail = "$&rail"
 set corner_temp = "$temp"
 
 setplot const
@@ -92,8 +108,10 @@ foreach delta 0 0.004
 
   * trim condition
   alter vdd dc = 1.2
+  alter vdd18 dc = 1.8
   alter vbias dc = 1.2
   alter ven dc = 1.2
+  alter vhigh dc = 1.2
   option temp = 27
   alter vnode dc = 0.3
   foreach source vtrim4 vtrim3 vtrim2 vtrim1 vtrim0
@@ -117,8 +135,10 @@ foreach delta 0 0.004
 
   * code and corner supply and temperature
   alter vdd dc = $corner_vdd
+  alter vdd18 dc = $corner_vdd18
   alter vbias dc = $corner_vdd
   alter ven dc = $corner_vdd
+  alter vhigh dc = $corner_vdd
   option temp = $corner_temp
   let const.remaining = code
   foreach weight 32 16 8 4 2 1
@@ -145,7 +165,7 @@ foreach delta 0 0.004
     end
   end
   foreach margin 0.25 0.17 0.1
-    let const.level = $corner_vdd - $margin
+    let const.level = $corner_rail - $margin
     alter vnode dc = $&level
     op
     let const.errors[point] = (v(pad) - v(src))*1000

@@ -16,6 +16,8 @@ telvane gain
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
+.param range   = 0
+.param vrail   = {range == 1 ? vdd18 : vdd}
 .param vin     = 0.3
 .param rsource = 10k
 .param rlogic  = 1k
@@ -24,12 +26,18 @@ telvane gain
 * Force
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
+vdd18  vdd18  0      {vdd18}
+vrail  rail   0      {vrail}
 vbias  vbsup  0      {vdd}
 ibias  vbsup  ibias  1u
 ven    en_s   0      {vdd}
 ren    en_s   en     {rlogic}
 vlow   low_s  0      0
 rlow   low_s  low    {rlogic}
+vsupv  supv_s 0      {range == 1 ? 0 : vdd}
+rsupv  supv_s sup_vdd {rlogic}
+vsup18 sup18_s 0     {range == 1 ? vdd : 0}
+rsup18 sup18_s sup_18 {rlogic}
 vhigh  high_s 0      {vdd}
 rhigh  high_s high   {rlogic}
 vnode  src    0      {vin}
@@ -40,8 +48,9 @@ rrest  quiet  0      {rsource}
 * DUT
 * ----------------------------------------------------------------------------
 * loop-gain probe between the OTA output (x) and the inverting input (y)
-xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
-+      low low low high low low low low low probe_x probe_y telvane_probed
+xdut   vdd vdd18 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias
++      high en en low low low sup_vdd sup_18 high low low low low low
++      probe_x probe_y telvane_probed
 vprobe probe_y probe_x dc 0 ac 1 0
 iprobe 0 probe_y dc 0 ac 1 90
 cpad   pad    0      20p
@@ -60,7 +69,7 @@ cpad   pad    0      20p
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
-.save v(probe_y) i(vprobe) v(vdd)
+.save v(probe_y) i(vprobe) v(rail)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -68,7 +77,7 @@ cpad   pad    0      20p
 .control
 set num_threads=1
 op
-let points = floor((v(vdd) - 0.4)/0.01 + 0.5) + 1
+let points = floor((v(rail) - 0.4)/0.01 + 0.5) + 1
 set npoints = "$&points"
 set index = 0
 set gworst = 1000

@@ -16,6 +16,8 @@ telvane input
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
+.param range   = 0
+.param vrail   = {range == 1 ? vdd18 : vdd}
 .param rsource = 10k
 .param rlogic  = 1k
 
@@ -23,33 +25,40 @@ telvane input
 * Force
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
+vdd18  vdd18  0      {vdd18}
+vrail  rail   0      {vrail}
 vbias  vbsup  0      {vdd}
 ibias  vbsup  ibias  1u
 ven    en_s   0      {vdd}
 ren    en_s   en     {rlogic}
 vlow   low_s  0      0
 rlow   low_s  low    {rlogic}
+vsupv  supv_s 0      {range == 1 ? 0 : vdd}
+rsupv  supv_s sup_vdd {rlogic}
+vsup18 sup18_s 0     {range == 1 ? vdd : 0}
+rsup18 sup18_s sup_18 {rlogic}
 vhigh  high_s 0      {vdd}
 rhigh  high_s high   {rlogic}
 rrest  quiet  0      {rsource}
-* 5 mV/ms from 0.1 V up to VDD - 0.1 V and back, 100 us at each end and
+* 5 mV/ms from 0.1 V up to VRAIL - 0.1 V and back, 100 us at each end and
 * 100 us more after the return, so every sample lies inside the run
-vnode  src    0      pwl(0 0.1 100u 0.1 {100u + (vdd - 0.2)/5} {vdd - 0.1}
-+                        {200u + (vdd - 0.2)/5} {vdd - 0.1}
-+                        {200u + 2*(vdd - 0.2)/5} 0.1)
+vnode  src    0      pwl(0 0.1 100u 0.1 {100u + (vrail - 0.2)/5} {vrail - 0.1}
++                        {200u + (vrail - 0.2)/5} {vrail - 0.1}
++                        {200u + 2*(vrail - 0.2)/5} 0.1)
 rnode  src    node0  {rsource}
 
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
-+      low low low high low low low low low telvane_core_probed
+xdut   vdd vdd18 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias
++      high en en low low low sup_vdd sup_18 high low low low low low
++      telvane_core_probed
 cpad   pad    0      20p
 
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
-* Code 32, Vin ramped up and then down between 0.1 V and VDD - 0.1 V. The
+* Code 32, Vin ramped up and then down between 0.1 V and VRAIL - 0.1 V. The
 * ramps replace .dc sweeps, whose every point signoff's HSPICE compatibility
 * mode solves from a cold operating point. The fade and the return sources
 * settle slowly, so at 0.05 V/ms the two directions still differed by
@@ -69,7 +78,7 @@ cpad   pad    0      20p
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
-.save v(pad) v(src) v(vdd) v(xdut.bus) v(xdut.out)
+.save v(pad) v(src) v(rail) v(xdut.vbuf) v(xdut.bus) v(xdut.out)
 .save v(xdut.xinput.gp) v(xdut.xinput.sp) v(xdut.xinput.srp) v(xdut.xinput.srn)
 .save @m.xdut.xinput.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xinput.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -86,7 +95,7 @@ cpad   pad    0      20p
 .control
 set num_threads=1
 op
-let ramp = (v(vdd) - 0.2)/5
+let ramp = (v(rail) - 0.2)/5
 let t_top = 100u + ramp
 let t_back = 200u + ramp
 let t_end = 200u + 2*ramp
@@ -106,7 +115,7 @@ let iswitch = (@m.xdut.xinput.xmx1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xi
 let ipair_n = (@m.xdut.xinput.xmn1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xinput.xmn2.msky130_fd_pr__nfet_01v8[id])*1e6
 let itail = ipair_p + iswitch
 let moved = iswitch/itail
-let vsd_tail = v(vdd) - v(xdut.xinput.sp)
+let vsd_tail = v(xdut.vbuf) - v(xdut.xinput.sp)
 let vsd_ret_p = v(xdut.xinput.srp) - v(xdut.bus)
 let vsd_ret_n = v(xdut.xinput.srn) - v(xdut.out)
 let gm_total = (@m.xdut.xinput.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xinput.xmn1.msky130_fd_pr__nfet_01v8[gm])*1e6

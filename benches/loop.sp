@@ -6,6 +6,8 @@ telvane loop
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
+.include $ROOT/cells/telvane_supply.spice
+.include $ROOT/cells/telvane_levelshift.spice
 .include $ROOT/cells/telvane_bias.spice
 .include $ROOT/cells/telvane_decode.spice
 .include $ROOT/cells/telvane_mux.spice
@@ -22,6 +24,8 @@ telvane loop
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
+.param range   = 0
+.param vrail   = {range == 1 ? vdd18 : vdd}
 .param vin     = 0.3
 .param rsource = 10k
 .param rlogic  = 1k
@@ -31,12 +35,18 @@ telvane loop
 * Force
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
+vdd18  vdd18  0      {vdd18}
+vrail  rail   0      {vrail}
 vbias  vbsup  0      {vdd}
 ibias  vbsup  ibias  1u
 ven    en_s   0      {vdd}
 ren    en_s   en     {rlogic}
 vlow   low_s  0      0
 rlow   low_s  low    {rlogic}
+vsupv  supv_s 0      {range == 1 ? 0 : vdd}
+rsupv  supv_s sup_vdd {rlogic}
+vsup18 sup18_s 0     {range == 1 ? vdd : 0}
+rsup18 sup18_s sup_18 {rlogic}
 vhigh  high_s 0      {vdd}
 rhigh  high_s high   {rlogic}
 vnode  src    0      {vin}
@@ -47,8 +57,9 @@ rrest  quiet  0      {rsource}
 * DUT
 * ----------------------------------------------------------------------------
 * loop-gain probe between the OTA output (x) and the inverting input (y)
-xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en
-+      low low low high low low low low low probe_x probe_y telvane_probed
+xdut   vdd vdd18 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias
++      high en en low low low sup_vdd sup_18 high low low low low low
++      probe_x probe_y telvane_probed
 vprobe probe_y probe_x dc 0 ac 1
 iprobe 0 probe_y dc 0 ac 0
 cpad   pad    0      {cpad}
@@ -62,7 +73,7 @@ cpad   pad    0      {cpad}
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
-.save v(probe_y) i(vprobe) v(vdd)
+.save v(probe_y) i(vprobe) v(rail)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -70,7 +81,7 @@ cpad   pad    0      {cpad}
 .control
 set num_threads=1
 op
-let points = floor((v(vdd) - 0.2)/0.05 + 0.5) + 1
+let points = floor((v(rail) - 0.2)/0.05 + 0.5) + 1
 set npoints = "$&points"
 set loads = ( 20p 2p )
 foreach load $loads

@@ -16,6 +16,8 @@ telvane noise
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
+.param range   = 0
+.param vrail   = {range == 1 ? vdd18 : vdd}
 .param vin     = 0.3
 .param rsource = 10k
 .param rlogic  = 1k
@@ -24,12 +26,18 @@ telvane noise
 * Force
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
+vdd18  vdd18  0      {vdd18}
+vrail  rail   0      {vrail}
 vbias  vbsup  0      {vdd}
 ibias  vbsup  ibias  1u
 ven    en_s   0      {vdd}
 ren    en_s   en     {rlogic}
 vlow   low_s  0      0
 rlow   low_s  low    {rlogic}
+vsupv  supv_s 0      {range == 1 ? 0 : vdd}
+rsupv  supv_s sup_vdd {rlogic}
+vsup18 sup18_s 0     {range == 1 ? vdd : 0}
+rsup18 sup18_s sup_18 {rlogic}
 vhigh  high_s 0      {vdd}
 rhigh  high_s high   {rlogic}
 rrest  quiet  0      {rsource}
@@ -39,8 +47,9 @@ rnode  src    node0  {rsource}
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en en
-+      low low low high low low low low low telvane_analog
+xdut   vdd vdd18 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias
++      high en en low low low sup_vdd sup_18 high low low low low low
++      telvane_analog
 cpad   pad    0      20p
 
 * ----------------------------------------------------------------------------

@@ -6,6 +6,8 @@ telvane settle
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
+.include $ROOT/cells/telvane_supply.spice
+.include $ROOT/cells/telvane_levelshift.spice
 .include $ROOT/cells/telvane_bias.spice
 .include $ROOT/cells/telvane_decode.spice
 .include $ROOT/cells/telvane_mux.spice
@@ -22,6 +24,8 @@ telvane settle
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
+.param range   = 0
+.param vrail   = {range == 1 ? vdd18 : vdd}
 .param rsource = 10k
 .param rlogic  = 1k
 
@@ -29,27 +33,35 @@ telvane settle
 * Force
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
+vdd18  vdd18  0      {vdd18}
+vrail  rail   0      {vrail}
 vbias  vbsup  0      {vdd}
 ibias  vbsup  ibias  1u
 ven    en_s   0      {vdd}
 ren    en_s   en     {rlogic}
 vlow   low_s  0      0
 rlow   low_s  low    {rlogic}
+vsupv  supv_s 0      {range == 1 ? 0 : vdd}
+rsupv  supv_s sup_vdd {rlogic}
+vsup18 sup18_s 0     {range == 1 ? vdd : 0}
+rsup18 sup18_s sup_18 {rlogic}
 vhigh  high_s 0      {vdd}
 rhigh  high_s high   {rlogic}
 rrest  quiet  0      {rsource}
-* steps of 400 mV every 20 us with 10 ns edges: up to the mux peak, back,
-* down across the handover to the mux peak, and back up
+* steps every 20 us with 10 ns edges: 0.3 V to 0.7 V and back, up to
+* VRAIL - 0.1 V, down 400 mV across the handover and back up
 vnode  src    0      pwl(0 0.3 1u 0.3 1.01u 0.7 21u 0.7 21.01u 0.3 41u 0.3
-+                        41.01u {vdd-0.1} 61u {vdd-0.1} 61.01u 0.7 81u 0.7
-+                        81.01u {vdd-0.1})
++                        41.01u {vrail-0.1} 61u {vrail-0.1}
++                        61.01u {vrail-0.5} 81u {vrail-0.5}
++                        81.01u {vrail-0.1})
 rnode  src    node0  {rsource}
 
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en en
-+      low low low high low low low low low telvane_analog
+xdut   vdd vdd18 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias
++      high en en low low low sup_vdd sup_18 high low low low low low
++      telvane_analog
 cpad   pad    0      20p
 
 * ----------------------------------------------------------------------------

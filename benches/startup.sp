@@ -16,6 +16,8 @@ telvane startup
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
+.param range   = 0
+.param vrail   = {range == 1 ? vdd18 : vdd}
 .param vin     = 0.3
 .param rsource = 10k
 .param rlogic  = 1k
@@ -28,6 +30,8 @@ telvane startup
 * operating point, and a ramp from 0 V for the transient, which starts from
 * every node at 0 V (uic).
 vdd    vdd    0      dc {vdd} pwl(0 0 {tramp} {vdd})
+vdd18  vdd18  0      dc {vdd18} pwl(0 0 {tramp} {vdd18})
+vrail  rail   0      {vrail}
 vbias  vbsup  0      dc {vdd} pwl(0 0 {tramp} {vdd})
 ibias  vbsup  ibias  dc 1u pwl(0 0 {tramp} 1u)
 ven    en_s   0      dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -36,6 +40,10 @@ vlow   low_s  0      0
 rlow   low_s  low    {rlogic}
 vhigh  high_s 0      dc {vdd} pwl(0 0 {tramp} {vdd})
 rhigh  high_s high   {rlogic}
+vsupv  supv_s 0      dc {range == 1 ? 0 : vdd} pwl(0 0 {tramp} {range == 1 ? 0 : vdd})
+rsupv  supv_s sup_vdd {rlogic}
+vsup18 sup18_s 0     dc {range == 1 ? vdd : 0} pwl(0 0 {tramp} {range == 1 ? vdd : 0})
+rsup18 sup18_s sup_18 {rlogic}
 vnode  src    0      dc {vin} pwl(0 0 {tramp} {vin})
 rnode  src    node0  {rsource}
 rrest  quiet  0      {rsource}
@@ -43,8 +51,9 @@ rrest  quiet  0      {rsource}
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdut   vdd 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias en en
-+      low low low high low low low low low telvane_analog
+xdut   vdd vdd18 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias
++      high en en low low low sup_vdd sup_18 high low low low low low
++      telvane_analog
 cpad   pad    0      20p
 
 * ----------------------------------------------------------------------------
@@ -56,7 +65,7 @@ cpad   pad    0      20p
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
-.save v(vdd) v(pad)
+.save v(rail) v(pad)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -64,7 +73,7 @@ cpad   pad    0      20p
 .control
 set num_threads=1
 op
-let vhigh_in = v(vdd) - 0.15
+let vhigh_in = v(rail) - 0.15
 set inputs = ( 0.3 "$&vhigh_in" )
 set pad_worst = 0
 foreach vstart $inputs
