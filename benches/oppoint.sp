@@ -91,8 +91,8 @@ set supply = "$&supply"
 
 setplot const
 let change_max = 0
-let idd_r1_max = 0
-let idd18_r1_max = 0
+let idd_r1_max = -1e9
+let idd18_r1_max = -1e9
 let unit_r0 = 0
 let code = 0
 let bit = 0

@@ -26,6 +26,7 @@ telvane settle
 * ----------------------------------------------------------------------------
 .param range   = 0
 .param vrail   = {range == 1 ? vdd18 : vdd}
+.param vback   = {range == 1 ? vdd18 - 0.5 : 0.7}
 .param rsource = 10k
 .param rlogic  = 1k
 
@@ -48,11 +49,13 @@ rsup18 sup18_s sup_18 {rlogic}
 vhigh  high_s 0      {vdd}
 rhigh  high_s high   {rlogic}
 rrest  quiet  0      {rsource}
-* steps every 20 us with 10 ns edges: 0.3 V to 0.7 V and back, up to
-* VRAIL - 0.1 V, down 400 mV across the handover and back up
+* steps every 20 us with 10 ns edges: up to the mux peak, back, up to
+* VRAIL - 0.1 V, down across the handover to vback and back up. In range 1
+* vback is 400 mV below the top, since the handover moves up to about
+* VDD18 - 0.32 V and the mux peak no longer lies on that path.
 vnode  src    0      pwl(0 0.3 1u 0.3 1.01u 0.7 21u 0.7 21.01u 0.3 41u 0.3
 +                        41.01u {vrail-0.1} 61u {vrail-0.1}
-+                        61.01u {vrail-0.5} 81u {vrail-0.5}
++                        61.01u {vback} 81u {vback}
 +                        81.01u {vrail-0.1})
 rnode  src    node0  {rsource}
 

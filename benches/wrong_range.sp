@@ -110,7 +110,7 @@ echo "clip_below_rail_mv = $&clip_margin"
 let error = (v(pad) - v(src1))*1000
 let band = abs(error)
 meas tran t_last when band=1 cross=last from=302u to=330u
-meas tran error_end_mv find error at=330u
+meas tran error_end_mv find error at=329u
 let recovery = (t_last - 302u)*1e6
 echo "recovery_us = $&recovery"
 .endc
