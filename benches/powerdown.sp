@@ -74,8 +74,10 @@ set num_threads=1
 tran 100n 400u
 let idd_ua = -i(vdd)*1e6
 let idd_na = -i(vdd)*1e9
+let idd18_ua = -i(vdd18)*1e6
 let idd18_na = -i(vdd18)*1e9
 meas tran idd_on_ua  avg idd_ua from=15u  to=20u
+meas tran idd18_on_ua avg idd18_ua from=15u to=20u
 meas tran idd_off_na avg idd_na from=380u to=400u
 meas tran idd18_off_na avg idd18_na from=380u to=400u
 .endc

@@ -1,0 +1,46 @@
+65 Supply current from vdd18 over its target
+=============================================
+
+With the buffer on vdd18 the current from that rail peaks at 36.2 uA at tt,
+against 30 uA (supply bench, range 1, drawn blocks extracted). The same
+figure came from the buffer of the first range run whole at 1.8 V before the
+second range was wired (36.2 uA at tt, 31.7 uA at ss_cold with 1.71 V and
+41.6 uA at ff_hot with 1.89 V). The peak sits just above the handover, at
+1.55 V, where range 0 peaks at 26.3 uA near 0.95 V. Operating points of the
+schematic at those two inputs split the rise of 8.8 uA as follows.
+
+==============================================  ==========  ==========
+Branch                                          Range 0     Range 1
+==============================================  ==========  ==========
+Generator supply (MEN), all of it               7.47 uA     12.52 uA
+Clamp-reference followers (RR1 and RR2)         1.85 uA     3.71 uA
+Fade (MPFD, MPFC, MPFS)                         0.57 uA     2.21 uA
+Reference mirror and its copies (MPR, MPO)      2.73 uA     4.53 uA
+OTA summing diodes (MPA, MPB, MPBC)             4.12 uA     5.45 uA
+OTA output devices (MPO1 to MPO3)               1.22 uA     2.70 uA
+==============================================  ==========  ==========
+
+Most of the rise is the generator, whose taps and follower resistors are
+fixed fractions of VDD, so its currents grow with the rail as the
+architecture foresaw (design review M13). The rest is the output stack and
+summing diodes, which carry more with 0.6 V more of Vds. A generator that
+drew its range-0 current in range 1 would still leave about 31 uA, so the
+input stage needs range-dependent taps or generator resistors, and the
+output stack must also give back about 1 uA. This is a change to the drawn
+input stage and OTA and is not made here.
+
+66 Bias line pb higher in range 1
+=================================
+
+One pb unit (a 2/8 pfet_01v8_lvt at 0.5 V of Vsd, placed in the oppoint
+bench) carries 0.5029 uA in range 1 against 0.4933 uA in range 0 at tt, a
+change of 1.94 % against the 1 % that design review R21 asks for. The change
+is the same at codes 0, 32 and 63, and the power-down switch and the trim
+inverters add nothing, since their gates now come from level shifters on
+vmax. The cause is the NMOS copy that feeds the pb diode (MNC1 and MNC2,
+2/8 nfet_01v8 on nb). Its drain is the pb line, which sits one PMOS Vsg
+below vbuf, so its Vds rises from 0.45 V to 1.04 V in range 1, while the
+ibias diode it copies sits at 0.66 V, and channel-length modulation adds
+1.9 % to the whole pb line. A cascode on that
+copy, or a copy of its Vds on the ibias diode, would hold the line within
+the 1 %. This is a change to the bias block and is not made here.
