@@ -44,16 +44,16 @@ rsup18 sup18_s sup_18 {rlogic}
 
 * node0 rises from inside the range to VDD18 and stays there; node1 is the
 * node in range selected afterwards
-vnode0 src0    0      pwl(0 {vstart} 20u {vstart} 220u {vdd18} 330u {vdd18})
+vnode0 src0    0      dc {vdd18} pwl(0 {vstart} 20u {vstart} 220u {vdd18} 330u {vdd18})
 rnode0 src0    node0  {rsource}
 vnode1 src1    0      {vback}
 rnode1 src1    node1  {rsource}
 rrest  quiet   0      {rsource}
 
 * the logic's select change: mux_en low for two cycles, sel0 in the middle
-vmuxen muxen_s 0      pwl(0 {vdd} 300u {vdd} 300.01u 0 302u 0 302.01u {vdd})
+vmuxen muxen_s 0      dc {vdd} pwl(0 {vdd} 300u {vdd} 300.01u 0 302u 0 302.01u {vdd})
 rmuxen muxen_s mux_en {rlogic}
-vsel0  sel0_s  0      pwl(0 0 301u 0 301.01u {vdd})
+vsel0  sel0_s  0      dc {vdd} pwl(0 0 301u 0 301.01u {vdd})
 rsel0  sel0_s  sel0   {rlogic}
 
 * ----------------------------------------------------------------------------
@@ -71,7 +71,10 @@ cpad   pad     0      20p
 * onwards. Fold-back is the largest fall of the pad below its value where
 * node0 passes the top of the range (VRAIL - 0.1 V), up to the change of
 * channel. Node1 is selected when mux_en rises at 302 us, and the recovery
-* time is the last exit of the pad from 1 mV around node1 after that.
+* time is the last exit of the pad from 1 mV around its settled value for
+* node1 after that. That value comes from an operating point in the final
+* state (the sources' dc values), so the part's own offset at code 32,
+* 3.4 mV at ff_hot, is left out of the recovery and printed apart.
 
 * ----------------------------------------------------------------------------
 * Probe
@@ -108,9 +111,15 @@ echo "clip_below_rail_mv = $&clip_margin"
 
 * recovery to node1
 let error = (v(pad) - v(src1))*1000
-let band = abs(error)
-meas tran t_last when band=1 cross=last from=302u to=330u
 meas tran error_end_mv find error at=329u
+set tran_plot = $curplot
+op
+let offset = (v(pad) - v(src1))*1000
+set offset = "$&offset"
+echo "offset_node1_mv = $offset"
+setplot $tran_plot
+let band = abs(error - $offset)
+meas tran t_last when band=1 cross=last from=302u to=330u
 let recovery = (t_last - 302u)*1e6
 echo "recovery_us = $&recovery"
 .endc

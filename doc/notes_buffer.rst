@@ -44,3 +44,16 @@ ibias diode it copies sits at 0.66 V, and channel-length modulation adds
 1.9 % to the whole pb line. A cascode on that
 copy, or a copy of its Vds on the ibias diode, would hold the line within
 the 1 %. This is a change to the bias block and is not made here.
+
+67 Error step across the handover at 1.8 V
+==========================================
+
+The untrimmed error at code 32 changes sign where the tail moves to the NMOS
+pair, and at 1.8 V that step is three times as large as at 1.2 V. On the
+input bench at tt the error runs from +3.3 mV at 0.3 V to -7.5 mV above the
+handover at 1.8 V (range 1, handover at 1.48 V), against +1.4 mV and
+-2.3 mV at 1.2 V (range 0, handover at 0.91 V). The trim zeroes the error at
+0.3 V, so a part trimmed in range 1 starts about 11 mV below its node above
+the handover, before any mismatch, against the 12 mV of output_error_r18.
+The step has not yet been traced to a device. The trim of range 1 on its
+samples will show whether the row holds.
