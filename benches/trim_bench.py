@@ -20,9 +20,9 @@ from telvane.trim import BITS, LSB, MID_CODE, TrimError, condition, trim, worst_
 OFFSET_TEMPS = (0, 70)
 SWEEP_EDGE   = 0.1
 SWEEP_STEP   = 0.01
-RAMP_RATE    = 5.0         # V/s, 5 mV/ms
+RAMP_RATE    = 10.0        # V/s, 10 mV/ms
 RAMP_HOLD    = 100e-6
-RAMP_TMAX    = 100e-6
+RAMP_TMAX    = 200e-6
 RELTOL       = 1e-5
 SENSE        = "vsense#branch"
 RAIL_GAP     = 0.2         # V, output distance from a rail for the drain margin
@@ -284,8 +284,9 @@ def run(spice, supply_range, vdd, vdd18, temp, nodes, domain_off):
     # output error at the corner
     # Signoff's HSPICE compatibility mode solves every point of a .dc sweep from a
     # cold operating point, so the sweep is a slow transient ramp instead. The
-    # fade and the return sources settle slowly, and at 5 mV/ms a ramp up and a
-    # ramp down of the input bench differ by under 0.03 mV.
+    # fade and the return sources settle slowly; at 5 mV/ms a ramp up and a
+    # ramp down of the input bench differ by under 0.03 mV, and 10 mV/ms moves
+    # the figures of a nominal run by a few microvolts (design note 73).
     tester.supply(vdd, 0.0 if domain_off else vdd18)
     tester.temperature(temp)
     tester.drive(SWEEP_EDGE)
