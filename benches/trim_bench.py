@@ -47,7 +47,9 @@ DECK = """\
 
 * ---- options
 * Trim readings resolve tenths of a millivolt at 0.3 V, where the default reltol gives 0.3 mV.
-.options reltol={reltol} klu
+* Every operating point starts cold, where the first plain Newton pass never
+* converges, so it is skipped for gmin stepping (design note 73).
+.options reltol={reltol} klu noopiter
 
 * ---- force
 {force}
