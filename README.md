@@ -27,20 +27,30 @@ production trim is Python code in `telvane/`.
 ## 1 Block diagram
 
 ```
- node0..7 ──(10 kΩ)──┐
-                     │ telvane_mux, 8 lvt transmission gates, switched wells
- en, sel2..0 ─ telvane_decode ─┴──────────── bus ──► inp
+ vdd ───┬──────────────────── telvane_supply ──────────────────────────┐
+ vdd18 ─┘  supply switch: vdd or vdd18 ──► vbuf (buffer rail)           │
+           well switch: higher rail ──► vmax, power-on hold            │
+ en, range, sel2..0, trim5..0, clk, rst_n                               │
+   └─ telvane_ctrl (on vdd) ── 13 x telvane_levelshift (vdd ► vmax) ────┤
+ node0..7 ──(10 kΩ)──┐                                                  │
+                     │ telvane_mux, 8 lvt transmission gates, wells on vmax
+        telvane_decode (on vmax) ─┴──────────── bus ──► inp
                                                      │
-   telvane_input: NMOS pair, PMOS pair behind R_ls ±, shift generator
-                  with fade, sinks and return sources, current switch
+   telvane_input (on vbuf): NMOS pair, PMOS pair behind R_ls ±, shift
+                  generator with fade, sinks and return sources, current switch
                                                      │ dpa dpb dna dnb
- trim5..0 ─ telvane_trimdac ──► telvane_ota (held summing diodes, bleeds,
-                                   boosted cascodes, B = 3)
+ trim code ─ telvane_trimdac ──► telvane_ota (on vbuf: held summing diodes,
+                                   bleeds, boosted cascodes, B = 3)
                                    │ out ──► inn (feedback)
                                    ├─ 15 pF MIM
-                                   └─ telvane_pad (clamps, 500 Ω) ──► pad (20 pF probe)
- ibias (1 µA) ─ telvane_bias ─ nb, pb lines and power-down
+                                   └─ telvane_pad (clamps on vmax and vbuf, 500 Ω) ──► pad (20 pF probe)
+ ibias (1 µA) ─ telvane_bias (on vbuf) ─ nb, pb lines and power-down
 ```
+
+The rails, level shifters, decoder and mux form one wiring cell,
+`cells/telvane_select.spice`; the buffer's blocks and the pad are wired in
+`cells/telvane_analog.spice`, and the top `cells/telvane.spice` adds the
+control logic.
 
 ## 2 Views
 
@@ -79,20 +89,27 @@ The ports of the top cell are listed below in netlist order.
 | Signal | Direction | Domain | Description |
 |---|---|---|---|
 | vdd, vss | supply | core | 1.2 V rail and ground |
+| vdd18 | supply | 1.8 V | 1.8 V rail of the transceiver's 1.8 V domain (1.71 to 1.89 V); the buffer runs from it in range 1; may be held at 0 V when range 1 is not used |
 | node0 .. node7 | analog in | core | internal nodes, source impedance up to 10 kOhm |
 | pad | analog out | core | probe pad, 20 pF with the probe, about 2 pF without |
 | ibias | analog in | core | 1 uA sourced into the macro |
 | en | digital in | core | buffer and mux enable, active high |
+| range | digital in | core | 0 for the 1.2 V range (0.1 V to VDD - 0.1 V), 1 for the 1.8 V range (0.1 V to VDD18 - 0.1 V); a node of the 1.8 V domain must be selected in range 1 |
 | sel2 .. sel0 | digital in | core | channel select, sel2 most significant |
-| trim5 .. trim0 | digital in | core | trim code, 32 is mid-code; a higher code lowers Vpad |
+| trim5 .. trim0 | digital in | core | trim code, 32 is mid-code; a higher code lowers Vpad; the code found for the selected range |
 | clk | digital in | core | 1 MHz control clock |
-| rst_n | digital in | core | asynchronous reset, active low; opens every channel, powers the buffer down and sets the trim code to 32 |
+| rst_n | digital in | core | asynchronous reset, active low; opens every channel and both supply switches, powers the buffer down, sets range 0 and the trim code to 32 |
 
-en, sel and trim are registered on the rising edge of clk by the control
-logic `telvane_ctrl`. After en rises the buffer is enabled first and the
-selected channel closes four cycles later, and a new select opens the channel
-for two cycles and changes the decoder's select only in the middle of that
-gap (`doc/logic.rst`).
+en, range, sel and trim are registered on the rising edge of clk by the
+control logic `telvane_ctrl`. After en rises the buffer is enabled first and
+the selected channel closes four cycles later, and a new select opens the
+channel for two cycles and changes the decoder's select only in the middle of
+that gap. A change of range opens the channel, powers the buffer down and
+opens the closed supply switch; one cycle later the other switch closes and
+the buffer is enabled, and the channel closes four cycles after that
+(`doc/logic.rst`). A node above VDD selected in range 0 draws up to 10 uA
+from the node (design review R23), so nodes of the 1.8 V domain are selected
+in range 1.
 
 ## 4 Results
 
