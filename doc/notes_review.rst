@@ -13,10 +13,8 @@ extracted, commit 75d55cb), repeated under signoff's start-up file.
 Run, ss_cold, loop bench                      20 pF        Lifted       Worst Vin
 ===========================================  ===========  ===========  =========
 as drawn                                      65.30 deg    50.01 deg    0.75 V
-MPH and MNY gates fed from copies of          67.87 deg    53.49 deg    0.75 V
-dpa and dna, their gate area off the poles
-boost-loop MIMs (on bng and bpg) at half      65.32 deg    49.76 deg    0.75 V
-area
+MPH and MNY gates on copies of dpa and dna    67.87 deg    53.49 deg    0.75 V
+boost-loop MIMs on bng and bpg at half area   65.32 deg    49.76 deg    0.75 V
 ===========================================  ===========  ===========  =========
 
 The copies were fed by ideal unity-gain sources in the scratch netlist, so
@@ -76,8 +74,7 @@ MNA, MNAC, MNO1 to MNO3                                 0.57         +0.14
 bleeds                                                  0.40         -0.08
 boost amplifiers, hold references, copies, cascodes     0.23         -0.02
 return sources, sinks and their resistors               0.06         -0.03
-rest (PMOS pair, tails, switch, generator, fade, DAC,   0.53         +0.01
-bias, mux)
+rest: PMOS pair, tails, switch, generator, fade, DAC    0.53         +0.01
 ======================================================  ===========  ==========
 
 The NMOS pair and its loads take 1.81 mV sigma, and the MPB to MPBC mirror
