@@ -1,5 +1,5 @@
 75 Phase margin taken by the hold-reference copies
-=================================================
+==================================================
 
 The boost-amplifier redesign of design note 54 lowered the main loop's phase
 margin at ss_cold from 70.5 to 65.3 degrees and the probe-lifted margin from
