@@ -57,3 +57,29 @@ handover at 1.8 V (range 1, handover at 1.48 V), against +1.4 mV and
 the handover, before any mismatch, against the 12 mV of output_error_r18.
 The step has not yet been traced to a device. The trim of range 1 on its
 samples will show whether the row holds.
+
+68 Recovery from a wrong range measured against the node
+========================================================
+
+The first wrong_range bench timed the recovery as the last exit of the pad
+from 1 mV around the node selected afterwards (0.3 V). At ff_hot it printed
+7.9 us, yet the pad ended 3.45 mV from the node, which is the part's own
+offset at code 32 and not a trace of the wrong range. The last exit it found
+was the pad passing through the band on its way to that offset. The bench
+now takes the pad's settled value for the node from an operating point in
+the final state (each source's dc value is its final level) and times the
+recovery against that value, and prints the offset apart.
+
+69 Settling in range 0 moved by the channel gate drive
+======================================================
+
+With the benches on the new ports, the settling bench in range 0 at tt gave
+6.95 us against the 7.43 us recorded before the second range. That is a
+move of 0.48 us, where the architecture allows a tenth of the 2.57 us
+margin (0.26 us). With vdd18 at 0 V the same deck gives 7.42 us, so the
+whole move comes from vmax: with vdd18 present the decoder drives the
+channel gates to 1.8 V instead of 1.2 V and the channel's resistance falls,
+as the architecture says it will for the on-resistance. The worst step is
+still the one from 0.3 V to VDD - 0.1 V. The bench is left as it is, and
+the settling row joins deselected_leakage among the range-0 rows that the
+gate drive moves.
