@@ -3,8 +3,9 @@
 
 With the buffer on vdd18 the current from that rail peaks at 36.2 uA at tt,
 against 30 uA (supply bench, range 1, drawn blocks extracted), and 31.7 uA
-at ss_cold and 41.7 uA at ff_hot. The same figures came from the buffer of the first range run whole at 1.8 V before the
-second range was wired, with its vdd at 1.80, 1.71 and 1.89 V. The peak sits just above the handover, at
+at ss_cold and 41.7 uA at ff_hot. The same figures came from the buffer of
+the first range run whole at 1.8 V before the second range was wired, with
+its vdd at 1.80, 1.71 and 1.89 V. The peak sits just above the handover, at
 1.55 V, where range 0 peaks at 26.3 uA near 0.95 V. Operating points of the
 schematic at those two inputs split the rise of 8.8 uA as follows.
 
@@ -33,16 +34,16 @@ input stage and OTA and is not made here.
 
 One pb unit (a 2/8 pfet_01v8_lvt at 0.5 V of Vsd, placed in the oppoint
 bench) carries 0.5029 uA in range 1 against 0.4933 uA in range 0 at tt, a
-change of 1.94 % against the 1 % that design review R21 asks for (1.52 %
-at ff_hot). The change is the same at codes 0, 32 and 63, and the power-down switch and the trim
-inverters add nothing, since their gates now come from level shifters on
-vmax. The cause is the NMOS copy that feeds the pb diode (MNC1 and MNC2,
-2/8 nfet_01v8 on nb). Its drain is the pb line, which sits one PMOS Vsg
-below vbuf, so its Vds rises from 0.45 V to 1.04 V in range 1, while the
-ibias diode it copies sits at 0.66 V, and channel-length modulation adds
-1.9 % to the whole pb line. A cascode on that
-copy, or a copy of its Vds on the ibias diode, would hold the line within
-the 1 %. This is a change to the bias block and is not made here.
+change of 1.94 % against the 1 % that design review R21 asks for (1.52 % at
+ff_hot). The change is the same at codes 0, 32 and 63, and the power-down
+switch and the trim inverters add nothing, since their gates now come from
+level shifters on vmax. The cause is the NMOS copy that feeds the pb diode
+(MNC1 and MNC2, 2/8 nfet_01v8 on nb). Its drain is the pb line, which sits
+one PMOS Vsg below vbuf, so its Vds rises from 0.45 V to 1.04 V in range 1,
+while the ibias diode it copies sits at 0.66 V, and channel-length
+modulation adds 1.9 % to the whole pb line. A cascode on that copy, or a
+copy of its Vds on the ibias diode, would hold the line within the 1 %. This
+is a change to the bias block and is not made here.
 
 67 Error step across the handover at 1.8 V
 ==========================================
