@@ -74,12 +74,12 @@ recovery against that value, and prints the offset apart.
 ======================================================
 
 With the benches on the new ports, the settling bench in range 0 at tt gave
-6.95 us against the 7.43 us recorded before the second range. That is a
-move of 0.48 us, where the architecture allows a tenth of the 2.57 us
-margin (0.26 us). With vdd18 at 0 V the same deck gives 7.42 us, so the
-whole move comes from vmax: with vdd18 present the decoder drives the
-channel gates to 1.8 V instead of 1.2 V and the channel's resistance falls,
-as the architecture says it will for the on-resistance. The step that
-moves is the last, from 0.7 V back up to VDD - 0.1 V (7.42 to 6.81 us),
-and the worst is now the step from 0.3 V to VDD - 0.1 V. The deck is left as it is, since
-the move is in the row's favour and belongs to the mux, not to the bench.
+6.95 us against the 7.43 us recorded before the second range. That is a move
+of 0.48 us, where the architecture allows a tenth of the 2.57 us margin
+(0.26 us). With vdd18 at 0 V the same deck gives 7.42 us, so the whole move
+comes from vmax: with vdd18 present the decoder drives the channel gates to
+1.8 V instead of 1.2 V and the channel's resistance falls, as the
+architecture says it will for the on-resistance. The step that moves is the
+last, from 0.7 V back up to VDD - 0.1 V (7.42 to 6.81 us), and the worst is
+now the step from 0.3 V to VDD - 0.1 V. The deck is left as it is, since the
+move is in the row's favour and belongs to the mux, not to the bench.
