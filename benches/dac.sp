@@ -20,7 +20,9 @@ telvane dac
 * Options
 * ----------------------------------------------------------------------------
 * a step of 0.3 mV must resolve to a few uV at a 0.3 V node
-.options reltol=1e-5 klu
+* Each operating point starts cold, where the first plain Newton pass does
+* not converge, so it goes straight to gmin stepping (design note 73).
+.options reltol=1e-5 klu noopiter
 
 * ----------------------------------------------------------------------------
 * Parameters

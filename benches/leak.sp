@@ -17,7 +17,9 @@ telvane leak
 * Options
 * ----------------------------------------------------------------------------
 * The cold corners leak a few picoamps per node, below the default abstol.
-.options abstol=1e-15 klu
+* Each operating point starts cold, where the first plain Newton pass does
+* not converge, so it goes straight to gmin stepping (design note 73).
+.options abstol=1e-15 klu noopiter
 
 * ----------------------------------------------------------------------------
 * Parameters

@@ -19,7 +19,9 @@ telvane loop
 * ----------------------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------------------
-.options reltol=1e-4 klu
+* Each operating point starts cold, where the first plain Newton pass does
+* not converge, so it goes straight to gmin stepping (design note 73).
+.options reltol=1e-4 klu noopiter
 
 * ----------------------------------------------------------------------------
 * Parameters

@@ -72,7 +72,9 @@ HEAD = """\
 """
 
 
-def header(title, options=f"reltol={RELTOL}"):
+# Operating points start cold, where the first plain Newton pass does not
+# converge, so they go straight to gmin stepping (design note 73).
+def header(title, options=f"reltol={RELTOL} noopiter"):
     return HEAD.format(title=title, corner=os.environ["SIGNOFF_CORNER"],
                        header=os.environ["SIGNOFF_HEADER"],
                        netlist=os.environ["SIGNOFF_NETLIST"], analog=ANALOG,
@@ -158,7 +160,7 @@ def closed_deck(folder, vdd, vdd18, supply_range):
 
 def mux_deck(folder, vdd):
     """Channel 0 alone, a small test current into the bus."""
-    lines = [header("mux channel", options="reltol=1e-6 vntol=1e-9 abstol=1e-15")]
+    lines = [header("mux channel", options="reltol=1e-6 vntol=1e-9 abstol=1e-15 noopiter")]
     lines += ["* ---- force", element("Vdd", "vdd", "0", vdd),
               element("Ven", "en_drive", "0", vdd), element("Ren", "en_drive", "en", "1k"),
               element("Vsel", "sel_drive", "0", 0), element("Rsel", "sel_drive", "sel", "1k"),
@@ -184,7 +186,7 @@ def dac_deck(folder, vdd, reference, dna, dnb):
 
 def noise_deck(folder, vdd):
     """The buffer with its input stage by name, for .noise contributions, node 0 selected."""
-    lines = [header("buffer, noise", options="reltol=1e-5")]
+    lines = [header("buffer, noise", options="reltol=1e-5 noopiter")]
     lines += ["* ---- force"] + supplies(vdd) + trim_pins(vdd)
     lines += [element("Vsel", "sel_drive", "0", 0), element("Rsel", "sel_drive", "sel", "1k"),
               element("Vin", "vin", "0", f"dc {NOISE_LEVELS[0]} ac 1"),

@@ -16,7 +16,9 @@ telvane mux_ron
 * ----------------------------------------------------------------------------
 * The test current gives only a few millivolts across the channel, so the
 * operating points are solved well below the default tolerance.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15 klu
+* Each operating point starts cold, where the first plain Newton pass does
+* not converge, so it goes straight to gmin stepping (design note 73).
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 klu noopiter
 
 * ----------------------------------------------------------------------------
 * Parameters

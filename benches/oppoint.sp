@@ -11,7 +11,9 @@ telvane oppoint
 * ----------------------------------------------------------------------------
 * Options
 * ----------------------------------------------------------------------------
-.options reltol=1e-5 klu
+* Each operating point starts cold, where the first plain Newton pass does
+* not converge, so it goes straight to gmin stepping (design note 73).
+.options reltol=1e-5 klu noopiter
 
 * ----------------------------------------------------------------------------
 * Parameters
