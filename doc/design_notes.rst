@@ -953,5 +953,495 @@ output error, the gain at ff_hot (53.3 to 53.8 dB) and function at ff_hot
 (4.34 to 4.07 mV) improved. The copy devices MPH and MNY hang their gates on
 dpa and dna, which are mirror poles of the main loop, and the boost loops
 now cross near 1.8 and 2.3 MHz instead of 2 to 4 MHz; either may have taken
-the margin, and no run has yet separated them. The probe-lifted margin at
-ss_cold keeps 5 degrees above its limit.
+the margin. The probe-lifted margin at ss_cold keeps 5 degrees above its
+limit. Design note 75 separates the two causes.
+
+55 Supply switch leakage at minimum length
+==========================================
+
+With its well on vmax, the vdd switch in range 0 has 0.57 V of reverse body
+bias at ss_cold, and a pfet_01v8 at L = 0.15 um needs 184 um for 3 mV at
+30 uA. At that width the open switch leaks 132 nA between the rails at
+ff_hot, because the kit's pfet_01v8 threshold falls steeply below 0.18 um.
+At L = 0.18 um the width for 3 mV rises to 290 um and the leakage falls to
+about 2 nA. The vdd switch is now 36 devices of 10/0.18 and the vdd18 switch
+6 of them. The rails bench gives a drop of 2.52 mV in range 0 and 2.22 mV in
+range 1 at ss_cold, and 1.92 nA between the rails at ff_hot (schematic).
+
+56 Switch gates behind vmax in a fast ramp
+==========================================
+
+In the first power-up run, vdd18 rising in 1 us with vdd at 0 V, the vdd
+switch's gate fell 153 mV behind vmax (powerup bench, tt). vmax stays near
+0 V until vdd18 reaches the well switch's threshold and then catches up at
+about 3 V/us, while the gate drivers and the hold latch are below threshold.
+The hold latch also sat near 0.4 V on both sides until vmax passed 1.2 V. Each
+switch gate is now tied to vmax by a MIM capacitor (1 pF on the vdd switch,
+0.25 pF on the vdd18 switch), and the hold latch has 50 fF from hold to vmax
+and from hold_b to vss, so it comes up holding. The worst gate drop over the
+six power-up cases is now 33.2 mV at tt, 35.8 mV at ss_cold and 29.4 mV at
+ff_hot (schematic).
+
+57 Node current during power-up with slow ramps
+===============================================
+
+In the power-up bench, nodes 0 to 3 follow vdd18 and nodes 4 to 7 sit at
+0 V, and every request is low. With the decoder and mux on vmax merged in,
+the node current was 266 nA at tt, 44.1 nA at ss_cold and 14.1 nA at ff_hot
+(schematic). Three effects exceeded 1 nA, and each has been fixed.
+
+With vdd18 up first and vdd rising in 1 ms, each kit level shifter whose
+latch came up high fought its own pull-down while vdd passed 0.6 to 0.75 V,
+and the fights pulled vmax from 1.78 V to 1.41 V, so every open channel's
+PMOS had about 0.39 V of Vsg. The kit cell is replaced by a hand-written
+shifter that pulls its latch low while vdd is absent (note 58), so no latch
+is left to fight. The bench now carries all thirteen shifters and forces
+their latches with 1 ms ramps as well as 1 us ramps. The same case gives
+0.65 nA at tt, of which 0.54 nA comes from the first 0.3 V of the vdd18 ramp
+and the rest from the end of its window (note 59).
+
+With vdd first and vdd18 rising in 1 ms, neither well-switch device is on
+near the crossing of the rails. The 3 pF decoupling capacitor to vss drew
+its charging current through subthreshold conduction, and vmax fell 158 mV
+behind vdd18 at tt. The capacitor now goes from vmax to vdd18, which lifts
+vmax with vdd18 and leaves 3.5 mV of lag. At ff_hot vmax still fell 60 mV
+below both rails, because the supply block's own logic drew 13.3 nA from
+vmax. The first-stage gate drivers (pfet_01v8 0.84/0.15) leaked 6.1 nA each
+when off. Every logic PMOS in the block is now at L = 0.35 um, and the block
+draws 0.3 nA. This case now gives 0.16 nA at tt and 0.84 nA at ff_hot.
+
+A 1 us ramp with vdd18 first gave 1.10 nA at tt and 1.61 nA at ff_hot. With
+both fixes it gives 0.012 nA at tt and 0.59 nA at ff_hot.
+
+The worst switch-gate drop rose from 33 mV to 40 mV with the longer driver
+PMOS, within the 50 mV limit. A driver of twice the width did not lower it,
+because the drop arises while vmax is below the drivers' threshold, so the
+width was kept.
+
+The figures are from the powerup bench on the schematic at each corner
+(signoff sim signoff/telvane.toml powerup --corner CORNER).
+
+58 Hand-written level shifter
+=============================
+
+The kit shifter (16 devices) is replaced by an 8-device cell. Its latch is
+two nfet_01v8 1/0.15 pull-downs and two pfet_01v8 0.42/0.35 loads. The
+second pull-down has its gate on vdd and its source on the input, so it
+pulls its side low while the input is low and is off while it is high, and
+no input inverter is needed. The output is buffered by an inverter on vmax.
+A diode-connected PMOS in series with a PMOS gated by vdd pulls the latch
+low while vdd is below about vmax - 1 V. With vdd present, vmax - vdd is up
+to 0.75 V, and the stack leaks 15 pA at ff_hot.
+
+The first cut took its output straight from the latch and kept an input
+inverter. With vdd at 0 V the reset turned the output PMOS off, but nothing
+held the output low, so it drifted to 0.85 V. The decoder and supply
+request gates then drew 14 uA from vmax (operating point at tt, vdd18 up and
+vdd at 0 V). Buffering the latch node that the reset pulls high fixes this.
+The source-driven pull-down took the place of the input inverter, which
+keeps the count at 8.
+
+The levelshift bench gives a delay of at most 25.7 ns (sf_cold) and a static
+current of at most 0.28 nA (sf_hot) over tt, ss_cold, ff_hot and the eight
+skew corners (signoff sim signoff/telvane.toml levelshift --corner CORNER,
+signoff sim tools/skews.toml levelshift --corner CORNER, schematic). The
+static figure is settling current, because the same cell draws 28 pA low and
+42 pA high at ff_hot in an operating point.
+
+The switches are now drawn as fingered devices: 4 of 90/0.18 with nf = 9 for
+vdd, 2 of 30/0.18 with nf = 3 for vdd18, and one 20/2 lvt device with nf = 2
+for each side of the well switch. The rails bench gives a drop of 2.51 mV in
+range 0 and 2.21 mV in range 1 at ss_cold, and 1.83 nA between the rails at
+ff_hot (schematic). With the driver leakage gone, vmax sits 0.03 mV below the
+higher rail, so the bench marks its droop figures as printed.
+
+59 Node current early in a slow vdd18 ramp
+==========================================
+
+This item is open. At ff_hot, with vdd18 rising in 1 ms and vdd at 0 V, the
+nodes draw up to 2.06 nA while vdd18 is between 0.05 V and 0.3 V (powerup
+bench, case 1, schematic). The figure is 0.54 nA at tt and 0.39 nA at
+ss_cold. Below about 0.3 V of vmax every gate on vmax is in subthreshold.
+The decoder's onb outputs then sit at 0.75 of vmax and its on outputs at
+0.3 of vmax, so the channels at vdd18 leak into the bus and on into the nodes
+at 0 V. vmax itself is within 10 mV of vdd18 there.
+
+Two trials on copies of the netlist did not help. An NMOS pull-down on
+mux_en_out gated by hold lowered mux_en at 0.17 V of vmax from 0.078 V to
+0.050 V but left the peak at 1.84 nA. A decoder enable PMOS ten times wider
+gave 1.84 nA as well. The fix probably belongs in the decoder and mux, for
+example channel gates that are held off when vmax is low, so it is left for
+the decoder.
+
+The bench's first window ends at the release of rst_n, and ngspice's maximum
+picks up part of the release transient there. That sets 0.65 nA of case 1
+at tt, against 0.54 nA inside the window.
+
+60 Decoder leakage on vmax
+==========================
+
+With the decoder moved to vmax, its 13 off pfet_01v8 of 0.42/0.15 um drew
+23.5 nA from vmax at ff_hot in range 1 (leak bench, vmax from a bench
+source), 1.8 nA each with 1.89 V across them. The well switch carries that
+current, and each millivolt it drops raises the leakage of every deselected
+node. Every decoder PMOS is now 0.42/0.35, which leaks 4.5 pA, and the
+decoder and mux together draw 0.2 nA from vmax. The slowest gate drive at
+ss_cold reaches 90 % of vmax 77 ns after en, well inside the mux_en gap.
+
+61 Leak bench on the whole analog cell
+======================================
+
+The leak bench was first moved onto telvane_analog, so that vmax carried
+its whole load and the bus the real buffer input. Each of its six operating
+points took about 1,300 Newton iterations (45 s at tt), and one dc sweep
+through the cases took longer, since its points fell back to transient
+operating points. At ss_cold in range 1 and with vdd18 at 0 V several
+points fell back to a transient operating point, and the deselected node
+currents read 9 to 15 nA against a few picoamps, different on each of the
+seven identical channels. The bench now holds the supply block, the 13
+level shifters, the decoder, the mux and the pad without the buffer, and a
+run takes 3 to 5 s. At tt and ff_hot it gives the same figures to three
+digits as the whole cell (0.770 nA at ff_hot in range 1).
+
+62 Open-well fault outside the mux cell
+=======================================
+
+The mux has no vdd pin, so an open channel's well cannot be put on vdd
+inside cells/telvane_mux.spice. A net named vdd there is local to the
+subcircuit, and the wells would float on the node and bus junctions. The
+planted fault therefore wires the mux's rail pin to vdd in telvane_analog,
+as it was before the second range. Run on the whole analog cell at ff_hot in
+range 1, it gave 233 nA against 0.770 nA without it, and 37.8 nA at tt in
+range 0. Because the leak bench no longer holds the analog cell (design note
+61), the fault is not listed in signoff/telvane.toml.
+
+65 Supply current from vdd18 over its target
+=============================================
+
+With the buffer on vdd18 the current from that rail peaks at 36.2 uA at tt,
+against 30 uA (supply bench, range 1, drawn blocks extracted), and 31.7 uA
+at ss_cold and 41.7 uA at ff_hot. The same figures came from the buffer of
+the first range run whole at 1.8 V before the second range was wired, with
+its vdd at 1.80, 1.71 and 1.89 V. The peak sits just above the handover, at
+1.55 V, where range 0 peaks at 26.3 uA near 0.95 V. Operating points of the
+schematic at those two inputs split the rise of 8.8 uA as follows.
+
+==============================================  ==========  ==========
+Branch                                          Range 0     Range 1
+==============================================  ==========  ==========
+Generator supply (MEN), all of it               7.47 uA     12.52 uA
+Clamp-reference followers (RR1 and RR2)         1.85 uA     3.71 uA
+Fade (MPFD, MPFC, MPFS)                         0.57 uA     2.21 uA
+Reference mirror and its copies (MPR, MPO)      2.73 uA     4.53 uA
+OTA summing diodes (MPA, MPB, MPBC)             4.12 uA     5.45 uA
+OTA output devices (MPO1 to MPO3)               1.22 uA     2.70 uA
+==============================================  ==========  ==========
+
+Most of the rise is the generator, whose taps and follower resistors are
+fixed fractions of VDD, so its currents grow with the rail as the
+architecture foresaw (design review M13). The rest is the output stack and
+summing diodes, which carry more with 0.6 V more of Vds. A generator that
+drew its range-0 current in range 1 would still leave about 31 uA, so the
+input stage needs range-dependent taps or generator resistors, and the
+output stack must also give back about 1 uA. This is a change to the drawn
+input stage and OTA and is not made here.
+
+66 Bias line pb higher in range 1
+=================================
+
+One pb unit (a 2/8 pfet_01v8_lvt at 0.5 V of Vsd, placed in the oppoint
+bench) carries 0.5029 uA in range 1 against 0.4933 uA in range 0 at tt, a
+change of 1.94 % against the 1 % that design review R21 asks for (1.52 % at
+ff_hot). The change is the same at codes 0, 32 and 63, and the power-down
+switch and the trim inverters add nothing, since their gates now come from
+level shifters on vmax. The cause is the NMOS copy that feeds the pb diode
+(MNC1 and MNC2, 2/8 nfet_01v8 on nb). Its drain is the pb line, which sits
+one PMOS Vsg below vbuf, so its Vds rises from 0.45 V to 1.04 V in range 1,
+while the ibias diode it copies sits at 0.66 V, and channel-length
+modulation adds 1.9 % to the whole pb line. A cascode on that copy, or a
+copy of its Vds on the ibias diode, would hold the line within the 1 %. This
+is a change to the bias block and is not made here.
+
+67 Error step across the handover at 1.8 V
+==========================================
+
+The untrimmed error at code 32 changes sign where the tail moves to the NMOS
+pair, and at 1.8 V that step is three times as large as at 1.2 V. On the
+input bench at tt the error runs from +3.3 mV at 0.3 V to -7.5 mV above the
+handover at 1.8 V (range 1, handover at 1.48 V), against +1.4 mV and
+-2.3 mV at 1.2 V (range 0, handover at 0.91 V). The trim zeroes the error at
+0.3 V, so a part trimmed in range 1 starts about 11 mV below its node above
+the handover, before any mismatch, against the 12 mV of output_error_r18.
+The step has not yet been traced to a device. The trim of range 1 on its
+samples will show whether the row holds.
+
+68 Recovery from a wrong range measured against the node
+========================================================
+
+The first wrong_range bench timed the recovery as the last exit of the pad
+from 1 mV around the node selected afterwards (0.3 V). At ff_hot it printed
+7.9 us, yet the pad ended 3.45 mV from the node, which is the part's own
+offset at code 32 and not a trace of the wrong range. The last exit it found
+was the pad passing through the band on its way to that offset. The bench
+now takes the pad's settled value for the node from an operating point in
+the final state (each source's dc value is its final level) and times the
+recovery against that value, and prints the offset apart.
+
+69 Settling in range 0 moved by the channel gate drive
+======================================================
+
+With the benches on the new ports, the settling bench in range 0 at tt gave
+6.95 us against the 7.43 us recorded before the second range. That is a move
+of 0.48 us, where the architecture allows a tenth of the 2.57 us margin
+(0.26 us). With vdd18 at 0 V the same deck gives 7.42 us, so the whole move
+comes from vmax: with vdd18 present the decoder drives the channel gates to
+1.8 V instead of 1.2 V and the channel's resistance falls, as the
+architecture says it will for the on-resistance. The step that moves is the
+last, from 0.7 V back up to VDD - 0.1 V (7.42 to 6.81 us), and the worst is
+now the step from 0.3 V to VDD - 0.1 V. The deck is left as it is, since the
+move is in the row's favour and belongs to the mux, not to the bench.
+
+70 Range-1 operating points with the first supply block
+=======================================================
+
+With the first cut of telvane_supply, every cold operating point in range 1
+failed dynamic gmin stepping, true gmin stepping and source stepping and fell
+back to a transient operating point, about 25 s of CPU each at tt. The
+range-1 trim bench at tt had not finished its trim after 30 minutes. The run
+folder's deck, repeated under signoff's start-up file with two operating
+points, took 54 s. With the supply block replaced by resistors from vdd18 to
+vbuf and vmax and the kit level shifters kept, the same two points converged
+by dynamic gmin stepping in 9.5 s, so the supply block itself held the
+solver. Nodesets on vbuf and vmax let true gmin stepping converge (27 s);
+nodesets on the hold latch as well made it worse (72 s). The supply block of
+design notes 57 and 58 (own level shifter, logic PMOS at L = 0.35 um, vmax
+decoupled to vdd18, fingered switches) converges by dynamic gmin stepping in
+8.4 s for the same two points, and the range-1 trim bench at tt ran in 113 s
+of CPU. No single device of the first cut was shown to be the cause.
+
+71 Open-well fault and the channel-select wiring
+================================================
+
+The mux cell has no vdd pin, so an open channel's well cannot be put on vdd
+inside it (design note 62), and the leak bench, which carried its own copy of
+the rails, shifters, decoder and mux, could not see a slip in the analog
+cell's wiring. The rails, the thirteen level shifters, the decoder and the
+mux are now one wiring cell, telvane_select, which both telvane_analog and
+the leak bench instantiate. The planted fault tests/faults/mux_open_well_on_vdd.patch
+wires that cell's mux to vdd instead of vmax. At ff_hot in range 0, with the
+deselected nodes at VDD18, the leak bench gave 233 nA with the fault and
+0.770 nA without it (`signoff sim signoff/telvane.toml leak --corner ff_hot`,
+schematic, the fault applied by hand to a copy of the project).
+
+72 Whole-macro bench in both ranges
+===================================
+
+The func bench selects eight nodes in turn through the logic, three in range
+0 (0.1 V, VDD/2 and VDD - 0.1 V), four in range 1 (0.3 V, VDD18 - 0.1 V,
+VDD18/2 and 0.2 V) and one more in range 0 (0.35 V), so it changes range both
+ways through the break of the logic. A channel closes 6.5 us after the range
+pin moves, and the error is read 10 us after each channel closes. The run is
+128.5 us, against 116 us before. At tt it gave 7.16 mV, set by the node at
+VDD18 - 0.1 V, where the untrimmed error of range 1 is largest (design note
+67), and took 1,580 s of CPU with the machine loaded (`signoff sim
+signoff/telvane.toml func --corner tt`, drawn blocks extracted).
+
+The bench first also read the pad 20 us after each change of range for the
+range_change row. At code 32 that reading holds the untrimmed offset of the
+range at the node (3.46 mV at 0.3 V in range 1 at tt), so the row could not
+show settling, and the func bench cannot search a trim code. range_change now
+has its own bench (benches/range_change.sp), which drives the analog cell
+through the logic's sequence from sources and compares the pad 20 us after
+each change of range with its settled value 55 us after it: 0.013 mV and
+0.022 mV at tt, 150 s of CPU.
+
+The first 40 us of the func deck (power-up and two channels in range 0) were
+run on the release and on the second range, each from its run folder with
+the machine loaded the same way. The second range took 37,020 Newton
+iterations at 9,945 time points in 522 s of CPU, against 34,531 at 9,291 in
+398 s. The rails and level shifters thus cost about a fifth more time a
+point and a few per cent more points. A step limit of 100 ns instead of 20 ns
+was tried on the release: with the machine loaded it had used 654 s of CPU
+when signoff stopped it at 30 minutes, against about 560 s for the whole run
+with the default limit, so it was dropped.
+
+73 CPU time of the operating points and ramps
+=============================================
+
+The rails and the thirteen level shifters sit in every bench of the macro,
+and the range-1 rows add their own runs, so the CPU time of CI rose. At tt
+the trim bench's nominal run took 60 s of CPU on the release and 77 s with
+the second range (both with the machine loaded in the same way). Its
+operating points are cold in signoff's HSPICE compatibility mode, and the
+first plain Newton pass of each never converged before dynamic gmin stepping
+took over, so the deck now skips it (option noopiter). Its output-error
+ramp now runs at 10 mV/ms with a 200 us step limit, against 5 mV/ms and
+100 us. The figures of the nominal run at tt are below (`signoff sim
+signoff/telvane.toml trim --corner tt --samples 0`, drawn blocks extracted).
+
+==================  ==========  ==========  ==========  ==========
+Figure              5 mV/ms     10 mV/ms    20 mV/ms    10 mV/ms,
+                                                        noopiter
+==================  ==========  ==========  ==========  ==========
+error_max_mv        2.3858      2.3847      2.3599      2.3847
+iin_max_na          9.4473      9.4448      9.6891      9.4448
+boost_n_offset_mv   0.7532      0.7534      0.7535      0.7534
+offset_trimmed_mv   0.0443      0.0443      0.0443      0.0443
+CPU, s              76.6        58.4        43.1        40.2
+==================  ==========  ==========  ==========  ==========
+
+At 20 mV/ms the error and the node current move by 25 uV and 0.24 nA, which
+is the ramp's lag, so 10 mV/ms was kept.
+
+75 Phase margin taken by the hold-reference copies
+==================================================
+
+The boost-amplifier redesign of design note 54 lowered the main loop's phase
+margin at ss_cold from 70.5 to 65.3 degrees and the probe-lifted margin from
+56.8 to 50.0 degrees. Two causes were open: the copy devices MPH and MNY,
+whose gates hang on the mirror poles dpa and dna, and the boost loops'
+lower crossing. Each was tried once in a copy of the loop bench's run folder
+(`signoff sim signoff/telvane.toml loop --corner ss_cold`, drawn blocks
+extracted, commit 75d55cb), repeated under signoff's start-up file.
+
+===========================================  ===========  ===========  =========
+Run, ss_cold, loop bench                      20 pF        Lifted       Worst Vin
+===========================================  ===========  ===========  =========
+as drawn                                      65.30 deg    50.01 deg    0.75 V
+MPH and MNY gates on copies of dpa and dna    67.87 deg    53.49 deg    0.75 V
+boost-loop MIMs on bng and bpg at half area   65.32 deg    49.76 deg    0.75 V
+===========================================  ===========  ===========  =========
+
+The copies were fed by ideal unity-gain sources in the scratch netlist, so
+the bias and the holds stayed as drawn and only the gate capacitance left
+dpa and dna. MNY (4/6) adds half again to the gate area on dna (MNA and
+three MNO, 48 um2), and MPH (5/4.5) a quarter to that on dpa. Together they
+take 2.6 of the 5.2 degrees lost into 20 pF and 3.5 of the 6.8 degrees lost
+with the probe lifted. Halving the boost MIMs moved the PMOS boost loop's
+crossing at 0.75 V from 1.89 to 2.42 MHz (Tian injection at bpg in the same
+folder) and left the main loop's margin within 0.3 degrees, so the boost
+loops' crossing does not take the margin. The same injection at bng gave no
+crossing for the NMOS loop in the extracted netlist, so its move was not
+measured. The remaining 2.6 and 3.3 degrees were not traced. The
+candidates not yet run are the larger boost-amplifier input gates on the
+cascode sources (MBB2, 16/2, on xn, and MBA2 on xp) and the redrawn
+wiring, which couples 3.4 fF from bng into dna.
+
+Taking the copies' gate area off dpa and dna would restore about half of
+the loss. Halving MPH and MNY would return roughly half of their share, but
+it raises the holds' copy error by about 1.4 times, where the hold sigma
+already misses its 2 mV target (design note 54). A larger C_out lowers the
+crossing instead, at the cost of settling, which is 8.04 us at ss_cold
+against the 10 us limit. Either is a change to the drawn OTA. The
+probe-lifted margin keeps 5 degrees above its 45 degree limit as drawn.
+
+76 Output error above the handover
+==================================
+
+Above the handover the trim no longer acts, and the trim bench gives at
+VDD - 0.2 V a mean of -1.5, +0.5 and -3.9 mV and a sigma of 2.2 to 2.4 mV at
+tt, ss_cold and ff_hot, against the 1.5 mV sigma that the architecture
+budgets for the NMOS pair and its loads (section 4.3). The error was split at
+tt on the trim bench's 20 samples (`signoff sim signoff/telvane.toml trim
+--corner tt -j 1`, drawn blocks extracted, commit 75d55cb). Each sample's
+run folder was simulated again under signoff's start-up file at Vin = 1.0 V
+with the code that its trim found, once as drawn and once with the
+threshold shifts of one group of devices set back to their nominal values
+by `alter` (resistor segments by their resistance), which keeps every other
+draw. The repeat read every sample's trim residual to the bench's printed
+digits (0.1 uV) and sample 1's error at 1.0 V within 2 uV of the bench's
+ramp.
+
+The groups add up linearly: on every sample the sum of the group terms
+lies within 0.035 mV of the run with every group nominal. The table gives
+the spread of each group's term over the 20 samples.
+
+======================================================  ===========  ==========
+Group, tt, Vin = 1.0 V, 20 samples                      Sigma, mV    Mean, mV
+======================================================  ===========  ==========
+all mismatch                                            2.30         -1.51
+NMOS pair                                               0.55         +0.07
+MPB, the NMOS pair's diode on the inn side              1.18         +0.09
+MPBC, MPB's copy into dna                               1.22         +0.42
+MPA (MPAC 0.01)                                         0.58         +0.16
+MPO1 to MPO3                                            0.31         -0.07
+MNA, MNAC, MNO1 to MNO3                                 0.57         +0.14
+bleeds                                                  0.40         -0.08
+boost amplifiers, hold references, copies, cascodes     0.23         -0.02
+return sources, sinks and their resistors               0.06         -0.03
+rest: PMOS pair, tails, switch, generator, fade, DAC    0.53         +0.01
+======================================================  ===========  ==========
+
+The NMOS pair and its loads take 1.81 mV sigma, and the MPB to MPBC mirror
+alone 1.74 mV of it. That mirror carries the NMOS pair's inn side into dna
+and is not trimmed anywhere, because it lies in the NMOS pair's path only.
+MPB was widened to 40/2 for headroom (OTA netlist), which puts it in weak
+inversion, so its threshold mismatch (1.2 mV sigma for pfet_01v8_lvt at
+80 um2) reaches the input almost one for one instead of the half that the
+architecture assumed for loads at gm/ID 12. The mirrors shared by both
+paths (MPA with MPO, MNA with MNO) are nulled by the trim at 0.3 V and come
+back as the DAC fades, 0.6 to 0.7 mV sigma in all. The boost loops take
+0.23 mV, well inside their 2.0 mV at 3 sigma, and the return sources
+0.06 mV. The trim code moves the error at 1.0 V by at most 0.16 mV, and the
+current drawn from the node at 1.0 V (7.8 nA mean, 2.9 nA sigma) is
+included in the return-source and rest terms. Bringing the pair and its
+loads to the budget's 1.5 mV needs the MPB to MPBC mirror at 1.40 mV, about
+1.6 times its area at the same current density. The shared mirrors, bleeds,
+boost loops and the rest add about 1.1 mV that no line of the budget above
+the handover holds. Range 1 has the same budget and the same devices.
+
+77 Offset between the two pairs' paths
+======================================
+
+The mean of the error above the handover is systematic. With every device
+nominal at code 32 (operating points in a copy of the trim bench's deck on
+the extracted netlist, with mismatch switched off and the headers of the
+trim, loop and sweep runs above for tt, ss_cold and ff_hot), the error steps
+at the handover and is nearly flat on either side of it.
+
+=========  ==============  ===================  ====================  ===========
+Corner     At 0.3 V        At VDD - 0.2 V       Step at the handover  Change
+                                                                      beside it
+=========  ==============  ===================  ====================  ===========
+tt         +1.37 mV        -2.21 mV             -3.58 mV              0.36 mV
+ss_cold    +0.73 mV        -0.14 mV             -0.87 mV              0.40 mV
+ff_hot     +3.41 mV        -4.55 mV             -7.96 mV              0.52 mV
+=========  ==============  ===================  ====================  ===========
+
+The trim nulls the PMOS pair's path at 0.3 V and fades, so above the
+handover the error is the nominal value in the second column plus the
+mismatch terms of design note 76 (at tt the 20 samples' mean is -1.51 mV
+against the nominal -2.21 mV). The last column is the largest change of
+the error from 0.3 to 0.5 V and from VDD - 0.25 to VDD - 0.1 V, so finite
+gain and CMRR take at most 0.4 mV (0.5 mV at ff_hot, with the end loss at
+VDD - 0.1 V), and the step between the paths sets the mean. Which devices
+set the step was not run.
+
+78 Selected-node current at the fast-N, slow-P cold crossing
+============================================================
+
+At the fastn_cold crossing (sf, 1.14 V, 0 C, res and cap high) the trim
+bench reads up to 63.7 nA from the selected node, and more than 20 nA on all
+40 samples, against 24.1 nA at ff_hot. A nominal ramp at code 32, with
+zero-volt sources in the extracted input stage in series with each return
+source and each shift sink (`signoff sim tools/crossings.toml sweep --corner
+fastn_cold --samples 0`, its run folder copied and repeated under the
+start-up file), puts the peak at the top of the range: 37.4 nA at 1.04 V
+(VDD - 0.1 V), rising from 12.2 nA at 0.95 V and 18.2 nA at 1.00 V.
+
+The fade stops half way there. The sinks carry 760 nA at the clamp and
+fall as the fade starts, but below 0.96 V their current levels off near
+370 nA (368 nA at 1.04 V) and dg stays at 0.56 V, so the fade has taken all
+it can. The return source on inp, which needs 0.1 V across its device, has
+0.100 V at 0.99 V and 0.055 V at 1.04 V, leaves saturation and supplies
+330 nA against the sink's 368 nA, and the node supplies the difference. The
+return source on inn loads the output with the same 35 nA. Below 0.95 V
+the node sees -5 to +10 nA. The same ramp at ff_hot (`signoff sim
+signoff/telvane.toml sweep --corner ff_hot`, copied the same way) brings the
+sinks to 0.2 nA by 1.20 V and peaks at 9.6 nA at 1.08 V, inside the fade,
+so the 24.1 nA there comes from mismatch of a single sample, while at
+fastn_cold the residual shift at the top is systematic and mismatch only
+moves it. For the selected_input_current row, the fastn_cold current is an
+incomplete fade at VDD - 0.1 V with the slow PMOS return source starved.
+The fade must take the whole reference away at that crossing, or begin
+earlier, before the row can hold there.
