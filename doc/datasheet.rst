@@ -28,6 +28,16 @@ tail share, trims the offset at 0.3 V. Control logic registers enable,
 select and trim on a 1 MHz clock and sequences the channels so that two are
 never closed together.
 
+A second range serves nodes of the transceiver's 1.8 V domain. In range 1
+the same buffer runs from vdd18 (1.71 to 1.89 V) and buffers nodes from
+0.1 V to VDD18 - 0.1 V. A supply switch takes the buffer's rail, vbuf, from
+vdd or from vdd18, and a well switch gives vmax, the higher of the two
+rails, to the decoder, the wells of the open channels, the level shifters
+and the pad's upper clamp, so every channel blocks a node anywhere from 0 V
+to VDD18 in either range. A node of the 1.8 V domain must be selected in
+range 1. The trim code is found for each range, and the transceiver presents
+the selected range's code.
+
 .. code-block:: text
 
     node0..7 --(10 kOhm)--+
@@ -54,10 +64,14 @@ The pins of the top cell telvane are listed below in netlist order.
 Pin             Type        Description
 ==============  ==========  ===================================================
 vdd, vss        supply      1.2 V core rail and ground
+vdd18           supply      1.8 V rail of the 1.8 V domain, held at 0 V when
+                            range 1 is not used
 node0 .. node7  analog in   internal nodes, source impedance up to 10 kOhm
 pad             analog out  probe pad
 ibias           analog in   1 uA sourced into the macro
 en              digital     enable, active high, registered on clk
+range           digital     0 for the 1.2 V range, 1 for the 1.8 V range,
+                            registered
 sel2 .. sel0    digital     channel select, sel2 most significant, registered
 trim5 .. trim0  digital     trim code, 32 is mid-code, registered
 clk             digital     1 MHz control clock
@@ -73,6 +87,8 @@ The figures of section 4 are taken over the conditions below.
 Condition               Range                  Note
 ======================  =====================  ================================
 Supply vdd              1.14 V to 1.32 V       1.2 V nominal
+Supply vdd18            1.71 V to 1.89 V       1.8 V nominal, or 0 V
+Input range, range 1    0.1 V to VDD18 - 0.1 V output error bounded here
 Temperature             0 C to 70 C
 Bias current            1 uA                   sourced into ibias
 Input range             0.1 V to VDD - 0.1 V   output error bounded here
@@ -82,7 +98,9 @@ Clock                   1 MHz
 ======================  =====================  ================================
 
 The process corners are tt at 1.2 V and 27 C (tt), ss at 1.14 V and 0 C
-(ss_cold) and ff at 1.32 V and 70 C (ff_hot). The resistor and capacitor
+(ss_cold) and ff at 1.32 V and 70 C (ff_hot), with vdd18 at 1.80 V, 1.71 V
+and 1.89 V. Rows of range 1 carry the suffix _r18 and the limits of the
+matching range-0 rows. The resistor and capacitor
 corners go with the process corner.
 
 4 Electrical characteristics
@@ -103,9 +121,9 @@ The supply row is the analog part alone. With the control logic clocked at
 5 Control interface
 ===================
 
-telvane_ctrl registers en, sel and trim on the rising edge of clk. After en
-rises the buffer is enabled first and the selected channel closes four
-cycles later. A new select opens the channel for two cycles, and the
+telvane_ctrl registers en, range, sel and trim on the rising edge of clk.
+After en rises the buffer is enabled first and the selected channel closes
+four cycles later. A new select opens the channel for two cycles, and the
 decoder's select changes only on the middle edge of that gap. The sequence
 in cycles is given below, counted from the edge that registers the input
 (doc/logic.rst has the full tables).
@@ -117,10 +135,25 @@ en rises                buf_en on the next edge, the channel closes four
                         edges later
 sel changes             channel opens on the next edge, mux_sel changes one
                         edge later, the channel closes one edge after that
+range changes           channel opens, buffer powers down and the closed
+                        supply switch opens on the next edge; the other
+                        switch closes and the buffer is enabled one edge
+                        later, and the channel closes four edges after that
 en falls                buf_en and mux_en fall together on the next edge
-rst_n low               every channel opens, the buffer powers down and the
-                        trim code is 32, without the clock
+rst_n low               every channel and both supply switches open, the
+                        buffer powers down, the range is 0 and the trim
+                        code is 32, without the clock
 ======================  ===================================================
+
+A node above VDD selected in range 0 is a wrong range. The return source on
+the buffer's input then conducts in reverse, and the node supplies up to
+10 uA (6.5 uA at ff, vdd 1.14 V, vdd18 1.89 V and 70 C on the wrong_range
+bench). The output clips below VDD without folding back, and the pad is back
+within 1 mV of its settled value within 20 us after a node in range is
+selected. Either rail may come up first. A power-on hold on vmax keeps every
+channel and both supply switches open until vdd is present and rst_n is
+released, and the level shifters hold their outputs low while vdd is absent.
+When range 1 is not used, vdd18 must be held at 0 V rather than left open.
 
 The logic is synthesised to sky130_fd_sc_hd and routed by the kit's OpenROAD
 flow on a 60 x 60 um block (doc/flow.rst). Its timing is signed at the
@@ -132,9 +165,11 @@ whole-macro bench runs the same netlist as kit cells in ngspice at 1.14 V,
 6 Trim
 ======
 
-The offset is trimmed once in production, at 1.2 V and 27 C. The tester
-drives 0.3 V through a mux channel and runs a 6-step binary search from the
-top bit (telvane/trim.py). A higher code lowers Vpad. Each step keeps its bit
+The offset is trimmed once in production for each range, at 27 C with 0.3 V
+driven through a mux channel: range 0 at vdd = 1.2 V, range 1 at
+vdd18 = 1.80 V. The tester runs a 6-step binary search from the top bit
+(telvane/trim.py, which takes the range and refuses any other) and stores
+both codes. A higher code lowers Vpad. Each step keeps its bit
 while Vpad - Vin + LSB/2 is positive, so the residual is centred on zero and
 lies within LSB/2 plus the DAC's nonlinearity. A reading that is not finite,
 lies outside the rails or is more than 15 mV from the input is rejected.
