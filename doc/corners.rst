@@ -134,3 +134,40 @@ over the range is below 56 dB on 6 samples at ss_cold and 14 at ff_hot.
 These misses are listed in signoff/pending. The same run was not made on
 the OTA before design note 54, so it tells nothing of what the redesign
 changed.
+
+5 Crossings of the second range
+===============================
+
+The crossings now carry vdd18 at the far end of its range from vdd: 1.71 V
+against 1.32 V, where the rails are closest, and 1.89 V against 1.14 V,
+where they are furthest apart (tools/crossings.toml). The blocks of the
+second range were run there once, outside CI, with nominal devices, on the
+schematic (`signoff sim tools/crossings.toml BENCH --corner CORNER
+--samples 0`, leak also with `--at range=1`), on commit 025e567. The main
+figure of each run is listed below. The buffer's benches (input, boost, dac,
+sweep) were not run again at the crossings with the second range, so
+sections 1 and 3 keep their figures.
+
+==================  ==========  ======  ========  ==========  ==========  ========  ========
+Crossing            mux_ron,    leak,   leak,     switch      switch      vmax      shifter
+                    kOhm        nA      range 1   drop r0,    drop r1,    short,    delay,
+                                        nA        mV          mV          mV        ns
+==================  ==========  ======  ========  ==========  ==========  ========  ========
+ss_cold_reslow      76.4        0.008   0.008     3.19        1.92        0.005     15.1
+ff_hot_lowvdd       21.1        0.757   0.757     1.04        1.73        0.016     5.2
+ff_hot_reshigh      14.5        0.744   0.744     0.56        1.93        0.083     5.2
+fastp_cold          29.2        0.037   0.037     1.35        1.67        0.003     6.8
+fastp_hot           15.1        2.15    2.15      0.56        1.95        0.179     4.5
+fastn_cold          80.5        0.012   0.012     4.31        1.92        0.008     25.7
+fastn_hot           19.8        0.228   0.228     0.74        2.25        0.320     10.3
+==================  ==========  ======  ========  ==========  ==========  ========  ========
+
+The targets are those of the Telvane architecture, section 9.1: a drop of
+at most 3 mV across the closed vdd switch and 5 mV across the vdd18 switch,
+vmax at most 5 mV below the higher rail when hot and 20 mV when cold, and a
+shifter delay of at most 100 ns. The shifters' static current stayed at or
+under 0.28 nA and the leakage between the rails at or under 2.5 nA at every
+crossing. Two new misses are listed in signoff/pending: the vdd switch drops
+3.19 mV at ss_cold_reslow and 4.31 mV at fastn_cold, both at 1.14 V with the
+slow PMOS, against 3 mV. fastp_hot leaks 2.15 nA in either range, as before
+the second range (2.07 nA, section 3), with vmax 0.18 mV below vdd18.
