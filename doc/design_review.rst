@@ -257,3 +257,84 @@ M11    With xn 53 mV above yn (sample 16) the NMOS     `make gain-samples` runs 
                                                        VDD - 0.2 V on two samples, listed open
                                                        (corner notes, section 4).
 =====  ==============================================  ===============================================
+
+7 Review of the second range
+============================
+
+The plan of the second range (Telvane architecture, section 9) was reviewed
+before its blocks were built, and the plan was fixed. The rows below give each
+finding with the run that covers it. Figures are from the schematic of the
+new blocks, with the input stage, OTA and trim DAC extracted, from the
+benches named, at tt, ss_cold and ff_hot unless the row says otherwise.
+
+=====  ==============================================  ========  ===============================================  ===============================================
+No.    Failing case                                    Severity  Fix                                              Test or run, result
+=====  ==============================================  ========  ===============================================  ===============================================
+R21    buf_en and trim5 .. trim0 reach blocks on vbuf  serious   buf_en, the trim bits, mux_en, mux_sel and both  oppoint bench, range 1 at codes 0, 32 and 63:
+       at the vdd level; in range 1 the bias block's             switch requests pass through level shifters to   the current from vdd is under 3 nA and the
+       power-down PMOS passes 1.02 uA into pb at                 vmax (telvane_select); the shifter is the        power-down switch and trim inverters add
+       ff_hot and every inverter with a high input               project's own 8-device cell (design note 58)     nothing, but one pb unit is 1.94 % above range
+       conducts                                                                                                   0 at tt (1.52 % at ff_hot) against 1 %, from
+                                                                                                                  the Vds of the copy that feeds the pb diode
+                                                                                                                  (design note 66); row bias_line_range_1, listed
+                                                                                                                  open. supply_current_r18 and
+                                                                                                                  powerdown_current_18 (code 63) are rows of CI.
+R22    With vdd18 up and vdd at 0 V the kit shifter    serious   Power-on hold on vmax sensing vdd and rst_n;     powerup bench, both rail orders, 1 us and 1 ms
+       comes up high, so mux_en and a switch request             both switch drives decoded from one register     ramps, latches forced: channel gates at most
+       read 1 and two switches may close                         (doc/logic.rst, section 3.4); own shifter held   0.068 V, switch gates within 40 mV of vmax,
+                                                                 low while vdd is absent; vmax decoupled to       node current 0.65 / 0.39 / 2.06 nA at tt /
+                                                                 vdd18 (design notes 56 to 59)                    ss_cold / ff_hot against 1 nA; the ff_hot miss
+                                                                                                                  is listed open with three attempts (design note
+                                                                                                                  59). Icarus from all 256 starting states of the
+                                                                                                                  range, state, supply and enable registers: no
+                                                                                                                  cycle with both switches closed (doc/logic.rst,
+                                                                                                                  section 4.2).
+R23    A node at VDD18 selected in range 0 forward-    serious   A node of the 1.8 V domain is selected in range  wrong_range bench: node current, inp - vbuf and
+       biases the return source on inp and draws 3.9             1 (datasheet, section 5); rows bound a wrong     the recovery to a node at 0.3 V at tt, ss_cold,
+       to 6.7 uA                                                 range at 10 uA with recovery within 20 us        ff_hot and at ff, 1.14 V, 1.89 V, 70 C (rows
+                                                                                                                  wrong_range_current,
+                                                                                                                  wrong_range_current_low_vdd,
+                                                                                                                  wrong_range_recovery); recovery is timed
+                                                                                                                  against the pad's settled value, not the node,
+                                                                                                                  because the untrimmed offset at code 32 exceeds
+                                                                                                                  1 mV (design note 68).
+R24    vmax 20 mV below the higher rail gives an off   serious   vmax within 5 mV of the higher rail at ff_hot;   leak bench with vmax from the drawn well
+       PMOS 20 mV of Vsg and 1.2 nA of leakage at                decoder PMOS at L = 0.35 um (design note 60);    switch, both polarities and both ranges: 0.770
+       ff_hot                                                    supply-block logic at L = 0.35 um; channel       nA at ff_hot with vmax 0.76 mV below vdd18
+                                                                 sizes kept                                       (rows deselected_leakage,
+                                                                                                                  deselected_leakage_r18,
+                                                                                                                  deselected_leakage_vdd18_off); rails bench vmax
+                                                                                                                  shortfall 0.03 mV; mux_ron with vdd18 at 0 V
+                                                                                                                  76.4 kOhm at ss_cold.
+=====  ==============================================  ========  ===============================================  ===============================================
+
+R25, the CPU time of CI with the second range, is covered in README section
+5, which gives the times of 75d55cb and of the present commit on the same
+machine.
+
+The minor findings of that review and their outcomes are listed below.
+
+=====  ==============================================  ===============================================
+No.    Finding                                         Outcome
+=====  ==============================================  ===============================================
+M12    The fade and clamp taps are fractions of VDD,   input bench at 1.8 V, tt: the fade cuts the
+       so at 1.8 V the fade cuts the shift near 0.5 V  shift at 0.54 V (Vin 1.42 V) before the 0.67 V
+                                                       clamp; handover at 1.48 V, overlap 108 mV, tail
+                                                       Vsd 0.39 V. The taps were not given a setting
+                                                       for each range (a change to the drawn input
+                                                       stage).
+M13    The generator's currents grow with VDD, so      supply bench, range 1: 36.2 uA at tt against 30
+       supply_current_r18 has little room              uA, 5.0 uA of the rise in the generator and 2.8
+                                                       uA in the OTA's summing diodes and output
+                                                       devices (design note 65); row
+                                                       supply_current_r18 listed open.
+M14    The leak bench puts the whole rail across a     leak bench with deselected nodes at the higher
+       channel                                         rail (top) and the bus at the opposite end of
+                                                       the range.
+M15    deselected_leakage moves by construction        excepted; 0.770 nA at ff_hot against 0.712 nA
+       against range 0                                 before.
+M16    A minimum-length supply switch leaks 0.23 to    switch at L = 0.18 um (design note 55): rails
+       0.35 uA between the rails                       bench 1.83 nA at ff_hot against 10 nA, drop
+                                                       2.51 mV (range 0) and 2.21 mV (range 1) at
+                                                       ss_cold.
+=====  ==============================================  ===============================================

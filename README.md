@@ -59,15 +59,16 @@ ngspice deck in `benches/`. The table below lists where each view lives.
 
 | View | Location |
 |---|---|
-| Block schematics (hand-written SPICE) | `cells/telvane_*.spice`, analog part `cells/telvane_analog.spice`, top `cells/telvane.spice` |
+| Block schematics (hand-written SPICE) | `cells/telvane_*.spice`, rails and channel select `cells/telvane_select.spice`, analog part `cells/telvane_analog.spice`, top `cells/telvane.spice` |
+| Supply and well switches, power-on hold, level shifter | `cells/telvane_supply.spice`, `cells/telvane_levelshift.spice`, benches `benches/rails.sp`, `benches/powerup.sp`, `benches/levelshift.sp` (skew corners in `tools/skews.toml`) |
 | Control logic (SystemVerilog) | `rtl/telvane_ctrl.sv`, note in `doc/logic.rst` |
 | Control logic as kit cells for ngspice (generated) | `build/ctrl/telvane_ctrl.spice` from Yosys and `tools/ctrl_spice.py` (`make netlists`) |
-| Control logic testbench and reset test (Icarus) | `benches/telvane_ctrl_tb.sv`, `benches/telvane_ctrl_reset_tb.sv`, run by `benches/logic_bench.py` |
+| Control logic testbench, register-state test and reset test (Icarus) | `benches/telvane_ctrl_tb.sv`, `benches/telvane_ctrl_states_tb.sv`, `benches/telvane_ctrl_reset_tb.sv`, run by `benches/logic_bench.py` |
 | OpenROAD flow of the control logic | `flow/run.sh` with `flow/config.mk` and `flow/constraint.sdc`, note in `doc/flow.rst` |
 | Python model and its agreement bench | `telvane/model.py`, `benches/model_bench.py`, records in `tools/model_records.py` (`tools/model.mk`), note in `doc/model.rst` |
 | Datasheet | `doc/datasheet.rst`, tables typed out by `tools/datasheet_tables.py`, plots by `tools/plot_datasheet.py` and `tools/plot_error.py` |
 | Trim DAC netlist (generated) | `cells/telvane_trimdac.spice` from `tools/gen_trimdac.py` |
-| Benches | `benches/*.sp`, trim bench `benches/trim_bench.py` |
+| Benches | `benches/*.sp` (each takes the range as the deck parameter `range`), trim bench `benches/trim_bench.py` (`--range 1`, `--domain-off`) |
 | Production trim and ngspice binding | `telvane/trim.py`, `telvane/ngspice.py` |
 | Tests | `tests/test_*.py`, decks in `tests/cases/`, planted faults in `tests/faults/` |
 | Estimated wire loads of undrawn blocks | `cells/wires/telvane_*.spice`, one include a block |
