@@ -1445,3 +1445,24 @@ moves it. For the selected_input_current row, the fastn_cold current is an
 incomplete fade at VDD - 0.1 V with the slow PMOS return source starved.
 The fade must take the whole reference away at that crossing, or begin
 earlier, before the row can hold there.
+
+79 Mismatch draws of the second range
+=====================================
+
+signoff draws each device's mismatch in netlist order from a fixed seed, so
+a device added ahead of another moves that device's draw. telvane_select,
+with the supply block and the thirteen level shifters, sits ahead of the
+buffer's blocks, so every sample of the sampled rows is now another draw of
+the same statistics, and a sample number names a different part than
+before. In the run of .ci/run on 6c81492 (drawn blocks extracted),
+selected_input_current gave at most 17.8 nA over the 60 samples (16.7,
+16.1 and 17.8 nA at tt, ss_cold and ff_hot), against 24.1 nA and 3 of 60
+samples over 20 nA on the draws before the second range. signoff judges the
+row met on the present draws, so it left signoff/pending. The earlier draws
+show that the row has little margin at ff_hot, and the fastn_cold crossing
+(design note 78) stays listed. The other sampled rows moved in the same
+way: boost_n_offset_sigma 5.04 mV against 4.72 mV at ss_cold, output
+drain margin 54.4 mV against 56.4 mV, and offset_over_temperature 1.35 mV
+with 11 of 60 samples outside against 1.34 mV and 9. These are not compared
+against the architecture's tenth-of-margin target for range 0, which holds
+for nominal runs.

@@ -40,7 +40,10 @@ END      = "<!-- end of generated results -->"
 NETLIST = {
     "telvane": {"boost": "OTA core sch.", "input": "input core sch.",
                 "fade": "input core sch.", "model": "model, extr.",
-                "logic": "Icarus", "flow": "routed"},
+                "logic": "Icarus", "flow": "routed",
+                # benches without the buffer: rails, shifters, decoder, mux
+                "leak": "schematic", "mux_ron": "schematic", "rails": "schematic",
+                "levelshift": "schematic", "powerup": "schematic"},
     "drawn":   "block extr.",
 }
 DEFAULT_NETLIST = "extracted"
@@ -229,7 +232,9 @@ def write_results(table, run, folder):
              "layouts and the bias, decoder, mux and pad as schematics with "
              "estimated wire loads. The boost bench uses the OTA's schematic "
              "core, and the input and fade benches the input stage's schematic "
-             "core, with the other blocks as above. The model row compares the "
+             "core, with the other blocks as above. schematic means a bench "
+             "without the buffer: the supply block, level shifters, decoder, mux "
+             "or pad alone, all as schematics. The model row compares the "
              "model with the extracted buffer. The logic rows come from Icarus "
              "and the flow rows from the routed logic.")
     text += rst_table(header, blocks["telvane"], widths) + "\n\n"
