@@ -83,25 +83,25 @@ rst_n           digital     asynchronous reset, active low
 
 The figures of section 4 are taken over the conditions below.
 
-======================  =====================  ================================
-Condition               Range                  Note
-======================  =====================  ================================
-Supply vdd              1.14 V to 1.32 V       1.2 V nominal
-Supply vdd18            1.71 V to 1.89 V       1.8 V nominal, or 0 V
-Input range, range 1    0.1 V to VDD18 - 0.1 V output error bounded here
+======================  =======================  ================================
+Condition               Range                    Note
+======================  =======================  ================================
+Supply vdd              1.14 V to 1.32 V         1.2 V nominal
+Supply vdd18            1.71 V to 1.89 V         1.8 V nominal, or 0 V
 Temperature             0 C to 70 C
-Bias current            1 uA                   sourced into ibias
-Input range             0.1 V to VDD - 0.1 V   output error bounded here
+Bias current            1 uA                     sourced into ibias
+Input range, range 0    0.1 V to VDD - 0.1 V     output error bounded here
+Input range, range 1    0.1 V to VDD18 - 0.1 V   output error bounded here
 Node source impedance   up to 10 kOhm
-Pad load                20 pF with the probe   about 2 pF with the probe lifted
+Pad load                20 pF with the probe     about 2 pF with the probe lifted
 Clock                   1 MHz
-======================  =====================  ================================
+======================  =======================  ================================
 
 The process corners are tt at 1.2 V and 27 C (tt), ss at 1.14 V and 0 C
 (ss_cold) and ff at 1.32 V and 70 C (ff_hot), with vdd18 at 1.80 V, 1.71 V
 and 1.89 V. Rows of range 1 carry the suffix _r18 and the limits of the
-matching range-0 rows. The resistor and capacitor
-corners go with the process corner.
+matching range-0 rows. The resistor and capacitor corners go with the
+process corner.
 
 4 Electrical characteristics
 ============================
@@ -110,13 +110,18 @@ corners go with the process corner.
 
 The output error meets its limit on every one of the 60 mismatch samples
 since the boost amplifiers and their hold references were redesigned (design
-note 54). The current drawn from the selected node misses the project's 20 nA
-target at ff_hot on 3 of 60 samples.
+note 54). The current drawn from the selected node meets the project's 20 nA
+on the samples of this run, but missed it at ff_hot on 3 of 60 samples of
+the run before the second range (24.1 nA), whose mismatch draws were other
+parts (design note 79), and it misses at the fastn_cold crossing (design
+note 78), so its margin is small. In range 1 the output error misses its
+12 mV on 3 of 10 samples at ff_hot, and the supply current from vdd18 is
+36.2 uA against 30 uA (section 9).
 
-The supply row is the analog part alone. With the control logic clocked at
-1 MHz the func bench draws 22.5 uA (tt), 19.4 uA (ss_cold) and 27.6 uA
-(ff_hot) from vdd on average over its eight selections, ibias not counted
-(same run).
+The supply rows are the analog part alone. With the control logic clocked
+at 1 MHz the func bench draws 9.2 uA (tt), 7.9 uA (ss_cold) and 11.4 uA
+(ff_hot) from vdd and 16.1, 13.9 and 19.3 uA from vdd18 on average from 20
+to 128 us, of which 62 us are in range 1, ibias not counted (same run).
 
 5 Control interface
 ===================
@@ -176,6 +181,13 @@ lies outside the rails or is more than 15 mV from the input is rejected.
 After the sixth step one verifying reading must lie within 0.4 mV of the
 input, or the part fails.
 
+A part in range 1 with the code that range 0's trim found reads an offset
+of 1.94 to 1.99 mV on average at 0.3 V and 1.80 V, with a sigma of 0.13 to
+0.30 mV and at most 2.53 mV, at tt, ss_cold and ff_hot (trim bench in range
+1, 10 samples a corner, figure offset_range0_code_mv, run of section 4,
+drawn blocks extracted), against 0.4 mV after its own trim. Each range
+therefore needs its own code.
+
 The table below gives the offset shift of some codes against code 32 at
 0.3 V, from the dac bench at tt with nominal devices (run named in
 section 7).
@@ -189,15 +201,18 @@ The curves below are nominal (no mismatch). The output error, loop gain,
 settling, trim and noise curves come from `signoff sim` runs of the sweep,
 loop, settle, dac and noise benches (`make datasheet-plots` and
 tools/plot_error.py), with the input stage, OTA and trim DAC extracted and
-the bias, decoder, mux and pad as schematics with estimated wire loads. The
-last plot sets the Python model against the sweep bench (`make model-plots`,
-doc/model.rst), with the model's parameters from its block benches at each
-corner. The trim code table of section 6 and the plots were made from the
-working tree between commits 0b05f57 and dcc2d95. None of those commits
-changes a circuit, and the only change to a plotted bench is the noise
-bench's file names, so the circuits are those of the run in section 4.
+the bias, decoder, mux, pad, supply block and level shifters as schematics
+with estimated wire loads. The last plot sets the Python model against the
+sweep bench (`make model-plots`, doc/model.rst), with the model's parameters
+from its block benches at each corner; it was made before the second range
+and was not made again. The output error plots of both ranges, the loop
+gain, settling, trim and noise plots and the trim code table of section 6
+were made from commit 14f7004, whose circuits are those of the run in
+section 4.
 
 .. image:: img/error_mid_code.png
+
+.. image:: img/error_range1.png
 
 .. image:: img/loop_gain.png
 
@@ -213,8 +228,9 @@ bench's file names, so the circuits are those of the run in section 4.
 ========
 
 The input stage, OTA and trim DAC are drawn by tools/draw_core.py, and the
-control logic is placed and routed by the stock flow. The bias, decoder, mux
-and pad are not drawn yet and are simulated with estimated wire loads. The
+control logic is placed and routed by the stock flow. The bias, decoder,
+mux, pad, supply block and level shifter are not drawn yet and are simulated
+with estimated wire loads. The
 areas below come from the run of section 4.
 
 .. include:: areas.rst

@@ -1466,3 +1466,112 @@ drain margin 54.4 mV against 56.4 mV, and offset_over_temperature 1.35 mV
 with 11 of 60 samples outside against 1.34 mV and 9. These are not compared
 against the architecture's tenth-of-margin target for range 0, which holds
 for nominal runs.
+
+80 Rows of range 0 with vdd18 present
+=====================================
+
+The architecture asks that each row of range 0 stay within a tenth of its
+margin of its value before the second range, with vdd18 present. The
+nominal rows of two runs of .ci/run on this machine, 75d55cb (before the
+second range) and 6c81492 (drawn blocks extracted in both), were compared
+row by row at each corner. The rows that moved by more than a tenth of
+their margin are below.
+
+=======================  =========  ===========  ===========  ============
+Row                      Corner     75d55cb      6c81492      Tenth of
+                                                              margin
+=======================  =========  ===========  ===========  ============
+startup                  ss_cold    0.057 mV     0.276 mV     0.094 mV
+model_agreement          ss_cold    0.094 mV     0.246 mV     0.091 mV
+model_agreement          ff_hot     0.344 mV     0.422 mV     0.066 mV
+output_stack_current     ss_cold    97.73 %      97.28 %      0.27 %
+settling                 tt         7.43 us      6.95 us      0.26 us
+=======================  =========  ===========  ===========  ============
+
+The settling move is in the row's favour and comes from the channel gates
+driven to vmax (design note 69). The other three were not traced, and the
+item is listed in signoff/pending. Every other nominal row moved by less
+than a tenth of its margin: open-loop gain at most 0.30 dB, phase margin at
+most 0.25 degrees (0.61 degrees with the probe lifted, against a margin of
+9 degrees), supply current 0.02 uA, noise, the boost-loop rows, mux
+on-resistance, trim fade, power-down current, pair overlap, hysteresis and
+tail headroom. deselected_leakage moved from 0.712 to 0.758 nA at ff_hot,
+which the architecture excepts, since its bench now holds nodes at VDD18.
+function is not compared, since its bench now selects nodes of both
+ranges, nor are the sampled rows, whose draws moved (design note 79).
+
+81 CPU time of CI with the second range
+=======================================
+
+The architecture holds CI with the second range to at most 1.2 times the
+CPU seconds of 75d55cb's CI on the same machine. Both were timed on this
+project's development machine (8 cores, AMD EPYC, 24 GiB) with
+`env HOME= CI=true /usr/bin/time -v bash .ci/run` on a fresh clone.
+75d55cb ran with nothing beside it, so `signoff lock` was N/A, since its
+locked copy predates vdd18; for its last ten minutes or so, when it ran
+three to five jobs, up to five single-thread ngspice runs of the trials
+below ran beside it on cores it left idle. 14f7004 ran with the shared
+folder beside it and nothing else on the machine.
+
+==========================  ============  ============
+Figure                      75d55cb       14f7004
+==========================  ============  ============
+user + system time, s       8,732         15,581
+wall time, s                1,634         2,224
+bench seconds, telvane      7,638         14,253
+bench seconds, drawn        938           903
+blocks' configurations
+==========================  ============  ============
+
+The ratio is 1.78, against 1.2 (10,478 s). On 2 cores the same work needs
+at least 7,790 s, 130 minutes, with perfect packing, above the 120 minutes
+that CI must end in there. The bench seconds split as follows.
+
+===============================================  ============  ============
+Bench                                            75d55cb, s    14f7004, s
+===============================================  ============  ============
+func, 3 corners                                  2,333         3,301
+trim, range 0, 60 runs                           2,068         1,606
+trim_r18, range 1, 30 runs                       --            1,360
+boost                                            837           1,288
+dac, range 0 (10 samples) and range 1 (5)        976           858 + 775
+gain, range 0 and range 1                        369           541 + 940
+loop, range 0 and range 1                        364           527 + 846
+settle, range 0 and range 1                      163           190 + 197
+model, range 0 and range 1                       149           159 + 221
+startup                                          113           89
+wrong_range, range_change                        --            641
+powerdown, oppoint, powerup, rails, shifter      44            304
+the rest (input, fade, noise, supply, leak,      222           395
+mux_ron, logic, flow, trim_vdd18_off)
+===============================================  ============  ============
+
+The table's range splits come from the run folders' times and add up to
+within 15 s of the bench totals; the rest of 14f7004 is 395 s. The range-1
+runs and the new benches add about 5,200 s, against the architecture's
+estimate of about 2,400 s: trim_r18 took the 1,350 s estimated, but the
+range-1 dac runs took 775 s against 360 s, and gain, loop and settle 1,983
+s against about 340 s, since the range-1 sweeps of gain and loop hold 141
+and 33 points against 81 and 21, and each point costs more. The rest is
+the runs of range 0 made slower by the rails and thirteen level shifters in
+every bench of the macro: func by 41 %, boost by 54 % and gain and loop by
+about 45 %, while trim became faster with the ramp of design note 73. In
+the gain bench at tt, nine operating points of the same deck took 9,442
+Newton iterations against 8,664 on 75d55cb, and the matrix load 9.0 s
+against 6.7 s, so the points cost about 30 % more each, nearly all of it in
+the dynamic gmin stepping that each cold operating point goes through.
+
+Three ways to cheaper operating points were tried on copies of CI's run
+folders, under signoff's start-up file, and none was kept. Nodesets on
+vbuf and vmax, with and without the first Newton pass, left the gain deck's
+nine points as slow as before (18.5 to 22.4 s). Nodesets on all 1,028
+nodes of the macro from an operating point at 0.3 V cut the iterations to
+6,199, with five of the nine points still in gmin stepping and the same
+gain to the printed digit, but need a second pass of the deck to write
+them. A gmin factor of 100 instead of 10 took the whole range-1 gain run at
+tt from 260 to 239 s and the loop run from 172 to 169 s, but the dac run
+from 99 to 116 s. A transient operating point (100 ns steps for 10 us) was
+slower than gmin stepping. No bench was cut, since each run serves a row
+of the specification or of the second range at the sample counts of the
+architecture, and a coarser sweep would weaken its row. The CPU budget is
+listed open in signoff/pending.

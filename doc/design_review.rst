@@ -274,11 +274,13 @@ R21    buf_en and trim5 .. trim0 reach blocks on vbuf  serious   buf_en, the tri
        at the vdd level; in range 1 the bias block's             switch requests pass through level shifters to   the current from vdd is under 3 nA and the
        power-down PMOS passes 1.02 uA into pb at                 vmax (telvane_select); the shifter is the        power-down switch and trim inverters add
        ff_hot and every inverter with a high input               project's own 8-device cell (design note 58)     nothing, but one pb unit is 1.94 % above range
-       conducts                                                                                                   0 at tt (1.52 % at ff_hot) against 1 %, from
-                                                                                                                  the Vds of the copy that feeds the pb diode
-                                                                                                                  (design note 66); row bias_line_range_1, listed
-                                                                                                                  open. supply_current_r18 and
-                                                                                                                  powerdown_current_18 (code 63) are rows of CI.
+       conducts                                                                                                   0 at tt (2.27 % at ss_cold, 1.52 % at ff_hot)
+                                                                                                                  against 1 %, from the Vds of the copy that
+                                                                                                                  feeds the pb diode (design note 66); row
+                                                                                                                  bias_line_range_1, listed open.
+                                                                                                                  powerdown_current_18 (code 63): 3.0 nA from
+                                                                                                                  vdd18 at tt; supply_current_r18: 36.2 uA, listed
+                                                                                                                  open.
 R22    With vdd18 up and vdd at 0 V the kit shifter    serious   Power-on hold on vmax sensing vdd and rst_n;     powerup bench, both rail orders, 1 us and 1 ms
        comes up high, so mux_en and a switch request             both switch drives decoded from one register     ramps, latches forced: channel gates at most
        read 1 and two switches may close                         (doc/logic.rst, section 3.4); own shifter held   0.068 V, switch gates within 40 mV of vmax,
@@ -308,9 +310,15 @@ R24    vmax 20 mV below the higher rail gives an off   serious   vmax within 5 m
                                                                                                                   76.4 kOhm at ss_cold.
 =====  ==============================================  ========  ===============================================  ===============================================
 
-R25, the CPU time of CI with the second range, is covered in README section
-5, which gives the times of 75d55cb and of the present commit on the same
-machine.
+R25, the CPU time of CI with the second range, was covered by .ci/run on
+fresh clones of 75d55cb and 14f7004 under /usr/bin/time on the same 8-core
+machine, with every row, corner, sample count and fault: 8,732 s against
+15,581 s of user plus system time, a ratio of 1.78 against the 1.2 of the
+fix, and at least 130 minutes on 2 cores. The range-1 trim rows run on 10
+samples a corner in their own bench entry and trim_step_r18 on 5, as the
+fix says, but func did not give way and no bench was cut; the bench seconds
+and the trials of cheaper operating points are in design note 81 and README
+section 6, and the budget is listed open in signoff/pending.
 
 The minor findings of that review and their outcomes are listed below.
 

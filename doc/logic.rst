@@ -137,15 +137,15 @@ A change of range is handled like en falling and rising. Edges are counted
 from the edge at which range_q takes the new range (R0) while the buffer is
 on or in a lead or gap.
 
-=====  =======  ==============================================  ======  ======  ======
-Edge   State    Event                                           buf_en  mux_en  supply
-=====  =======  ==============================================  ======  ======  ======
-R0     any      range_q changes                                 1       held    old
-R1     BREAK    buf_en and mux_en fall, the closed switch opens 0       0       open
-R2     LEAD     the other switch closes, buf_en rises           1       0       new
-R4     LEAD     mux_sel loaded from sel_q                       1       0       new
-R6     ON       mux_en rises                                    1       1       new
-=====  =======  ==============================================  ======  ======  ======
+=====  =======  ================================================  ======  ======  ======
+Edge   State    Event                                             buf_en  mux_en  supply
+=====  =======  ================================================  ======  ======  ======
+R0     any      range_q changes                                   1       held    old
+R1     BREAK    buf_en and mux_en fall, the closed switch opens   0       0       open
+R2     LEAD     the other switch closes, buf_en rises             1       0       new
+R4     LEAD     mux_sel loaded from sel_q                         1       0       new
+R6     ON       mux_en rises                                      1       1       new
+=====  =======  ================================================  ======  ======  ======
 
 A channel therefore closes 6.5 us after the range pin moves, half a cycle to
 register it and six edges of sequence. A change of range takes precedence over

@@ -296,7 +296,7 @@ def write_areas(build, run, folder):
         raise RunError("flow/config.mk holds no DIE_AREA")
     x0, y0, x1, y1 = map(float, match.groups())
     rows.append(("Control logic", f"{(x1 - x0) * (y1 - y0):.0f}", "", "flow/run.sh"))
-    for block in ("Bias", "Decoder", "Mux", "Pad network"):
+    for block in ("Bias", "Decoder", "Mux", "Pad network", "Supply block", "Level shifter"):
         rows.append((block, "not drawn", "", ""))
     text = generated(run)
     text += rst_table(("Block", "Area (um2)", "Wiring (fF)", "Drawn by"), rows,
