@@ -24,6 +24,17 @@ transconductance amplifier* (section 2). A 6-bit binary current DAC, whose
 reference is a copy of the PMOS tail share, trims the offset at 0.3 V. The
 production trim is Python code in `telvane/`.
 
+A second range serves the transceiver's 1.8 V domain. The same buffer runs
+from a rail vbuf that a supply switch takes from vdd in range 0 or from
+vdd18 (1.71 to 1.89 V) in range 1, where it buffers nodes from 0.1 V to
+VDD18 - 0.1 V. A well switch gives vmax, the higher of the two rails, to
+the decoder, the level shifters of every control line that leaves the vdd
+domain, the wells of the open channels and the pad's upper clamp, so every
+channel blocks a node anywhere from 0 V to VDD18 in either range. The
+control logic sequences a change of range, a power-on hold keeps every
+switch open while the rails come up in either order, and each range has its
+own trim code.
+
 ## 1 Block diagram
 
 ```
@@ -118,11 +129,13 @@ The datasheet, `doc/datasheet.rst`, gives every figure with its limit, the
 corners, the netlist and the run that made it. The table below is typed out
 from the same run by `tools/datasheet_tables.py`. In signoff/telvane.toml
 the input stage, OTA and trim DAC are simulated from their extracted layouts
-(netlist "layout") and the bias, decoder, mux and pad from their schematics
-with estimated wire loads, except that the boost bench opens the boost loops
+(netlist "layout") and the bias, decoder, mux, pad, supply block and level
+shifters from their schematics with estimated wire loads, except that the boost bench opens the boost loops
 inside the OTA's schematic core and the input and fade benches, and the
 model's input-stage bench, read the input stage's devices by name on its
-schematic core. The func bench runs the control logic as kit standard cells.
+schematic core. The leak, mux_ron, rails, levelshift and powerup benches hold
+no buffer, so their rows are marked schematic. The func bench runs the
+control logic as kit standard cells.
 Limits are the specification's, except the rows that are the project's own
 (listed in signoff/telvane.toml).
 
