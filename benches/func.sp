@@ -14,8 +14,10 @@ telvane func
 * Options
 * ----------------------------------------------------------------------------
 * The kit cells' latches flip on integration error at a clock edge unless
-* the step control is this tight (design note 40).
-.options reltol=1e-4 trtol=1 klu
+* the step control is this tight (design note 40): the default trtol of 7
+* let them race at ff_hot, while 1, 2 and 3 closed every channel on its
+* intended edge at each corner (design note 82).
+.options reltol=1e-4 trtol=3 klu
 
 * ----------------------------------------------------------------------------
 * Parameters
@@ -45,17 +47,18 @@ vtrim  t5_s   0      {vdd}
 rtrim  t5_s   trim5  {rlogic}
 
 * Channels 0 to 7 in turn: 0 from power-up in range 0, then a new select at
-* 18, 32, 46, 66, 80, 94 and 108 us. The range goes to 1 with channel 3 at
-* 46 us and back to 0 with channel 7 at 108 us.
-vrange range_s 0     pwl(0 0 46u 0 {46u + tedge} {vdd} 108u {vdd} {108u + tedge} 0)
+* 18, 32, 46, 63, 77, 91 and 105 us, each as soon as the last channel has been
+* read. The range goes to 1 with channel 3 at 46 us and back to 0 with
+* channel 7 at 105 us.
+vrange range_s 0     pwl(0 0 46u 0 {46u + tedge} {vdd} 105u {vdd} {105u + tedge} 0)
 rrange range_s range {rlogic}
-vsel2  sel2_s 0      pwl(0 0 66u 0 {66u + tedge} {vdd})
+vsel2  sel2_s 0      pwl(0 0 63u 0 {63u + tedge} {vdd})
 rsel2  sel2_s sel2   {rlogic}
-vsel1  sel1_s 0      pwl(0 0 32u 0 {32u + tedge} {vdd} 66u {vdd} {66u + tedge} 0 94u 0 {94u + tedge} {vdd})
+vsel1  sel1_s 0      pwl(0 0 32u 0 {32u + tedge} {vdd} 63u {vdd} {63u + tedge} 0 91u 0 {91u + tedge} {vdd})
 rsel1  sel1_s sel1   {rlogic}
 vsel0  sel0_s 0      pwl(0 0 18u 0 {18u + tedge} {vdd} 32u {vdd} {32u + tedge} 0 46u 0 {46u + tedge} {vdd}
-+                        66u {vdd} {66u + tedge} 0 80u 0 {80u + tedge} {vdd} 94u {vdd} {94u + tedge} 0
-+                        108u 0 {108u + tedge} {vdd})
++                        63u {vdd} {63u + tedge} 0 77u 0 {77u + tedge} {vdd} 91u {vdd} {91u + tedge} 0
++                        105u 0 {105u + tedge} {vdd})
 rsel0  sel0_s sel0   {rlogic}
 
 * nodes near both ends and at mid-rail of each range, all distinct
@@ -90,8 +93,7 @@ cpad   pad    0      20p
 * closes 3.5 us after a new select (one cycle to register sel, two of gap),
 * 5.5 us after en rises (one cycle to register en, four of lead) and 6.5 us
 * after a change of range (one to register it, one with both supply switches
-* open, four of lead). After each change of range the pad is also read 20 us
-* after the range pin moved.
+* open, four of lead). Each new select follows the last read at once.
 
 * ----------------------------------------------------------------------------
 * Probe
@@ -104,11 +106,11 @@ cpad   pad    0      20p
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 20n 128.5u
+tran 20n 121.6u
 let half = v(vdd)[0]/2
 set worst = 0
 set slot = 0
-foreach tclose 7.5u 21.5u 35.5u 52.5u 69.5u 83.5u 97.5u 114.5u
+foreach tclose 7.5u 21.5u 35.5u 52.5u 66.5u 80.5u 94.5u 111.5u
   let tfrom = $tclose - 0.5u
   let tto = $tclose + 0.5u
   meas tran tclosed when v(xdut.mux_en)=$&half rise=1 from=$&tfrom to=$&tto
@@ -125,28 +127,10 @@ foreach tclose 7.5u 21.5u 35.5u 52.5u 69.5u 83.5u 97.5u 114.5u
 end
 echo "error_max_mv = $worst"
 
-set rworst = 0
-foreach change 46u 108u
-  let tsample = $change + 20u
-  if $change eq 46u
-    set channel = 3
-  else
-    set channel = 7
-  end
-  meas tran vpad_at find v(pad) at=$&tsample
-  meas tran vnode_at find v(src$channel) at=$&tsample
-  let error = abs(vpad_at - vnode_at)*1000
-  echo "range change at $change: channel $channel, pad $&vpad_at V, node $&vnode_at V, error $&error mV 20 us after"
-  if error > $rworst
-    set rworst = "$&error"
-  end
-end
-echo "range_error_max_mv = $rworst"
-
-meas tran idd_avg avg i(vdd) from=20u to=128u
-meas tran idd18_avg avg i(vdd18) from=20u to=128u
+meas tran idd_avg avg i(vdd) from=20u to=121.5u
+meas tran idd18_avg avg i(vdd18) from=20u to=121.5u
 let idd_ua = -idd_avg*1e6
 let idd18_ua = -idd18_avg*1e6
-echo "average supply currents with the logic clocked, 20 to 128 us: vdd $&idd_ua uA, vdd18 $&idd18_ua uA"
+echo "average supply currents with the logic clocked, 20 to 121.5 us: vdd $&idd_ua uA, vdd18 $&idd18_ua uA"
 .endc
 .end

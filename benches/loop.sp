@@ -1,6 +1,6 @@
 telvane loop
 * ----------------------------------------------------------------------------
-* loop.sp : loop phase margin by Tian injection
+* loop.sp : loop phase margin by Tian injection, from two-port parameters
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
@@ -31,7 +31,6 @@ telvane loop
 .param vin     = 0.3
 .param rsource = 10k
 .param rlogic  = 1k
-.param cpad    = 20p
 
 * ----------------------------------------------------------------------------
 * Force
@@ -58,24 +57,38 @@ rrest  quiet  0      {rsource}
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-* loop-gain probe between the OTA output (x) and the inverting input (y)
+* The loop is cut between the OTA output (x) and the inverting input (y) by a
+* series port, whose 1 Ohm reference closes it at DC: only the input's gate
+* current flows there. Two shunt ports look in at y and at the pad; their
+* 1 TOhm references, held at the input's voltage, draw under a picoampere.
 xdut   vdd vdd18 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias
 +      high en en low low low sup_vdd sup_18 high low low low low low
 +      probe_x probe_y telvane_probed
-vprobe probe_y probe_x dc 0 ac 1
-iprobe 0 probe_y dc 0 ac 0
-cpad   pad    0      {cpad}
+vportc probe_y probe_x dc 0 ac 1 portnum 1 z0 1
+vporty probe_y 0     dc {vin} ac 1 portnum 2 z0 1e12
+vportp pad    0      dc {vin} ac 1 portnum 3 z0 1e12
 
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
-* T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), Tian's two-injection formula;
-* phase margin is 180 degrees plus the phase of T where |T| = 1
+* One S-parameter sweep at each input gives the admittance matrix Y of the
+* macro at the three ports (port 1 across the cut, 2 at y, 3 at the pad),
+* with one operating point for both loads. The load sC goes onto the pad's
+* port, which is then left open:
+*   Y2 = Y12,12 - Y12,3 Y3,12 / (Y33 + sC)
+* Tian's injections into that two-port are a series 1 V across the cut
+* (V1 = 1, I2 = 0) and a shunt 1 A into y (V1 = 0, I2 = 1), which give
+*   V1 = -Y21/Y22, I1 = -(Y11 - Y12 Y21/Y22), V2 = 1/Y22, I2 = -Y12/Y22
+* for the voltage at y and the current through the series source, and
+*   T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), Tian's formula.
+* Phase margin is 180 degrees plus the phase of T where |T| = 1. Two Tian
+* injections for each load, as separate AC runs, gave the same margins to
+* 1e-4 degree at tt (design note 82), with four operating points for each input.
 
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
-.save v(probe_y) i(vprobe) v(rail)
+* The sweep keeps the port matrices only when every vector is saved.
 
 * ----------------------------------------------------------------------------
 * Control
@@ -86,60 +99,90 @@ op
 let points = floor((v(rail) - 0.2)/0.05 + 0.5) + 1
 set npoints = "$&points"
 set loads = ( 20p 2p )
-foreach load $loads
-  alterparam cpad = $load
-  reset
-  set index = 0
-  set pmworst = 1000
-  set vworst = 0
-  repeat $npoints
-    let vnow = 0.1 + 0.05*$index
-    set vin = "$&vnow"
-    alter vnode dc = $vin
-    alter vprobe ac = 1
-    alter iprobe ac = 0
-    ac dec 20 1k 100meg
-    set voltage_plot = $curplot
-    alter vprobe ac = 0
-    alter iprobe ac = 1
-    ac dec 20 1k 100meg
-    let v1 = {$voltage_plot}.v(probe_y)
-    let i1 = {$voltage_plot}.i(vprobe)
-    let tloop = -1/(1 - 1/(2*(i1*v(probe_y) - v1*i(vprobe)) + v1 + i(vprobe)))
+set pmworst_20p = 1000
+set pmworst_2p = 1000
+set vworst_20p = 0
+set vworst_2p = 0
+set index = 0
+repeat $npoints
+  let vnow = 0.1 + 0.05*$index
+  set vin = "$&vnow"
+  alter vnode dc = $vin
+  alter vporty dc = $vin
+  alter vportp dc = $vin
+  sp dec 20 1k 100meg
+  set sp_plot = $curplot
+  let s = j(2*pi*real(frequency))
+  let f = real(frequency)
+  foreach load $loads
+    setplot $sp_plot
+    if $load eq 20p
+      let cload = 20e-12
+    else
+      let cload = 2e-12
+    end
+    let ypp = Y_3_3 + s*cload
+    let y11 = Y_1_1 - Y_1_3*Y_3_1/ypp
+    let y12 = Y_1_2 - Y_1_3*Y_3_2/ypp
+    let y21 = Y_2_1 - Y_2_3*Y_3_1/ypp
+    let y22 = Y_2_2 - Y_2_3*Y_3_2/ypp
+    let v1 = -y21/y22
+    let i1 = -(y11 - y12*y21/y22)
+    let v2 = 1/y22
+    let i2 = -y12/y22
+    let tloop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
     let tdb = db(tloop)
     let tphase = 180/pi*cph(tloop)
     * No unity crossing in the sweep means no working loop at this input, so
     * the point counts as zero margin; fcross starts at 0 to tell that apart.
+    * The first falling crossing of 0 dB and the phase there are read by
+    * linear interpolation in frequency, as meas does (meas has no sp mode).
     let fcross = 0
     let phase_at = -180
-    meas ac fcross when tdb=0 fall=1
-    if fcross > 0
-      meas ac phase_at find tphase at=fcross
-    else
-      echo "no unity crossing at $vin V"
+    let count = length(tdb)
+    let k = 1
+    while k < count
+      set kk = "$&k"
+      let kprev = k - 1
+      set kp = "$&kprev"
+      if (tdb[$kp] > 0) & (tdb[$kk] <= 0)
+        let frac = tdb[$kp]/(tdb[$kp] - tdb[$kk])
+        let fcross = f[$kp] + frac*(f[$kk] - f[$kp])
+        let phase_at = tphase[$kp] + frac*(tphase[$kk] - tphase[$kp])
+        break
+      end
+      let k = k + 1
+    end
+    if fcross = 0
+      echo "no unity crossing at $vin V into $load"
     end
     let pm = 180 + phase_at
+    echo "$load at $vin V: unity $&fcross Hz, margin $&pm deg"
     * loop gain and phase at 0.6 V into 20 pF, for the datasheet plot
     if $index = 10
       if $load eq 20p
         wrdata loop_gain.txt tdb tphase
       end
     end
-    if pm lt $pmworst
-      set pmworst = "$&pm"
-      set vworst = "$vin"
+    if $load eq 20p
+      if pm lt $pmworst_20p
+        set pmworst_20p = "$&pm"
+        set vworst_20p = "$vin"
+      end
+    else
+      if pm lt $pmworst_2p
+        set pmworst_2p = "$&pm"
+        set vworst_2p = "$vin"
+      end
     end
-    destroy $voltage_plot
-    let next = $index + 1
-    set index = "$&next"
   end
-  if $load eq 20p
-    echo "pm_min_deg = $pmworst"
-    echo "pm_worst_v = $vworst"
-  else
-    echo "pm_lifted_min_deg = $pmworst"
-    echo "pm_lifted_worst_v = $vworst"
-  end
+  destroy $sp_plot
+  let next = $index + 1
+  set index = "$&next"
 end
+echo "pm_min_deg = $pmworst_20p"
+echo "pm_worst_v = $vworst_20p"
+echo "pm_lifted_min_deg = $pmworst_2p"
+echo "pm_lifted_worst_v = $vworst_2p"
 .endc
 .end

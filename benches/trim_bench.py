@@ -251,13 +251,6 @@ def run(spice, supply_range, vdd, vdd18, temp, nodes, domain_off):
         tester.select_range(0)
         tester.set_code(MID_CODE)
     else:
-        # range 1 with the code that range 0's trim found
-        if supply_range:
-            code, _, _ = trim_range(tester, 0)
-            tester.select_range(supply_range)
-            tester.drive(condition(supply_range).input)
-            figure("offset_range0_code_mv", 1e3 * tester.offset())
-
         # untrimmed offset
         tester.select_range(supply_range)
         tester.set_code(MID_CODE)
@@ -275,13 +268,16 @@ def run(spice, supply_range, vdd, vdd18, temp, nodes, domain_off):
                  f"figures after it are taken at that code")
         figure("offset_trimmed_mv", 1e3 * abs(residual))
 
-        # offset over temperature
-        inputs, pads = [], []
-        for offset_temp in OFFSET_TEMPS:
-            tester.temperature(offset_temp)
-            pads.append(tester.read_pad())
-            inputs.append(tester.read_input())
-        figure("offset_temp_max_mv", 1e3 * worst_error(inputs, pads))
+        # offset over temperature, with the 27 C code, for range 0's rows; range 1
+        # has no row on it, and its runs leave it out for CI's time (design
+        # note 82)
+        if not supply_range:
+            inputs, pads = [], []
+            for offset_temp in OFFSET_TEMPS:
+                tester.temperature(offset_temp)
+                pads.append(tester.read_pad())
+                inputs.append(tester.read_input())
+            figure("offset_temp_max_mv", 1e3 * worst_error(inputs, pads))
 
     # output error at the corner
     # Signoff's HSPICE compatibility mode solves every point of a .dc sweep from a

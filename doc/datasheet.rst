@@ -184,9 +184,10 @@ input, or the part fails.
 A part in range 1 with the code that range 0's trim found reads an offset
 of 1.94 to 1.99 mV on average at 0.3 V and 1.80 V, with a sigma of 0.13 to
 0.30 mV and at most 2.53 mV, at tt, ss_cold and ff_hot (trim bench in range
-1, 10 samples a corner, figure offset_range0_code_mv, run of section 4,
-drawn blocks extracted), against 0.4 mV after its own trim. Each range
-therefore needs its own code.
+1, 10 samples a corner, figure offset_range0_code_mv, run of section 4 on
+commit 14f7004, drawn blocks extracted), against 0.4 mV after its own trim.
+Each range therefore needs its own code. The bench no longer takes this
+figure in CI (design note 82).
 
 The table below gives the offset shift of some codes against code 32 at
 0.3 V, from the dac bench at tt with nominal devices (run named in

@@ -1575,3 +1575,105 @@ slower than gmin stepping. No bench was cut, since each run serves a row
 of the specification or of the second range at the sample counts of the
 architecture, and a coarser sweep would weaken its row. The CPU budget is
 listed open in signoff/pending.
+
+82 One operating point for each input in the loop and boost benches
+===================================================================
+
+Design note 81 left CI at 1.78 times the CPU time of 75d55cb. The loop
+bench took four cold operating points at each input, one for each of
+Tian's two injections into each load, and the boost bench four, one for
+each injection into each boost loop, although every one of them solves the
+same circuit. ngspice's ac analysis always solves its own operating point,
+and under signoff's start-up file every point of a .dc sweep is cold too: a
+copy of the dac deck that stepped the code as one swept source read the
+same offsets to the printed digit and took 35,095 iterations for 64 codes
+(`signoff sim signoff/telvane.toml dac --corner tt --samples 2`, drawn
+blocks extracted), as many as 64 separate operating points. Solver options
+were tried on 8 codes of that run folder under the start-up file: a plain
+Newton pass of up to 500 iterations before gmin stepping (itl1 = 500) never
+converged and doubled the iterations; source stepping (gminsteps = 0)
+failed and fell to a transient operating point; a gmin step limit of 20
+iterations (itl2 = 20) cut them by 13 % on those 8 points and was not tried
+further. None was kept.
+
+ngspice's S-parameter analysis (sp) solves one operating point and then the
+admittance matrix Y of the circuit at every port and frequency. The two
+decks now cut each loop by a series port and look in at its return node by
+a shunt port, and the loop bench has a third port at the pad. Tian's two
+injections are then the two-port's responses to a series 1 V with the shunt
+port open and a shunt 1 A with the series port shorted, and the loads of
+the loop bench (20 pF and 2 pF) go onto the pad's port before it is left
+open. The equations are in each deck's header. The series port's 1 Ohm
+reference closes the loop at DC, where it carries only gate current; the
+shunt ports' 1 TOhm references, held at the input voltage where they sit
+on the loop, draw under 2 pA. Three things failed on the way. A loop closed
+at DC by a 1e12 H inductor made every operating point fail dynamic gmin
+stepping and fall to true gmin stepping (2,450 against 593 iterations for
+the same point). `meas sp` crashed ngspice with a segmentation fault, so
+the decks find the 0 dB crossing and the phase there by the same linear
+interpolation in frequency that `meas ac` uses. And a `.save` list that
+names only a few vectors leaves out the port matrices, so both decks save
+everything.
+
+The new decks were run at tt beside the old ones (`signoff sim
+signoff/telvane.toml loop --corner tt`, both ranges, and `boost --corner
+tt`, drawn blocks extracted, commit 37865dd with the new decks copied in):
+
+==============================================  ============  ============
+Figure, tt                                      old decks     new decks
+==============================================  ============  ============
+phase_margin, range 0 and range 1               68.530,       68.530,
+                                                70.841 deg    70.841 deg
+probe-lifted margin, range 0 and range 1        54.468,       54.468,
+                                                57.744 deg    57.744 deg
+largest difference over the 42 points and      --            1e-4 deg
+both loads of range 0
+boost_p and boost_n phase margin                72.992,       72.992,
+                                                70.424 deg    70.424 deg
+largest difference over the 42 boost points     --            2e-4 dB, 1e-4
+(DC gain, margin, unity-gain frequency)                       deg, 1e-5 of f
+Newton iterations, loop, range 0 and range 1    35,558,       19,387,
+                                                46,402        24,869
+CPU of the same run folders side by side        241, 345 s    141, 152 s
+==============================================  ============  ============
+
+The boost bench's branch-gain sweep keeps one ac run at each of its 81
+inputs; its boost loops go from 84 operating points to 21. The input
+stage's own configuration runs the same loop deck: 73.494 deg at tt
+(`signoff sim signoff/telvane_input.toml loop --corner tt`), against 73.5 in
+the run of 14f7004.
+
+The range-1 trim bench no longer runs range 0's trim before its own, which
+gave the datasheet's offset in range 1 with range 0's code (from the run of
+14f7004, datasheet section 6), nor the offset over temperature, which no
+row of range 1 reads. In an instrumented copy at tt (two samples, wall
+seconds on a loaded machine) these took 16 and 9 to 14 s of a run of about
+90 s.
+
+The func bench gives way first, as the architecture plans (simulation time
+of the second range). Its run now selects the next channel as soon as the
+last one has been read, 10 us after the logic closed it, and no longer
+reads the pad a second time 20 us after each change of range, which no row
+used; it still selects the eight nodes in turn, near both ends of each range
+and at mid-rail, and changes channel and range through their gaps, in
+121.6 us against 128.5 us. Its step control was loosened from trtol = 1 to 3
+after the runs below (`signoff sim signoff/telvane.toml func`, new schedule,
+commit 37865dd with the deck copied in; iterations and time points from
+ngspice's own count, which does not depend on the machine's load).
+
+=============  ========  ===========  ===========  =============================
+Run            trtol     Iterations   Time points  error_max_mv, tt / ss_cold /
+                                                   ff_hot
+=============  ========  ===========  ===========  =============================
+ss_cold        1         113,180      30,042       -- / 5.020 / --
+tt, ss_cold,   2         95,165 to    23,761 to    7.147 / 5.020 / 10.010
+ff_hot                   97,530       24,499
+tt, ss_cold,   3         85,426 to    20,979 to    7.149 / 5.019 / 10.012
+ff_hot                   87,870       21,833
+=============  ========  ===========  ===========  =============================
+
+In every run each channel closed within 8 ns of its intended clock edge, so
+no latch raced; the bench fails a run whose channel closes more than half a
+cycle off. The figures moved by 2 uV at most. trtol = 3 takes a quarter off
+the iterations at ss_cold, where the run of 14f7004 took 1,111 s, the
+longest single run of CI.
