@@ -47,37 +47,23 @@ rrest  quiet  0      {rsource}
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-* the boost loops are cut between each boost amplifier's output (bpo, bno)
-* and its cascode gates (bpg, bng); the main loop is closed through vprobe
+* loop-gain probes between each boost amplifier's output (x) and its
+* cascode gates (y); the main loop is closed through vprobe
 xdut   vdd vdd18 0 node0 quiet quiet quiet quiet quiet quiet quiet pad ibias
 +      high en en low low low sup_vdd sup_18 high low low low low low
 +      probe_x probe_y bpo bpg bno bng telvane_boost_probed
 vprobe probe_y probe_x dc 0 ac 0
-* Each boost loop is cut by a series port, whose 1 Ohm reference closes it at
-* DC (only the cascode gates' current flows there), with a shunt port at its
-* cascode gates, whose 1 TOhm reference draws at most 2 pA there. The ports
-* carry no ac drive, so the branch-gain ac runs see only those references.
-vportp1 bpg   bpo    dc 0 ac 0 portnum 1 z0 1
-vportp2 bpg   0      dc 0 ac 0 portnum 2 z0 1e12
-vportn1 bng   bno    dc 0 ac 0 portnum 3 z0 1
-vportn2 bng   0      dc 0 ac 0 portnum 4 z0 1e12
+vprobp bpg    bpo    dc 0 ac 0
+iprobp 0      bpg    dc 0 ac 0
+vprobn bng    bno    dc 0 ac 0
+iprobn 0      bng    dc 0 ac 0
 cpad   pad    0      20p
 
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
-* One S-parameter sweep at each input, every 50 mV from 0.1 V to VDD - 0.1 V,
-* gives the admittance matrix Y at the four ports (1 across the PMOS loop's
-* cut, 2 at bpg, 3 across the NMOS loop's cut, 4 at bng) with one operating
-* point for both loops. For one loop, the other's series port is shorted and
-* its shunt port left open, which leaves the two-port at the cut, for the
-* PMOS loop
-*   Y2 = Y12,12 - Y12,4 Y4,12 / Y44
-* Tian's injections into it, a series 1 V across the cut and a shunt 1 A into
-* the cascode gates, give
-*   V1 = -Y21/Y22, I1 = -(Y11 - Y12 Y21/Y22), V2 = 1/Y22, I2 = -Y12/Y22
-* and T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), Tian's formula (design
-* note 82).
+* T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), Tian's two-injection formula,
+* for each boost loop in turn, every 50 mV of input from 0.1 V to VDD - 0.1 V.
 * Branch gain is -v(probe_x)/v(probe_y) under voltage injection alone, which
 * is the OTA's gain into its own output node. Stack current is the sum of the
 * three main output devices against B times the summing diode, read from the
@@ -86,8 +72,8 @@ cpad   pad    0      20p
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
-* The sweep keeps the port matrices only when every vector is saved.
-.save all
+.save v(bpg) i(vprobp) v(bng) i(vprobn) v(rail) v(xdut.vbuf) v(node0)
+.save v(probe_x) v(probe_y) v(xdut.xota.xp) v(xdut.xota.xn)
 .save @m.xdut.xota.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xota.xmpo1.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xota.xmpo2.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -139,119 +125,67 @@ echo "branch_gain_min_db = $bworst"
 echo "branch_gain_worst_v = $bvworst"
 
 * boost loops
-set pmworst_p = 1000
-set pmworst_n = 1000
-set fmin_p = 1e12
-set fmin_n = 1e12
-set fmax_p = 0
-set fmax_n = 0
-set gworst_p = 1000
-set gworst_n = 1000
-set index = 0
-repeat $npoints
-  let vnow = 0.1 + 0.05*$index
-  set vin = "$&vnow"
-  alter vnode dc = $vin
-  sp dec 20 1k 1g
-  set sp_plot = $curplot
-  let f = real(frequency)
-  * side 1 is the PMOS loop, side 2 the NMOS loop
-  foreach side 1 2
-    setplot $sp_plot
-    if $side = 1
-      set name = p
-      let y11 = Y_1_1 - Y_1_4*Y_4_1/Y_4_4
-      let y12 = Y_1_2 - Y_1_4*Y_4_2/Y_4_4
-      let y21 = Y_2_1 - Y_2_4*Y_4_1/Y_4_4
-      let y22 = Y_2_2 - Y_2_4*Y_4_2/Y_4_4
-    else
-      set name = n
-      let y11 = Y_3_3 - Y_3_2*Y_2_3/Y_2_2
-      let y12 = Y_3_4 - Y_3_2*Y_2_4/Y_2_2
-      let y21 = Y_4_3 - Y_4_2*Y_2_3/Y_2_2
-      let y22 = Y_4_4 - Y_4_2*Y_2_4/Y_2_2
-    end
-    let v1 = -y21/y22
-    let i1 = -(y11 - y12*y21/y22)
-    let v2 = 1/y22
-    let i2 = -y12/y22
-    let tloop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+foreach side p n
+  set pmworst = 1000
+  set fmin = 1e12
+  set fmax = 0
+  set gworst = 1000
+  set index = 0
+  repeat $npoints
+    let vnow = 0.1 + 0.05*$index
+    set vin = "$&vnow"
+    alter vnode dc = $vin
+    alter vprob{$side} ac = 1
+    alter iprob{$side} ac = 0
+    ac dec 20 1k 1g
+    set voltage_plot = $curplot
+    alter vprob{$side} ac = 0
+    alter iprob{$side} ac = 1
+    ac dec 20 1k 1g
+    alter iprob{$side} ac = 0
+    let v1 = {$voltage_plot}.v(b{$side}g)
+    let i1 = {$voltage_plot}.i(vprob{$side})
+    let tloop = -1/(1 - 1/(2*(i1*v(b{$side}g) - v1*i(vprob{$side})) + v1 + i(vprob{$side})))
     let tdb = db(tloop)
     let tphase = 180/pi*cph(tloop)
-    * first falling crossing of 0 dB and the phase there, by linear
-    * interpolation in frequency, as meas does (meas has no sp mode)
     let fcross = 0
     let phase_at = -180
-    let count = length(tdb)
-    let k = 1
-    while k < count
-      set kk = "$&k"
-      let kprev = k - 1
-      set kp = "$&kprev"
-      if (tdb[$kp] > 0) & (tdb[$kk] <= 0)
-        let frac = tdb[$kp]/(tdb[$kp] - tdb[$kk])
-        let fcross = f[$kp] + frac*(f[$kk] - f[$kp])
-        let phase_at = tphase[$kp] + frac*(tphase[$kk] - tphase[$kp])
-        break
-      end
-      let k = k + 1
-    end
-    if fcross = 0
-      echo "boost $name: no unity crossing at $vin V"
+    meas ac fcross when tdb=0 fall=1
+    if fcross > 0
+      meas ac phase_at find tphase at=fcross
+    else
+      echo "boost $side: no unity crossing at $vin V"
     end
     let pm = 180 + phase_at
     let gdc = tdb[0]
-    echo "boost $name at $vin V: dc gain $&gdc dB, unity $&fcross Hz, margin $&pm deg"
+    echo "boost $side at $vin V: dc gain $&gdc dB, unity $&fcross Hz, margin $&pm deg"
+    if pm lt $pmworst
+      set pmworst = "$&pm"
+    end
     * unity-gain frequency counts from 0.2 V to VDD - 0.2 V, because at
     * 0.1 V from a rail the boost amplifier is meant to saturate
-    if $side = 1
-      if pm lt $pmworst_p
-        set pmworst_p = "$&pm"
+    if ($vin ge 0.199) & ($vin le $vlin)
+      if fcross lt $fmin
+        set fmin = "$&fcross"
       end
-      if ($vin ge 0.199) & ($vin le $vlin)
-        if fcross lt $fmin_p
-          set fmin_p = "$&fcross"
-        end
-        if fcross gt $fmax_p
-          set fmax_p = "$&fcross"
-        end
-      end
-      if gdc lt $gworst_p
-        set gworst_p = "$&gdc"
-      end
-    else
-      if pm lt $pmworst_n
-        set pmworst_n = "$&pm"
-      end
-      if ($vin ge 0.199) & ($vin le $vlin)
-        if fcross lt $fmin_n
-          set fmin_n = "$&fcross"
-        end
-        if fcross gt $fmax_n
-          set fmax_n = "$&fcross"
-        end
-      end
-      if gdc lt $gworst_n
-        set gworst_n = "$&gdc"
+      if fcross gt $fmax
+        set fmax = "$&fcross"
       end
     end
+    if gdc lt $gworst
+      set gworst = "$&gdc"
+    end
+    destroy $voltage_plot
+    let next = $index + 1
+    set index = "$&next"
   end
-  destroy $sp_plot
-  let next = $index + 1
-  set index = "$&next"
+  let fmin_mhz = $fmin/1e6
+  let fmax_mhz = $fmax/1e6
+  echo "boost_{$side}_pm_min_deg = $pmworst"
+  echo "boost_{$side}_ugf_min_mhz = $&fmin_mhz"
+  echo "boost_{$side}_ugf_max_mhz = $&fmax_mhz"
+  echo "boost_{$side}_dc_min_db = $gworst"
 end
-let fmin_mhz = $fmin_p/1e6
-let fmax_mhz = $fmax_p/1e6
-echo "boost_p_pm_min_deg = $pmworst_p"
-echo "boost_p_ugf_min_mhz = $&fmin_mhz"
-echo "boost_p_ugf_max_mhz = $&fmax_mhz"
-echo "boost_p_dc_min_db = $gworst_p"
-let fmin_mhz = $fmin_n/1e6
-let fmax_mhz = $fmax_n/1e6
-echo "boost_n_pm_min_deg = $pmworst_n"
-echo "boost_n_ugf_min_mhz = $&fmin_mhz"
-echo "boost_n_ugf_max_mhz = $&fmax_mhz"
-echo "boost_n_dc_min_db = $gworst_n"
 
 * output stack at 0.1 V and 0.2 V from the bottom rail. Every point of a .dc
 * sweep is a cold operating point here, so only the two points read are run.

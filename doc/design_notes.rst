@@ -1576,8 +1576,8 @@ of the specification or of the second range at the sample counts of the
 architecture, and a coarser sweep would weaken its row. The CPU budget is
 listed open in signoff/pending.
 
-82 One operating point for each input in the loop and boost benches
-===================================================================
+82 One operating point for each input in the loop bench, and two cuts
+=====================================================================
 
 Design note 81 left CI at 1.78 times the CPU time of 75d55cb. The loop
 bench took four cold operating points at each input, one for each of
@@ -1597,51 +1597,56 @@ iterations (itl2 = 20) cut them by 13 % on those 8 points and was not tried
 further. None was kept.
 
 ngspice's S-parameter analysis (sp) solves one operating point and then the
-admittance matrix Y of the circuit at every port and frequency. The two
-decks now cut each loop by a series port and look in at its return node by
-a shunt port, and the loop bench has a third port at the pad. Tian's two
-injections are then the two-port's responses to a series 1 V with the shunt
-port open and a shunt 1 A with the series port shorted, and the loads of
-the loop bench (20 pF and 2 pF) go onto the pad's port before it is left
-open. The equations are in each deck's header. The series port's 1 Ohm
-reference closes the loop at DC, where it carries only gate current; the
-shunt ports' 1 TOhm references, held at the input voltage where they sit
-on the loop, draw under 2 pA. Three things failed on the way. A loop closed
-at DC by a 1e12 H inductor made every operating point fail dynamic gmin
-stepping and fall to true gmin stepping (2,450 against 593 iterations for
-the same point). `meas sp` crashed ngspice with a segmentation fault, so
-the decks find the 0 dB crossing and the phase there by the same linear
-interpolation in frequency that `meas ac` uses. And a `.save` list that
-names only a few vectors leaves out the port matrices, so both decks save
-everything.
+admittance matrix Y of the circuit at every port and frequency. The loop
+deck now cuts the loop by a series port, looks in at the inverting input
+by a shunt port and at the pad by a third. Tian's two injections are then
+the two-port's responses to a series 1 V with the shunt port open and a
+shunt 1 A with the series port shorted, and the loads (20 pF and 2 pF) go
+onto the pad's port before it is left open. The equations are in the deck's
+header. The series port's 1 Ohm reference closes the loop at DC, where it
+carries only gate current; the shunt ports' 1 TOhm references, held at the
+input voltage, draw under a picoampere. Three things failed on the way. A
+loop closed at DC by a 1e12 H inductor made every operating point fail
+dynamic gmin stepping and fall to true gmin stepping (2,450 against 593
+iterations for the same point). `meas sp` crashed ngspice with a
+segmentation fault, so the deck finds the 0 dB crossing and the phase there
+by the same linear interpolation in frequency that `meas ac` uses. And a
+`.save` list that names only a few vectors leaves out the port matrices, so
+the deck saves everything.
 
-The new decks were run at tt beside the old ones (`signoff sim
-signoff/telvane.toml loop --corner tt`, both ranges, and `boost --corner
-tt`, drawn blocks extracted, commit 37865dd with the new decks copied in):
+The new loop deck was run at tt beside the old one (`signoff sim
+signoff/telvane.toml loop --corner tt`, both ranges, drawn blocks
+extracted, commit 37865dd with the new deck copied in):
 
 ==============================================  ============  ============
-Figure, tt                                      old decks     new decks
+Figure, tt                                      old deck      new deck
 ==============================================  ============  ============
 phase_margin, range 0 and range 1               68.530,       68.530,
                                                 70.841 deg    70.841 deg
 probe-lifted margin, range 0 and range 1        54.468,       54.468,
                                                 57.744 deg    57.744 deg
-largest difference over the 42 points and      --            1e-4 deg
+largest difference over the 42 points and       --            1e-4 deg
 both loads of range 0
-boost_p and boost_n phase margin                72.992,       72.992,
-                                                70.424 deg    70.424 deg
-largest difference over the 42 boost points     --            2e-4 dB, 1e-4
-(DC gain, margin, unity-gain frequency)                       deg, 1e-5 of f
-Newton iterations, loop, range 0 and range 1    35,558,       19,387,
+Newton iterations, range 0 and range 1          35,558,       19,387,
                                                 46,402        24,869
 CPU of the same run folders side by side        241, 345 s    141, 152 s
 ==============================================  ============  ============
 
-The boost bench's branch-gain sweep keeps one ac run at each of its 81
-inputs; its boost loops go from 84 operating points to 21. The input
-stage's own configuration runs the same loop deck: 73.494 deg at tt
-(`signoff sim signoff/telvane_input.toml loop --corner tt`), against 73.5 in
-the run of 14f7004.
+In the run of .ci/run on 957ba23 the loop rows read the figures of the run
+of 14f7004 at all three corners in both ranges, to the datasheet's digits,
+and so did the input stage's own configuration, which runs the same deck
+(73.5 deg at tt).
+
+The boost bench was changed the same way, with four ports, and at tt its
+42 boost-loop points agreed with the old deck within 2e-4 dB, 1e-4 degree
+and 1e-5 of the unity-gain frequency. It was not kept. In the run of
+957ba23 at ss_cold the ports' extra nodes sent two operating points that
+gmin stepping had solved before to ngspice's transient fallback, which
+signoff warns may leave a node unsettled: the branch-gain point at 0.94 V
+read 77.3 dB against 79.3 dB in the run of 14f7004, and the output stack
+at VDD - 0.1 V 97.50 % against 97.28 %. The branch-gain points are ac runs
+that the ports did not need to change, so the deck went back to its
+injection sources, at the cost of its 84 boost-loop operating points.
 
 The range-1 trim bench no longer runs range 0's trim before its own, which
 gave the datasheet's offset in range 1 with range 0's code (from the run of
