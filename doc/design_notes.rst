@@ -1682,3 +1682,13 @@ no latch raced; the bench fails a run whose channel closes more than half a
 cycle off. The figures moved by 2 uV at most. trtol = 3 takes a quarter off
 the iterations at ss_cold, where the run of 14f7004 took 1,111 s, the
 longest single run of CI.
+
+Both commits' CI were then timed on this project's 8-core machine, one
+after the other on the same day with nothing else running (`env HOME=
+CI=true /usr/bin/time -v bash .ci/run` on fresh clones, the README has the
+seconds of each bench). 75d55cb took 13,505 s of user plus system time and
+5206fc3 took 23,031 s, a ratio of 1.71 against the 1.2 allowed, and the
+func runs of 5206fc3 took 1,232 to 1,289 s each and the boost run at
+ss_cold 1,115 s, against 900 s. On an earlier, faster day of the same
+machine 75d55cb had taken 8,732 s and 14f7004 15,581 s (design note 81). The budget stays open in
+signoff/pending.

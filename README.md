@@ -274,43 +274,50 @@ means that everything that failed is listed in `signoff/pending`.
 CI was budgeted at 9,000 s of user plus system time, which let it finish
 within 120 minutes on a 2-core machine, and with the second range at most
 1.2 times the CPU time of the last CI before it (commit 75d55cb) on the same
-machine. Both were timed on this project's 8-core development machine (AMD
-EPYC, 24 GiB) with `env HOME= CI=true /usr/bin/time -v bash .ci/run` on a
-fresh clone. 75d55cb took 8,625 s of user and 107 s of system time, 8,732 s
-in all, and 1,634 s of wall time; its `signoff lock` was N/A, since its
-locked copy predates vdd18. Commit 14f7004, with the shared folder beside
-the clone, exited 0 with 15,434 s of user and 147 s of system time, 15,581 s
-in all, and 2,224 s of wall time, with nothing else running.
-signoff/telvane.toml ended in SIGNOFF OPEN with only the rows of
-signoff/pending open, and the three drawn blocks in SIGNOFF PASS. The
-figures of section 4 come from that run. The ratio is 1.78 against 1.2, and
-on 2 cores the same work would take at least 130 minutes with perfect
-packing, above the 120 minutes allowed; the item is listed open in
-signoff/pending (design note 81). The seconds of each bench in that run are
-listed below, as .ci/run prints them after the verdicts
-(`tools/bench_times.py`, the time from each run folder's first file to its
-last, one ngspice thread a run with 8 runs at once). The longest single run
-was func at ss_cold, 1,111 s of signoff's 30-minute limit for one run.
+machine, with no single run over 900 s. Both commits were timed on this
+project's 8-core development machine (AMD EPYC, 24 GiB) with `env HOME=
+CI=true /usr/bin/time -v bash .ci/run` on fresh clones, one after the other
+on the same day with nothing else running. 75d55cb, whose locked limits
+predate vdd18 and which therefore ran with its own limits files as the
+locked copy, took 13,377 s of user and 129 s of system time, 13,505 s in all,
+and 2,496 s of wall time. Commit 5206fc3, with the shared folder beside the
+clone, exited 0 with 22,828 s of user and 202 s of system time, 23,031 s in
+all, and 3,445 s of wall time; signoff/telvane.toml ended in SIGNOFF OPEN
+with only the rows of signoff/pending open, and the three drawn blocks in
+SIGNOFF PASS. The ratio is 1.71 against 1.2 (16,206 s), and on 2 cores
+of that day the new CI would take at least 192 minutes with perfect
+packing, above the 120 minutes allowed. Its longest runs were func's,
+1,232 to 1,289 s, and boost's at ss_cold, 1,115 s, above 900 s
+(75d55cb's func runs took 1,173 to 1,221 s that day). The item is listed open in signoff/pending (design
+notes 81 and 82). The machine is not steady: on an earlier day 75d55cb
+took 8,732 s and 14f7004, before the cuts of design note 82, 15,581 s, and the benches that no cut touched took 1.5 to 2.3
+times as long on the day of this timing, so only figures of one day
+compare. The figures of section 4 are those of the run of 14f7004; the
+run of 5206fc3 read the same figures to their printed digits except
+function (7.15, 5.02 and 10.0 mV, its run now shorter, design note 82). The
+seconds of each bench in both runs are listed below, as .ci/run prints them
+after the verdicts (`tools/bench_times.py`, the time from each run folder's
+first file to its last, one ngspice thread a run with 8 runs at once).
 
-| Bench | Runs | Seconds | Configuration |
-|---|---|---|---|
-| func | 3 | 3301 | telvane |
-| dac, ranges 0 and 1 | 15 | 1640 | telvane |
-| trim | 60 | 1606 | telvane |
-| gain, ranges 0 and 1 | 6 | 1484 | telvane |
-| loop, ranges 0 and 1 | 6 | 1376 | telvane |
-| trim_r18 | 30 | 1360 | telvane |
-| boost | 3 | 1288 | telvane |
-| settle, ranges 0 and 1 | 6 | 389 | telvane |
-| model, ranges 0 and 1 | 6 | 383 | telvane |
-| wrong_range | 4 | 360 | telvane |
-| range_change | 3 | 281 | telvane |
-| powerdown | 3 | 168 | telvane |
-| startup | 3 | 89 | telvane |
-| input, fade, noise, supply, leak, mux_ron, logic, flow, oppoint, powerup, rails, levelshift, trim_vdd18_off | 40 | 531 | telvane |
-| loop | 3 | 319 | telvane_input |
-| settle | 3 | 55 | telvane_ota |
-| dac | 10 | 529 | telvane_trimdac |
+| Bench | Runs, 75d55cb | Seconds, 75d55cb | Runs, 5206fc3 | Seconds, 5206fc3 | Configuration |
+|---|---|---|---|---|---|
+| func | 3 | 3578 | 3 | 3806 | telvane |
+| trim | 60 | 3108 | 60 | 2789 | telvane |
+| gain, ranges 0 and 1 | 3 | 690 | 6 | 2562 | telvane |
+| dac, ranges 0 and 1 | 10 | 1494 | 15 | 2568 | telvane |
+| trim_r18 | -- | -- | 30 | 1623 | telvane |
+| boost | 3 | 1494 | 3 | 2427 | telvane |
+| loop, ranges 0 and 1 | 3 | 628 | 6 | 829 | telvane |
+| model, ranges 0 and 1 | 3 | 216 | 6 | 620 | telvane |
+| settle, ranges 0 and 1 | 3 | 229 | 6 | 581 | telvane |
+| wrong_range | -- | -- | 4 | 569 | telvane |
+| range_change | -- | -- | 3 | 441 | telvane |
+| powerdown | 1 | 79 | 3 | 238 | telvane |
+| startup | 3 | 146 | 3 | 222 | telvane |
+| fade, flow, input, leak, levelshift, logic, mux_ron, noise, oppoint, powerup, rails, supply, trim_vdd18_off | 18 | 310 | 40 | 819 | telvane |
+| loop | 3 | 483 | 3 | 329 | telvane_input |
+| settle | 3 | 79 | 3 | 162 | telvane_ota |
+| dac | 10 | 519 | 10 | 1197 | telvane_trimdac |
 
 Earlier, against the run on b2b196e that used 11,747 s, the benches were
 made to solve with KLU (design note 48), the trim bench to read the
