@@ -34,9 +34,12 @@ the same buffer runs from vdd18 (1.71 to 1.89 V) and buffers nodes from
 vdd or from vdd18, and a well switch gives vmax, the higher of the two
 rails, to the decoder, the wells of the open channels, the level shifters
 and the pad's upper clamp, so every channel blocks a node anywhere from 0 V
-to VDD18 in either range. A node of the 1.8 V domain must be selected in
-range 1. The trim code is found for each range, and the transceiver presents
-the selected range's code.
+to VDD18 in either range once vmax has settled. For a few microseconds after
+a supply switch closes (en rising, a change of range), vmax sits below
+vdd18, and a deselected node near VDD18 can then supply far more than the
+1 nA of deselected_leakage, which is a static figure. A node of the 1.8 V
+domain must be selected in range 1. The trim code is found for each range,
+and the transceiver presents the selected range's code.
 
 .. code-block:: text
 
@@ -116,7 +119,8 @@ the run before the second range (24.1 nA), whose mismatch draws were other
 parts (design note 79), and it misses at the fastn_cold crossing (design
 note 78), so its margin is small. In range 1 the output error misses its
 12 mV on 3 of 10 samples at ff_hot, and the supply current from vdd18 is
-36.2 uA against 30 uA (section 9).
+36.2 uA against 30 uA (section 9). input_noise is read at inputs of 0.3 V
+and 0.6 V; near the pair handover the noise is higher.
 
 The supply rows are the analog part alone. With the control logic clocked
 at 1 MHz the func bench draws 9.2 uA (tt), 7.9 uA (ss_cold) and 11.4 uA
@@ -149,6 +153,12 @@ rst_n low               every channel and both supply switches open, the
                         buffer powers down, the range is 0 and the trim
                         code is 32, without the clock
 ======================  ===================================================
+
+A reading is valid the settling time after the channel closes, not after
+the select pins change. A new select closes its channel three edges after
+the edge that registers it (3.5 us after the pins in the func bench), and
+10 us after the select pins the pad can still be outside the 12 mV of
+output error.
 
 A node above VDD selected in range 0 is a wrong range. The return source on
 the buffer's input then conducts in reverse, and the node supplies up to

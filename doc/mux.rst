@@ -2,23 +2,25 @@
 Telvane mux and decoder
 ==============================
 
-The mux joins one of the eight internal nodes to the buffer input (bus)
-through a transmission gate, and the decoder drives the gates of the eight
-channels from en and sel2 to sel0. Both sit on vmax, the higher of vdd and
-vdd18 from the well switch of telvane_supply, so a channel blocks a node
-anywhere from 0 V to VDD18 in either range (Telvane architecture, section
-9.2). The decoder is static CMOS, and its inputs arrive at the vmax level
-from level shifters. Each channel
-has a 4-input NAND of en and the three select literals, whose output is onb_i,
-followed by an inverter, whose output is on_i. With en low every NAND output is
-high, so every channel is open. Each mux channel is four nfet_01v8_lvt with
-their body on vss in parallel with two pfet_01v8_lvt in an n-well of the
-channel's own. A well switch ties that well to the bus while the channel is
-closed and to vmax while it is open. An open channel therefore has its PMOS
-gate and well both on vmax, so a deselected node at VDD18 sees no forward
-junction, and its PMOS Vsg is only the shortfall of vmax below VDD18.
-Every device is a separate instance with junction areas and perimeters taken
-from its width. All figures below are from the schematic.
+The mux joins one of the eight internal nodes to the buffer input (bus) through
+a transmission gate, and the decoder drives the gates of the eight channels
+from en and sel2 to sel0. Both sit on vmax, the higher of vdd and vdd18 from
+the well switch of telvane_supply, so a channel blocks a node anywhere from 0 V
+to VDD18 in either range (Telvane architecture, section 9.2) once vmax has
+settled. For a few microseconds after a supply switch closes (en rising, a
+change of range), vmax sits below vdd18, and a deselected node near VDD18 can
+then supply far more than the 1 nA of deselected_leakage, which is a static
+figure. The decoder is static CMOS, and its inputs arrive at the vmax level
+from level shifters. Each channel has a 4-input NAND of en and the three select
+literals, whose output is onb_i, followed by an inverter, whose output is on_i.
+With en low every NAND output is high, so every channel is open. Each mux
+channel is four nfet_01v8_lvt with their body on vss in parallel with two
+pfet_01v8_lvt in an n-well of the channel's own. A well switch ties that well
+to the bus while the channel is closed and to vmax while it is open. An open
+channel therefore has its PMOS gate and well both on vmax, so a deselected node
+at VDD18 sees no forward junction, and its PMOS Vsg is only the shortfall of
+vmax below VDD18. Every device is a separate instance with junction areas and
+perimeters taken from its width. All figures below are from the schematic.
 
 1 Ports
 =======

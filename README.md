@@ -30,10 +30,13 @@ vdd18 (1.71 to 1.89 V) in range 1, where it buffers nodes from 0.1 V to
 VDD18 - 0.1 V. A well switch gives vmax, the higher of the two rails, to
 the decoder, the level shifters of every control line that leaves the vdd
 domain, the wells of the open channels and the pad's upper clamp, so every
-channel blocks a node anywhere from 0 V to VDD18 in either range. The
-control logic sequences a change of range, a power-on hold keeps every
-switch open while the rails come up in either order, and each range has its
-own trim code.
+channel blocks a node anywhere from 0 V to VDD18 in either range once vmax
+has settled. For a few microseconds after a supply switch closes (en
+rising, a change of range), vmax sits below vdd18, and a deselected node
+near VDD18 can then supply far more than the 1 nA of deselected_leakage,
+which is a static figure. The control logic sequences a change of range, a
+power-on hold keeps every switch open while the rails come up in either
+order, and each range has its own trim code.
 
 ## 1 Block diagram
 
@@ -153,7 +156,7 @@ Figures of the run of .ci/run on commit 14f7004 (`tools/datasheet_tables.py`, th
 | supply_current: current from vdd, enabled, highest over input common mode | at most 30 uA | 26.2 |  |  | extracted | met |
 | deselected_leakage: \|current\| drawn from each deselected node, bus and node at opposite ends of the range; binding case 70 C, fast corner | at most 1 nA | 0.0207 | 0.0076 | 0.758 | schematic | met |
 | trim_step: largest input-referred step between adjacent trim codes, mid-code and major transitions (10 samples, worst) | at most 0.5 mV | 0.351 |  |  | extracted | met |
-| function_typical: whole macro, eight nodes at distinct voltages selected in turn by the logic, worst \|Vpad - Vnode\| 10 us after each selection | at most 12 mV | 7.16 |  |  | extracted | met |
+| function_typical: whole macro, eight nodes at distinct voltages selected in turn by the logic, worst \|Vpad - Vnode\| 10 us after the logic closes each channel | at most 12 mV | 7.16 |  |  | extracted | met |
 | function: whole macro, as above, at every corner | at most 12 mV | 7.16 | 5.03 | 10.0 | extracted | met |
 | model_agreement: model against transistors on output error at five common-mode points, parameters from block benches at the same corner | at most 1 mV | 0.154 | 0.246 | 0.421 | model, extr. | met |
 | logic_bench: self-checking bench of the control logic against its reference model | at most 0 | 0 |  |  | Icarus | met |
